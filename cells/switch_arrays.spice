@@ -1,0 +1,32 @@
+* mode-ladder power switch arrays
+* Unit devices are 5 um wide, so the arrays tile in rows and m counts units.
+.subckt switch_arrays v18 v14 v10 v06 pa g18 g14 g10p g10n g06 vdrv vss
+
+* p18: 2400 um, 1.6 ohm at ss_hot (3.86 kohm um), 58 mV at 36 mA
+xp18 pa g18 v18 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=480 mult=480
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* p14: 3000 um, 2.7 ohm at ss_cold (8.1 kohm um), 72 mV at 26.6 mA
+xp14 pa g14 v14 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=600 mult=600
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* tg10 pfet: 1000 um, carries most of the current only at the hot corners
+xp10 pa g10p v10 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200 mult=200
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* tg10 lvt nfet: 6000 um at l=0.35, 3.4 ohm at ss_cold where l=0.15 gives 4.6 ohm
+xn10 pa g10n v10 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=1200 mult=1200
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* n06: 600 um, 3.8 ohm at ss_hot (2.3 kohm um), 46 mV at 12 mA
+xn06 pa g06 v06 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 mult=120
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* wire loads: gate straps and the output bus
+cw18 g18 vss 150f
+cw14 g14 vss 180f
+cw10p g10p vss 60f
+cw10n g10n vss 250f
+cw06 g06 vss 40f
+cwpa pa vss 400f
+.ends switch_arrays

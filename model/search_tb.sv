@@ -1,0 +1,101 @@
+`timescale 1ns / 1ps
+
+// Trim search on the detector model, one full search from reset
+module search_tb;
+
+  parameter int CENTRE_SHIFT = 2;
+  parameter int MAX_CLOCKS = 20000;
+  parameter int HOLD_CLOCKS = 2000;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic start = 1'b0;
+  logic cmp;
+  logic sel, strobe, done, clipped;
+  logic [7:0] centre;
+  logic [3:0] bank_a, bank_b;
+
+  always #5 clk = !clk;
+
+  trim_search #(
+      .CENTRE_SHIFT(CENTRE_SHIFT)
+  ) search (
+      .clk(clk),
+      .rst_n(rst_n),
+      .start(start),
+      .cmp(cmp),
+      .sel(sel),
+      .strobe(strobe),
+      .centre(centre),
+      .bank_a(bank_a),
+      .bank_b(bank_b),
+      .done(done),
+      .clipped(clipped)
+  );
+
+  detector_model model (
+      .clk(clk),
+      .sel(sel),
+      .strobe(strobe),
+      .centre(centre),
+      .bank_a(bank_a),
+      .bank_b(bank_b),
+      .cmp(cmp)
+  );
+
+  function automatic logic outputs_unknown();
+    outputs_unknown = ^{sel, strobe, centre, bank_a, bank_b, done, clipped} === 1'bx;
+  endfunction
+
+  initial begin : run
+    int cycles;
+    logic [16:0] result;
+
+    // Reset
+    repeat (3) @(negedge clk);
+    $display("unknown_before_reset = %0d", outputs_unknown());
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+    $display("unknown_after_reset = %0d", outputs_unknown());
+    $display("reset_sel = %0d", sel);
+    $display("reset_strobe = %0d", strobe);
+    $display("reset_centre = %0d", centre);
+    $display("reset_bank_a = %0d", bank_a);
+    $display("reset_bank_b = %0d", bank_b);
+    $display("reset_done = %0d", done);
+    $display("reset_clipped = %0d", clipped);
+
+    // Search
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    cycles = 1;
+    while (!done) begin
+      if (cycles >= MAX_CLOCKS) begin
+        $fatal(1, "search_tb: timeout, no done after %0d clocks", cycles);
+      end
+      @(negedge clk);
+      cycles++;
+    end
+
+    // Results must not move until the next start
+    result = {sel, bank_a, bank_b, centre};
+    repeat (HOLD_CLOCKS) begin
+      @(negedge clk);
+      if ({sel, bank_a, bank_b, centre} != result || !done || strobe) begin
+        $fatal(1, "search_tb: results moved after done");
+      end
+    end
+
+    $display("code_a = %0d", bank_a);
+    $display("code_b = %0d", bank_b);
+    $display("centre = %0d", centre);
+    $display("clipped = %0d", clipped);
+    $display("cycles = %0d", cycles);
+    $display("filtered_mv = %0.3f", model.filtered * 1000.0);
+    $finish;
+  end
+
+endmodule
