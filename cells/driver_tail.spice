@@ -1,11 +1,11 @@
 * mode-ladder driver tails: last two stages and the off-sense guard
 
 * PMOS switch gate: make pulls the gate low through the guard
-.subckt tail_p in trim gate rel vdrv vss wlp=200 wln=120 wlg=160
-* penultimate stage, identical in every tail so one bank unit is one LSB everywhere
-xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=16 mult=16
+.subckt tail_p in trim gate rel vdrv vss pm=16 nm=8 wlp=300 wln=200 wlg=260
+* penultimate stage; its bank unit scales with it, so every tail steps alike
+xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m={pm} mult={pm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8
+xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * last stage: break pull-up, make pull-down over the guard
@@ -19,10 +19,10 @@ cwtrim trim vss 15f
 .ends tail_p
 
 * NMOS switch gate: make pulls the gate high through the guard
-.subckt tail_n in trim gate rel_b vdrv vss wln=120 wlp=240 wlg=320
-xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=16 mult=16
+.subckt tail_n in trim gate rel_b vdrv vss pm=16 nm=8 wln=120 wlp=240 wlg=320
+xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m={pm} mult={pm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8
+xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xln gate trim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
@@ -56,8 +56,8 @@ cwrel10 rel10_b vss 20f
 
 * strong pull-up trips near 1.2 V, so a falling NMOS gate is sensed early
 .subckt sense_inv out in vdrv vss
-xp out in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp out in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sense_inv
 
 * strong stacks pull the trip point down, so a rising PMOS gate is sensed early
@@ -65,9 +65,9 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpc y c vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna y a s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc s2 c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna y a s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc s2 c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends guard_nand3
 
 .subckt guard_nand4 y a b c d vdrv vss
@@ -75,15 +75,15 @@ xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpc y c vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpd y d vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna y a s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc s2 c s3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd s3 d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna y a s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc s2 c s3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd s3 d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends guard_nand4
 
 * release edges are the fast ones; the guard closes slowly, long after its switch is off
 .subckt guard_rise out in vdrv vss
-xp out in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp out in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends guard_rise
 

@@ -1,5 +1,5 @@
 * mode-ladder level decoder: level register, test toggle input, one-hot enables
-.subckt level_decoder clk en test toggle w1 w0 on_b18 on_b14 on_b10 on_b06 vdrv vss
+.subckt level_decoder clk en test toggle w1 w0 on_b18 on_b14 on_b10 on10 on06 vdrv vss
 
 * clock branch of this cell
 xck1 ck_b clk vdrv vss dec_inv
@@ -13,11 +13,14 @@ xm0 d0 w0 toggle test test_b vdrv vss dec_mux
 xr1 d1 ck ck_b q1 q1_b vdrv vss level_flop
 xr0 d0 ck ck_b q0 q0_b vdrv vss level_flop
 
-* en low forces every enable off at once
+* en low forces every enable off at once. PMOS drivers take an active-low enable from
+* a NAND and NMOS drivers an active-high one from a NOR, so all see one gate delay.
+xen en_b en vdrv vss dec_inv
 xn18 on_b18 en q1 q0 vdrv vss dec_nand3
 xn14 on_b14 en q1 q0_b vdrv vss dec_nand3
 xn10 on_b10 en q1_b q0 vdrv vss dec_nand3
-xn06 on_b06 en q1_b q0_b vdrv vss dec_nand3
+xr10 on10 en_b q1 q0_b vdrv vss dec_nor3
+xr06 on06 en_b q1 q0 vdrv vss dec_nor3
 .ends level_decoder
 
 .subckt dec_inv y a vdrv vss
@@ -34,6 +37,15 @@ xbn m sel b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xi1 m_b m vdrv vss dec_inv
 xi2 y m_b vdrv vss dec_inv
 .ends dec_mux
+
+.subckt dec_nor3 y a b c vdrv vss
+xpa y a s1 vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb s1 b s2 vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpc s2 c vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dec_nor3
 
 .subckt dec_nand3 y a b c vdrv vss
 xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -1,7 +1,18 @@
-* phase detector back end for the trim search
+* mode-ladder phase detector: test toggle, reference leg and the detector back end
+* The reference leg copies a cell's p18 path, so this block takes the cells' own subcircuits.
+.include level_decoder.spice
+.include driver_front.spice
+.include driver_tail.spice
+.include trim_bank.spice
 
-* nand2, input a next to the output
-* Small on purpose, about 2 fF on input a, because the tap gates load the trim nodes.
+.subckt phase_detector clk test sel strobe c7 c6 c5 c4 c3 c2 c1 c0 tap_a tap_b toggle cmp vdrv vss
+xtoggle clk test toggle vdrv vss test_toggle
+xref clk test toggle c7 c6 c5 c4 c3 c2 c1 c0 tap_ref vdrv vss reference_leg
+xcore vdrv vss test sel strobe tap_a tap_b tap_ref cmp detector_core
+.ends phase_detector
+
+* tap gate, input a next to the output
+* Near minimum size, about 2 fF on input a, because it loads a trim node.
 .subckt detector_nand2 a b y vdrv vss
 xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -9,52 +20,78 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.8
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends detector_nand2
 
+* selector first stage, input a next to the output
+* Twice the tap gate, for a fanout near 2 into the matched stage.
+.subckt detector_nand2_select a b y vdrv vss
+xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+.ends detector_nand2_select
+
 * nand2 with split stacks, same delay from a and b
-* Each input sits next to the output in one half stack and next to vss in the other.
+* Each input sits next to the output in one half stack and next to vss in the
+* other. Halves of 1.5 um against a 3 um pmos give equal rise and fall.
 .subckt detector_nand2_matched a b y vdrv vss
-xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna1 y a mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb2 y b mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna2 mid2 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna1 y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnb2 y b mid2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xna2 mid2 a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends detector_nand2_matched
 
+* control inverter, small because its inputs are static
 .subckt detector_inverter a y vdrv vss
 xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends detector_inverter
 
-* static cmos xor, symmetric in a and b
-* Every stack is split in two halves with the order swapped, so swapping a and b
-* maps the circuit onto itself. Sized to drive the filter resistor with edges
-* well under the 72 ps pulse.
+* transmission gate xor, symmetric in a and b
+* Each input is split into a true and a complement copy, each from its own
+* output inverter. The true copy is inverted twice, the complement copy passes an
+* always-on pass gate and one inverter, so the two switch together. A plain xor that inverts its own inputs waits one
+* inverter delay on one edge type, which at 72 ps turns every second pulse
+* into a runt and loses its area.
 .subckt detector_xor a b y vdrv vss
-xia a a_b vdrv vss detector_inverter
-xib b b_b vdrv vss detector_inverter
 
-* pull-down, a equal to b
-xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn3 y b n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn4 n2 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn5 y a_b n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn6 n3 b_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn7 y b_b n4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn8 n4 a_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a, both polarities
+* The first inverter and the pass gate drive one gate each and are sized for the
+* same delay at tt. The 8 um output inverters drive the pass gates below.
+xa_first_p a_first a vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xa_first_n a_first a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xa_pass_n a_pass vdrv a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xa_pass_p a_pass vss a vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xa_true_p a_true a_first vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa_true_n a_true a_first vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xa_inv_p a_inv a_pass vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa_inv_n a_inv a_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* pull-up, a differs from b
-xp1 y a p1 vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 p1 b_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 y b_b p2 vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp4 p2 a vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp5 y b p3 vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp6 p3 a_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp7 y a_b p4 vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp8 p4 b vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* b, both polarities
+xb_first_p b_first b vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb_first_n b_first b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xb_pass_n b_pass vdrv b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xb_pass_p b_pass vss b vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb_true_p b_true b_first vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb_true_n b_true b_first vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb_inv_p b_inv b_pass vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb_inv_n b_inv b_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* output pass gates, b steered by a and a steered by b
+* The drivers above are pmos heavy (8 to 1.5) and so are these gates (3 to 0.5).
+* That evens out the slower pmos turn-on, and the pulse area at 72 ps lands on
+* vdrv times the delay at tt.
+xpass_b_n y a_inv b_true vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpass_b_p y a_true b_true vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpass_binv_n y a_true b_inv vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpass_binv_p y a_inv b_inv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpass_a_n y b_inv a_true vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpass_a_p y b_true a_true vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpass_ainv_n y b_true a_inv vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpass_ainv_p y b_inv a_inv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends detector_xor
 
-.subckt phase_detector vdrv vss test sel strobe tap_a tap_b tap_ref cmp
+.subckt detector_core vdrv vss test sel strobe tap_a tap_b tap_ref cmp
 
 * mode decode
 xtest_inv test test_b vdrv vss detector_inverter
@@ -66,15 +103,15 @@ xgate_b tap_b test gate_b vdrv vss detector_nand2
 xgate_ref tap_ref test gate_ref vdrv vss detector_nand2
 
 * cell selector, sel low picks cell a
-xmux_a gate_a sel_b mux_a vdrv vss detector_nand2
-xmux_b gate_b sel mux_b vdrv vss detector_nand2
+xmux_a gate_a sel_b mux_a vdrv vss detector_nand2_select
+xmux_b gate_b sel mux_b vdrv vss detector_nand2_select
 xmux_out mux_a mux_b picked vdrv vss detector_nand2_matched
 
 * reference copy of the selector
-* The unused input is tied off. Its select is tied to the a side, so the
-* reference sees the same two gates and the same loads as a selected cell.
-xref_a gate_ref vdrv ref_a vdrv vss detector_nand2
-xref_b vss vss ref_b vdrv vss detector_nand2
+* The select is tied to the a side and the unused input is tied off, so the
+* reference passes the same gates and sees the same loads as a selected cell.
+xref_a gate_ref vdrv ref_a vdrv vss detector_nand2_select
+xref_b vss vss ref_b vdrv vss detector_nand2_select
 xref_out ref_a ref_b reference vdrv vss detector_nand2_matched
 
 * wire load, routes to the xor
@@ -84,16 +121,28 @@ cw_reference reference vss 2f
 xxor picked reference xor_out vdrv vss detector_xor
 
 * filter, 500 kOhm and 2 pF for tau = 1 us
-* Minimum width res_high_po, 501.6 um long for 500 kOhm at tt. The mim cap is 31.5 um square.
-xfilter_r xor_out filtered vss sky130_fd_pr__res_high_po w=0.35 l=501.6
+* Ten minimum-width res_high_po legs of 50 kOhm (49.29 um at tt), as laid out.
+* One lumped 500 kOhm device would hang all of its 17 fF poly capacitance on the
+* xor output, and the 72 ps pulses would never reach full swing.
+xfilter1 xor_out filter_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter2 filter_1 filter_2 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter3 filter_2 filter_3 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter4 filter_3 filter_4 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter5 filter_4 filter_5 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter6 filter_5 filter_6 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter7 filter_6 filter_7 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter8 filter_7 filter_8 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter9 filter_8 filter_9 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xfilter10 filter_9 filtered vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+* 31.5 um square for 2.0 pF
 xfilter_c filtered vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cw_filtered filtered vss 5f
 
 * threshold divider, on in test mode only
-* 6 units in series over 23 units in parallel gives 1/139 = 0.00719 of vdrv, about 2 uA.
-* Same unit on both sides, so the ratio holds across corners and the head
-* resistance cancels.
-xdivider_switch divider_top test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Six 150 kOhm units in series over 23 in parallel give 1/139 = 0.00719 of vdrv
+* at about 2 uA. Both sides use the same unit, so the ratio holds over corners
+* and the head resistance cancels. The 4 um switch adds about 0.1 % to the top.
+xdivider_switch divider_top test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdivider_top1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_top2 divider_1 divider_2 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_top3 divider_2 divider_3 vss sky130_fd_pr__res_high_po w=0.35 l=150
@@ -103,7 +152,16 @@ xdivider_top6 divider_5 divider_out vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=23 mult=23
 
 * threshold filter, a copy of the cell filter
-xthreshold_r divider_out threshold vss sky130_fd_pr__res_high_po w=0.35 l=501.6
+xthreshold1 divider_out threshold_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold2 threshold_1 threshold_2 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold3 threshold_2 threshold_3 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold4 threshold_3 threshold_4 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold5 threshold_4 threshold_5 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold6 threshold_5 threshold_6 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold7 threshold_6 threshold_7 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold8 threshold_7 threshold_8 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold9 threshold_8 threshold_9 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
+xthreshold10 threshold_9 threshold vss sky130_fd_pr__res_high_po w=0.35 l=49.29
 xthreshold_c threshold vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cw_threshold threshold vss 5f
 
@@ -113,4 +171,56 @@ xclock_inv clock_b clock vdrv vss detector_inverter
 
 xcomparator vdrv vss clock filtered threshold cmp strongarm_comparator
 
-.ends phase_detector
+.ends detector_core
+
+* reference leg: the p18 path of a cell from its clock branch to its trim node
+.subckt reference_leg clk test toggle c7 c6 c5 c4 c3 c2 c1 c0 trim vdrv vss
+* the cell's own decoder and front, held in test mode
+xdec clk test test toggle toggle toggle on_b18 on_b14 on_b10 on10 on06 vdrv vss level_decoder
+xfront on_b18 on_b14 on_b10 on10 on06 f18 f14 f10p f10n f06 vdrv vss driver_front
+
+* p18 tail with its guard released, into the gate charge of the p18 array
+xtail f18 trim gate vdrv vdrv vss tail_p pm=16 nm=8 wlp=300 wln=240 wlg=320
+xload gate vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 m=1 mult=1
+
+* the cell's bank at its mid code, then the centre bank
+xbank trim vdrv vss vss vss vss trim_bank side=4.5 sw=4
+xcentre trim c7 c6 c5 c4 c3 c2 c1 c0 vss centre_bank
+.ends reference_leg
+
+* 8-bit centre bank in quarter units of the cell's trim LSB
+.subckt centre_bank node c7 c6 c5 c4 c3 c2 c1 c0 vss
+xq0 node x0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=1 mult=1
+xs0 x0 c0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq1 node x1 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=2 mult=2
+xs1 x1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2 node x2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=1 mult=1
+xs2 x2 c2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu3 node x3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=2 mult=2
+xs3 x3 c3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4 node x4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=4 mult=4
+xs4 x4 c4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu5 node x5 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=8 mult=8
+xs5 x5 c5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu6 node x6 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=16 mult=16
+xs6 x6 c6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu7 node x7 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=32 mult=32
+xs7 x7 c7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwnode node vss 20f
+.ends centre_bank
+
+* test toggle: flips on every clock edge in test mode, held low otherwise
+.subckt test_toggle clk test toggle vdrv vss
+xck1 ck_b clk vdrv vss dec_inv
+xck2 ck ck_b vdrv vss dec_inv
+xn d_b test q_b vdrv vss tog_nand2
+xi d d_b vdrv vss dec_inv
+xr d ck ck_b toggle q_b vdrv vss level_flop
+.ends test_toggle
+
+.subckt tog_nand2 y a b vdrv vss
+xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb s1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tog_nand2

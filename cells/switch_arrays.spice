@@ -14,8 +14,10 @@ xp14 pa g14 v14 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=600 mult=600
 xp10 pa g10p v10 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200 mult=200
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tg10 lvt nfet: 6000 um at l=0.35, 3.4 ohm at ss_cold where l=0.15 gives 4.6 ohm
-xn10 pa g10n v10 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=1200 mult=1200
+* tg10 lvt nfet: 8000 um, 3.4 ohm at ss_cold (27.4 kohm um). The short channel's higher
+* threshold costs a third in ohm um, but its gate area per ohm is 43% below l=0.35, so
+* it switches with less gate charge and less charge kicked into the PA pin.
+xn10 pa g10n v10 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1600 mult=1600
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * n06: 600 um, 3.8 ohm at ss_hot (2.3 kohm um), 46 mV at 12 mA

@@ -1,19 +1,18 @@
 * mode-ladder 4-bit trim bank, offset binary (code 8 is mid-range)
-.subckt trim_bank node b3 b2 b1 b0 vss
-
-* unit: 43 fF MIM to a 4 um switch, one LSB on a driver trim node
-xc0 node x0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=1 mult=1
-xs0 x0 b0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 mult=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=2 mult=2
-xs1 x1 b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=4 mult=4
-xs2 x2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=8 mult=8
-xs3 x3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The unit (side, switch width) scales with the penultimate stage, so one code is one LSB.
+.subckt trim_bank node b3 b2 b1 b0 vss side=4.5 sw=4
+xc0 node x0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1 mult=1
+xs0 x0 b0 vss vss sky130_fd_pr__nfet_01v8 w={sw} l=0.15 m=1 mult=1
++ ad={0.29*sw} as={0.29*sw} pd={2*sw+0.58} ps={2*sw+0.58}
+xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=2 mult=2
+xs1 x1 b1 vss vss sky130_fd_pr__nfet_01v8 w={sw} l=0.15 m=2 mult=2
++ ad={0.29*sw} as={0.29*sw} pd={2*sw+0.58} ps={2*sw+0.58}
+xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=4 mult=4
+xs2 x2 b2 vss vss sky130_fd_pr__nfet_01v8 w={sw} l=0.15 m=4 mult=4
++ ad={0.29*sw} as={0.29*sw} pd={2*sw+0.58} ps={2*sw+0.58}
+xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=8 mult=8
+xs3 x3 b3 vss vss sky130_fd_pr__nfet_01v8 w={sw} l=0.15 m=8 mult=8
++ ad={0.29*sw} as={0.29*sw} pd={2*sw+0.58} ps={2*sw+0.58}
 
 * wire load of the bank strap
 cwnode node vss 10f

@@ -1,0 +1,33 @@
+# mode-ladder: benches, tests and sign-off
+
+CONFIG := signoff/mode_ladder.toml
+CORNER ?= tt
+
+.PHONY: all build rtl test switching bench signoff clean
+
+all: build test
+
+build: rtl
+
+# the search core and its model bench, compiled as the trim bench does
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/search.vvp model/search_tb.sv model/detector_model.sv rtl/trim_search.sv
+	verilator --lint-only -Wall rtl/trim_search.sv
+
+test:
+	tclsh tests/run.tcl
+
+# the main job: the switching bench of both cells at one corner
+switching:
+	signoff sim $(CONFIG) switching --corner $(CORNER)
+
+# any one bench: make bench BENCH=drop CORNER=ss_hot
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+# Trim bench characterisation fits on known answers
+source [file join [file dirname [info script]] lib check.tcl]
+source [file join [file dirname [info script]] .. benches trim_fit.tcl]
+
+set work [check::workdir trim_fit]
+file copy -force tests/cases/trim_delays.spice $work
+
+check::case trim_delay_deck {
+    check::ngspice [file join $work trim_delays.spice]
+}
+
+check::case trim_edge_delays {
+    set data [measure::read [file join $work delays.dat]]
+    set delays [trimfit::edge_delays $data node 5e-9 45e-9]
+    check::near "rise delay" [dict get $delays rise] 300 1
+    check::near "fall delay" [dict get $delays fall] 250 1
+}
+
+check::case trim_edge_delays_window {
+    # only the edges at 20 and 30 ns
+    set data [measure::read [file join $work delays.dat]]
+    set delays [trimfit::edge_delays $data node 15e-9 35e-9]
+    check::near "rise delay" [dict get $delays rise] 300 1
+    check::near "fall delay" [dict get $delays fall] 250 1
+}
+
+check::case trim_edge_delays_still_node {
+    set data [measure::read [file join $work delays.dat]]
+    check::fails "a node that never switches" {trimfit::edge_delays $data still 5e-9 45e-9} "does not switch"
+}
+
+check::case trim_edge_delays_one_edge {
+    set data [measure::read [file join $work delays.dat]]
+    check::fails "a window with rising edges only" {trimfit::edge_delays $data node 5e-9 15e-9} "no fall edge"
+}
+
+check::case trim_quadratic {
+    # y = 250 + 6 x + 0.04 x^2 at codes 0, 8 and 15
+    set points {}
+    foreach x {0 8 15} {
+        lappend points [list $x [expr {250 + 6 * $x + 0.04 * $x * $x}]]
+    }
+    lassign [trimfit::quadratic $points] d0 lsb q
+    check::near d0 $d0 250 1e-9
+    check::near lsb $lsb 6 1e-9
+    check::near q $q 0.04 1e-9
+    lassign [trimfit::quadratic [lreverse $points]] d0 lsb q
+    check::near "lsb, points reversed" $lsb 6 1e-9
+}
+
+check::case trim_quadratic_bad {
+    check::fails "two points at one code" {trimfit::quadratic {{0 1} {0 2} {3 4}}} "share an x"
+    check::fails "two points" {trimfit::quadratic {{0 1} {3 4}}} "three points"
+}
+
+# XOR points made from gain 0.9 and selector paths of 10 ps (a) and 25 ps (b)
+proc xor_points {gain path_a path_b} {
+    set points {}
+    foreach {cell path} [list a $path_a b $path_b] {
+        foreach {rise fall} {120 100 300 280 500 470} {
+            set volts [expr {$gain * 1.8 * (($rise - $path) + ($fall - $path)) / 20000.0}]
+            lappend points [list $cell $rise $fall $volts]
+        }
+    }
+    return $points
+}
+
+check::case trim_xor_fit {
+    set fit [trimfit::xor_fit [xor_points 0.9 10 25] 1.8 20000]
+    check::near "XOR gain" [dict get $fit xor_gain] 0.9 1e-6
+    check::near "path a" [dict get $fit sel_a_ps] 10 1e-6
+    check::near "path b" [dict get $fit sel_b_ps] 25 1e-6
+    set fit [trimfit::xor_fit [xor_points 0.9 25 10] 1.8 20000]
+    check::near "path a, swapped" [dict get $fit sel_a_ps] 25 1e-6
+    check::near "path b, swapped" [dict get $fit sel_b_ps] 10 1e-6
+}
+
+check::case trim_xor_fit_bad {
+    check::fails "reference earlier than the cell" {
+        trimfit::xor_fit {{a -20 100 0.01} {a 100 100 0.02} {b 50 50 0.01} {b 60 60 0.012}} 1.8 20000
+    } "not later"
+    check::fails "one point for cell b" {
+        trimfit::xor_fit {{a 20 100 0.01} {a 100 100 0.02} {b 50 50 0.01}} 1.8 20000
+    } "needs two points"
+}
+
+check::case trim_offset {
+    # flips between +1.5 and +3 mV: the comparator needs 2.25 mV more, an offset of -2.25 mV
+    set decisions {{-0.003 0} {-0.0015 0} {0 0} {0.0015 0} {0.003 1} {0.006 1}}
+    check::near "offset" [trimfit::offset $decisions] -0.00225 1e-9
+    check::near "offset, input reversed" [trimfit::offset [lreverse $decisions]] -0.00225 1e-9
+    check::near "offset, negative side" [trimfit::offset {{-0.003 0} {-0.0015 1} {0 1}}] 0.00225 1e-9
+}
+
+check::case trim_offset_bad {
+    check::fails "no flip" {trimfit::offset {{-0.003 0} {0 0} {0.003 0}}} "never changes"
+    check::fails "flip back" {trimfit::offset {{-0.003 0} {0 1} {0.003 0}}} "decides 1"
+    check::fails "garbled decision" {trimfit::offset {{-0.003 0} {0 x}}} "not 0 or 1"
+}
+
+check::summary
