@@ -14,7 +14,7 @@ xf06 on06 f06 vdrv vss front_n s2p=1 s2n=1 weak=1 lweak=0.3
 xs1p s1 in vdrv vdrv sky130_fd_pr__pfet_01v8 w={weak} l={lweak}
 + ad={0.29*weak} as={0.29*weak} pd={2*weak+0.58} ps={2*weak+0.58}
 xs1n s1 in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xs2p out s1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m={s2p} mult={s2p}
+xs2p out s1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m={s2p} mult={s2p}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2n out s1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={s2n} mult={s2n}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -25,10 +25,10 @@ cwout out vss 8f
 * NMOS switch: on rises to make, so the make edge falls at s1
 .subckt front_n in out vdrv vss s2p=4 s2n=2 weak=1 lweak=0.15
 * weak pull-down makes the make edge lag the break by the guard's sense time
-xs1p s1 in vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs1p s1 in vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs1n s1 in vss vss sky130_fd_pr__nfet_01v8 w={weak} l={lweak}
 + ad={0.29*weak} as={0.29*weak} pd={2*weak+0.58} ps={2*weak+0.58}
-xs2p out s1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m={s2p} mult={s2p}
+xs2p out s1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m={s2p} mult={s2p}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2n out s1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={s2n} mult={s2n}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58

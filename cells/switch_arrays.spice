@@ -1,17 +1,19 @@
 * mode-ladder power switch arrays
-* Unit devices are 5 um wide, so the arrays tile in rows and m counts units.
+* Unit devices are 5 um wide, so the arrays tile in rows and m counts units. PMOS switches
+* use l=0.18: at ff_hot l=0.15 leaks 20 nA/um with the PA pin held low and l=0.18 leaks
+* 0.05 nA/um, for 19% more on-resistance.
 .subckt switch_arrays v18 v14 v10 v06 pa g18 g14 g10p g10n g06 vdrv vss
 
-* p18: 2400 um, 1.6 ohm at ss_hot (3.86 kohm um), 58 mV at 36 mA
-xp18 pa g18 v18 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=480 mult=480
+* p18: 2900 um, 1.58 ohm at ss_hot (4.58 kohm um), 57 mV at 36 mA
+xp18 pa g18 v18 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=580 mult=580
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* p14: 3000 um, 2.7 ohm at ss_cold (8.1 kohm um), 72 mV at 26.6 mA
-xp14 pa g14 v14 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=600 mult=600
+* p14: 3600 um, 2.7 ohm at ss_cold (9.6 kohm um), 71 mV at 26.6 mA
+xp14 pa g14 v14 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=720 mult=720
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tg10 pfet: 1000 um, carries most of the current only at the hot corners
-xp10 pa g10p v10 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200 mult=200
+xp10 pa g10p v10 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=200 mult=200
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tg10 lvt nfet: 8000 um, 3.4 ohm at ss_cold (27.4 kohm um). The short channel's higher
