@@ -75,7 +75,7 @@ cla pa_a 0 5p
 rlb pa_b 0 50
 clb pa_b 0 5p
 
-.tran 20p 161n
+.tran 50p 161n
 .control
 set num_threads=1
 run

@@ -13,7 +13,7 @@ namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period_ps 20000.0
     # comparator input differences tried around the threshold, volts
-    variable steps {-0.006 -0.003 -0.0015 0 0.0015 0.003 0.006}
+    variable steps {-0.006 -0.002 0 0.002 0.006}
     variable cpu 0.0
 }
 
@@ -57,7 +57,8 @@ proc trim::netlist {offset} {
         ".include [file join $root cells switching_cell.spice]" \
         [top $offset]]
     lappend lines {
-.param code_a=8 code_b=8 centre=0 test_on=1 strobe_on=0 rforce=1e12 vfilter=0 vthreshold=0
+.param code_a=8 code_b=8 centre=0 test_on=1 clock_on=1 strobe_on=0 rforce=1e12 vfilter=0 vthreshold=0
+.options method=gear klu
 .func bit(c,n) {floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}
 
 * rails: driver rail 0.1 ohm and 1 nF, levels 0.2 ohm and 200 pF a pin
@@ -87,7 +88,7 @@ c06b v06_b 0 200p
 
 * clock, strobe and the level sequence 0 1 2 3 0 2 0 3 1 3 2 1 0 for both cells
 vlog vlogic 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
+vclk clks 0 pulse(0 {vdd*clock_on} 10n 50p 50p 4.95n 10n)
 vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 2n 10n)
 va1 wa1 0 pwl(0 0 45n 0 45.1n 1 65n 1 65.1n 0 75n 0 75.1n 1 85n 1 85.1n 0 95n 0 95.1n 1 105n 1
 + 105.1n 0 115n 0 115.1n 1 135n 1 135.1n 0)
@@ -102,10 +103,10 @@ xba0 sw0 0 0 vlogic vlogic la0 sky130_fd_sc_hd__buf_2
 xbb1 sw1 0 0 vlogic vlogic lb1 sky130_fd_sc_hd__buf_2
 xbb0 sw0 0 0 vlogic vlogic lb0 sky130_fd_sc_hd__buf_2
 
-* static pins; sel moves from cell a to cell b at 55 ns
+* static pins; sel moves from cell a to cell b at 40 ns
 ven en 0 {vdd}
 vtest test 0 {vdd*test_on}
-vsel sel 0 pwl(0 0 55n 0 55.1n {vdd})
+vsel sel 0 pwl(0 0 40n 0 40.1n {vdd})
 vta3 ta3 0 {vdd*bit(code_a,3)}
 vta2 ta2 0 {vdd*bit(code_a,2)}
 vta1 ta1 0 {vdd*bit(code_a,1)}
@@ -172,21 +173,42 @@ proc trim::session {name offset control} {
     return $text
 }
 
-proc trim::tran {name} {
-    return "reset\ntran 20p $name"
+proc trim::tran {length} {
+    return "reset\ntran 50p $length"
 }
 
-# Codes, centres and sel of the three characterisation runs
-proc trim::characterise {offset} {
+# Test-mode runs at the given codes and centres, writing taps and the XOR output
+proc trim::toggle_runs {prefix runs length} {
     set control ""
-    foreach {run code centre} {0 0 0 1 8 128 2 15 255} {
+    foreach {run code centre} $runs {
         append control "alterparam code_a=$code\nalterparam code_b=$code\nalterparam centre=$centre\n"
-        append control "alterparam test_on=1\n[tran 80n]\n"
+        append control "alterparam test_on=1\n[tran $length]\n"
         append control "let tap_ref = v(xdut.xpd.tap_ref)\nlet xor = v(xdut.xpd.xcore.xor_out)\n"
-        append control "wrdata char$run.dat clk vdrv xdut.tap_a xdut.tap_b tap_ref xor\n"
+        append control "wrdata $prefix$run.dat clk vdrv xdut.tap_a xdut.tap_b tap_ref xor\n"
         append control "let threshold$run = v(xdut.xpd.xcore.threshold)\nprint threshold${run}\[0\]\n"
     }
     return $control
+}
+
+# Centre whose reference meets cell a at code 8 with the given rise plus fall delay
+proc trim::centre_for {params target} {
+    set best 0
+    set error Inf
+    for {set centre 0} {$centre < 256} {incr centre} {
+        set total 0.0
+        foreach edge {rise fall} {
+            set reference [expr {[dict get $params ref_${edge}_d0] + [dict get $params ref_${edge}_unit] * $centre
+                                 + [dict get $params ref_${edge}_q] * $centre * $centre}]
+            set cell [expr {[dict get $params cell_a_${edge}_d0] + [dict get $params cell_a_${edge}_lsb] * 8
+                            + [dict get $params cell_a_${edge}_q] * 64}]
+            set total [expr {$total + $reference - $cell}]
+        }
+        if {abs($total - $target) < $error} {
+            set error [expr {abs($total - $target)}]
+            set best $centre
+        }
+    }
+    return $best
 }
 
 proc trim::data {file columns} {
@@ -226,47 +248,60 @@ proc trim::run {} {
         set offset $env(TRIM_CLOCK_OFFSET)
     }
 
-    # delays against code, XOR averages through both selector paths
-    set log [session characterise $offset [characterise $offset]]
+    # delays against code and centre
+    set runs {0 0 0 1 8 128 2 15 255}
+    set log [session characterise $offset [toggle_runs char $runs 52n]]
     if {![regexp {threshold1\[0\]\s*=\s*([-+0-9.eE]+)} $log -> threshold]} {
         error "no threshold in the characterisation log"
     }
     set columns {time clk vdrv xdut.tap_a xdut.tap_b tap_ref xor}
-    set cells {}
-    set reference {}
-    set xor_points {}
-    foreach {run code centre} {0 0 0 1 8 128 2 15 255} {
+    foreach {run code centre} $runs {
         set data [data char$run.dat $columns]
         foreach node {tap_a tap_b tap_ref} {
-            set delays($run,$node) [trimfit::edge_delays $data $node 25e-9 80e-9]
-        }
-        foreach cell {a b} {
+            set delays [trimfit::edge_delays $data $node 15e-9 52e-9]
             foreach edge {rise fall} {
-                lappend cells($cell,$edge) [list $code [dict get $delays($run,tap_$cell) $edge]]
+                lappend points($node,$edge) [list [expr {$node eq "tap_ref" ? $centre : $code}] \
+                                                 [dict get $delays $edge]]
             }
         }
+    }
+    set params [dict create vdrv $vdd period_ps $period_ps tau_ns 1000 xor_offset_v 0 \
+                    threshold_v $threshold noise_v 0.0003 seed $seed]
+    foreach {node name} {tap_a cell_a tap_b cell_b tap_ref ref} {
         foreach edge {rise fall} {
-            lappend reference($edge) [list $centre [dict get $delays($run,tap_ref) $edge]]
-        }
-        # sel is on cell a for the period from 30 ns, on cell b from 60 ns
-        foreach {cell start} {a 30e-9 b 60e-9} {
-            set rise [expr {[dict get $delays($run,tap_ref) rise] - [dict get $delays($run,tap_$cell) rise]}]
-            set fall [expr {[dict get $delays($run,tap_ref) fall] - [dict get $delays($run,tap_$cell) fall]}]
-            set volts [average $data xor $start [expr {$start + 20e-9}]]
-            lappend xor_points [list $cell $rise $fall $volts]
+            lassign [trimfit::quadratic $points($node,$edge)] d0 slope q
+            dict set params ${name}_${edge}_d0 $d0
+            dict set params ${name}_${edge}_[expr {$node eq "tap_ref" ? "unit" : "lsb"}] $slope
+            dict set params ${name}_${edge}_q $q
         }
     }
 
-    # comparator decisions around the threshold, inputs held by the testbench
-    set control ""
+    # XOR averages near the lock point through both selector paths, then the
+    # comparator's decisions with its inputs held around the threshold
+    set runs [list 3 8 [centre_for $params 100] 4 8 [centre_for $params 200]]
+    set control [toggle_runs xor $runs 66n]
     set k 0
     foreach step $steps {
-        append control "alterparam test_on=1\nalterparam strobe_on=1\nalterparam rforce=1k\n"
+        append control "alterparam test_on=1\nalterparam clock_on=0\nalterparam strobe_on=1\nalterparam rforce=1k\n"
         append control "alterparam vthreshold=$threshold\nalterparam vfilter=[expr {$threshold + $step}]\n"
-        append control "[tran 36n]\nmeas tran decision$k find v(cmp) at=35n\n"
+        append control "[tran 26n]\nmeas tran decision$k find v(cmp) at=25n\n"
         incr k
     }
-    set log [session comparator $offset $control]
+    set log [session detector $offset $control]
+    set xor_points {}
+    foreach {run code centre} $runs {
+        set data [data xor$run.dat $columns]
+        foreach node {tap_a tap_b tap_ref} {
+            set measured($node) [trimfit::edge_delays $data $node 15e-9 66e-9]
+        }
+        # sel is on cell a from 20 to 40 ns and on cell b from 40 ns; the window of cell b
+        # starts at 45 ns to leave out the selector's own glitch as sel changes
+        foreach {cell start} {a 20e-9 b 45e-9} {
+            set rise [expr {[dict get $measured(tap_ref) rise] - [dict get $measured(tap_$cell) rise]}]
+            set fall [expr {[dict get $measured(tap_ref) fall] - [dict get $measured(tap_$cell) fall]}]
+            lappend xor_points [list $cell $rise $fall [average $data xor $start [expr {$start + 20e-9}]]]
+        }
+    }
     set decisions {}
     set k 0
     foreach step $steps {
@@ -276,25 +311,7 @@ proc trim::run {} {
         lappend decisions [list $step [expr {$level > $vdd / 2.0}]]
         incr k
     }
-
-    # model parameters
-    set params [dict create vdrv $vdd period_ps $period_ps tau_ns 1000 xor_offset_v 0 \
-                    threshold_v $threshold noise_v 0.0003 seed $seed]
     dict set params offset_v [trimfit::offset $decisions]
-    foreach cell {a b} {
-        foreach edge {rise fall} {
-            lassign [trimfit::quadratic $cells($cell,$edge)] d0 lsb q
-            dict set params cell_${cell}_${edge}_d0 $d0
-            dict set params cell_${cell}_${edge}_lsb $lsb
-            dict set params cell_${cell}_${edge}_q $q
-        }
-    }
-    foreach edge {rise fall} {
-        lassign [trimfit::quadratic $reference($edge)] d0 unit q
-        dict set params ref_${edge}_d0 $d0
-        dict set params ref_${edge}_unit $unit
-        dict set params ref_${edge}_q $q
-    }
     set params [dict merge $params [trimfit::xor_fit $xor_points $vdd $period_ps]]
     set paramfile [file join $dir model.txt]
     set handle [open $paramfile w]
@@ -313,8 +330,9 @@ proc trim::run {} {
     # skew of all twelve transitions before and after trim
     set control ""
     foreach {name a b} [list before 8 8 after $code_a $code_b] {
-        append control "alterparam test_on=0\nalterparam code_a=$a\nalterparam code_b=$b\n"
-        append control "[tran 160n]\n"
+        append control "alterparam test_on=0\nalterparam clock_on=1\nalterparam strobe_on=0\nalterparam rforce=1e12\n"
+        append control "alterparam code_a=$a\nalterparam code_b=$b\n"
+        append control "[tran 162n]\n"
         append control "let a_w1 = v(la1)\nlet a_w0 = v(la0)\nlet b_w1 = v(lb1)\nlet b_w0 = v(lb0)\n"
         append control "wrdata skew_$name.dat clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0\n"
     }

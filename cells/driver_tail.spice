@@ -1,8 +1,9 @@
 * mode-ladder driver tails: last two stages and the off-sense guard
 
 * PMOS switch gate: make pulls the gate low through the guard
-.subckt tail_p in trim gate rel vdrv vss pm=16 nm=8 wlp=300 wln=200 wlg=260
-* penultimate stage; its bank unit scales with it, so every tail steps alike
+.subckt tail_p in trim gate rel vdrv vss pm=16 nm=5 wlp=300 wln=240 wlg=320
+* penultimate stage; its bank unit scales with it, so every tail steps alike. P is near
+* three times N, so the bank steps the rising and falling trim edges alike.
 xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m={pm} mult={pm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
@@ -19,7 +20,7 @@ cwtrim trim vss 15f
 .ends tail_p
 
 * NMOS switch gate: make pulls the gate high through the guard
-.subckt tail_n in trim gate rel_b vdrv vss pm=16 nm=8 wln=120 wlp=240 wlg=320
+.subckt tail_n in trim gate rel_b vdrv vss pm=16 nm=6 wln=120 wlp=240 wlg=320
 xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m={pm} mult={pm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}

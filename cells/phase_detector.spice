@@ -180,32 +180,32 @@ xdec clk test test toggle toggle toggle on_b18 on_b14 on_b10 on10 on06 vdrv vss 
 xfront on_b18 on_b14 on_b10 on10 on06 f18 f14 f10p f10n f06 vdrv vss driver_front
 
 * p18 tail with its guard released, into the gate charge of the p18 array
-xtail f18 trim gate vdrv vdrv vss tail_p pm=16 nm=8 wlp=300 wln=240 wlg=320
+xtail f18 trim gate vdrv vdrv vss tail_p pm=16 nm=5 wlp=300 wln=240 wlg=320
 xload gate vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 m=1 mult=1
 
 * the cell's bank at its mid code, then the centre bank
-xbank trim vdrv vss vss vss vss trim_bank side=4.5 sw=4
+xbank trim vdrv vss vss vss vss trim_bank side=5.6 sw=6.2
 xcentre trim c7 c6 c5 c4 c3 c2 c1 c0 vss centre_bank
 .ends reference_leg
 
 * 8-bit centre bank in quarter units of the cell's trim LSB
 .subckt centre_bank node c7 c6 c5 c4 c3 c2 c1 c0 vss
-xq0 node x0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=1 mult=1
-xs0 x0 c0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq1 node x1 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=2 mult=2
-xs1 x1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2 node x2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=1 mult=1
-xs2 x2 c2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xu3 node x3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=2 mult=2
-xs3 x3 c3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xu4 node x4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=4 mult=4
-xs4 x4 c4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xu5 node x5 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=8 mult=8
-xs5 x5 c5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xu6 node x6 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=16 mult=16
-xs6 x6 c6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xu7 node x7 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=32 mult=32
-xs7 x7 c7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq0 node x0 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1 mult=1
+xs0 x0 c0 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.45 as=0.45 pd=4.28 ps=4.28
+xq1 node x1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2 mult=2
+xs1 x1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 m=2 mult=2 ad=0.45 as=0.45 pd=4.28 ps=4.28
+xu2 node x2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m=1 mult=1
+xs2 x2 c2 vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xu3 node x3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m=2 mult=2
+xs3 x3 c3 vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 m=2 mult=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xu4 node x4 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m=4 mult=4
+xs4 x4 c4 vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 m=4 mult=4 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xu5 node x5 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m=8 mult=8
+xs5 x5 c5 vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 m=8 mult=8 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xu6 node x6 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m=16 mult=16
+xs6 x6 c6 vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 m=16 mult=16 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xu7 node x7 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m=32 mult=32
+xs7 x7 c7 vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 m=32 mult=32 ad=1.8 as=1.8 pd=12.98 ps=12.98
 cwnode node vss 20f
 .ends centre_bank
 

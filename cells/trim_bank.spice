@@ -1,6 +1,6 @@
 * mode-ladder 4-bit trim bank, offset binary (code 8 is mid-range)
 * The unit (side, switch width) scales with the penultimate stage, so one code is one LSB.
-.subckt trim_bank node b3 b2 b1 b0 vss side=4.5 sw=4
+.subckt trim_bank node b3 b2 b1 b0 vss side=5.6 sw=6.2
 xc0 node x0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1 mult=1
 xs0 x0 b0 vss vss sky130_fd_pr__nfet_01v8 w={sw} l=0.15 m=1 mult=1
 + ad={0.29*sw} as={0.29*sw} pd={2*sw+0.58} ps={2*sw+0.58}

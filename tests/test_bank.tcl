@@ -1,0 +1,93 @@
+# Trim bank steps at tt: one cell in test mode, the code stepped every toggle period
+source [file join [file dirname [info script]] lib check.tcl]
+source [file join [file dirname [info script]] lib kit.tcl]
+source [file join [file dirname [info script]] .. benches trim_fit.tcl]
+
+set work [check::workdir bank]
+set root [pwd]
+
+# code k is set at 40k+25 ns and measured on the clock edges at 40k+50 and 40k+60 ns, after
+# the floating plates of units just switched off have settled
+proc code_pwl {bit} {
+    set points "0 0"
+    set previous 0
+    for {set code 0} {$code < 16} {incr code} {
+        set value [expr {($code >> $bit) & 1}]
+        if {$value != $previous} {
+            set t [expr {40 * $code + 25}]
+            append points " ${t}n [expr {$previous * 1.8}] [expr {$t}].1n [expr {$value * 1.8}]"
+            set previous $value
+        }
+    }
+    return "pwl($points)"
+}
+
+set deck [file join $work bank.spice]
+set handle [open $deck w]
+puts $handle "trim bank steps\n[kit::header tt]\n[kit::stdcells]"
+foreach cell {level_decoder driver_front switch_core switching_cell} {
+    puts $handle ".include [file join $root cells $cell.spice]"
+}
+puts $handle ".options method=gear klu"
+puts $handle "vb3 b3 0 [code_pwl 3]\nvb2 b2 0 [code_pwl 2]\nvb1 b1 0 [code_pwl 1]\nvb0 b0 0 [code_pwl 0]"
+puts $handle {
+vdrv vdrv 0 1.8
+v18 v18 0 1.8
+v14 v14 0 1.4
+v10 v10 0 1.0
+v06 v06 0 0.6
+vclk clks 0 pulse(0 1.8 10n 50p 50p 4.95n 10n)
+vtog togs 0 pulse(0 1.8 15n 50p 50p 9.95n 20n)
+xbc clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_8
+xbt togs 0 0 vdrv vdrv toggle sky130_fd_sc_hd__buf_2
+ven en 0 1.8
+vtest test 0 1.8
+vlo lo 0 0
+xcell clk en test toggle lo lo b3 b2 b1 b0 v18 v14 v10 v06 pa tap vdrv 0 switching_cell
+ctap tap 0 2f
+rl pa 0 50
+cl pa 0 5p
+.tran 20p 672n
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata bank.dat clk vdrv tap
+.endc
+.end}
+close $handle
+
+set steps {}
+check::case bank_run {
+    check::ngspice $deck
+}
+
+check::case bank_steps_monotonic {
+    set data [measure::read [file join $work bank.dat] {time clk vdrv tap}]
+    set previous {}
+    set rises {}
+    set falls {}
+    for {set code 0} {$code < 16} {incr code} {
+        set start [expr {(40 * $code + 49) * 1e-9}]
+        set delays [trimfit::edge_delays $data tap $start [expr {$start + 12e-9}]]
+        lappend rises [dict get $delays rise]
+        lappend falls [dict get $delays fall]
+    }
+    foreach edge {rise fall} {
+        set values [set ${edge}s]
+        set steps {}
+        foreach a [lrange $values 0 end-1] b [lrange $values 1 end] {
+            lappend steps [expr {$b - $a}]
+        }
+        set mean [expr {([lindex $values end] - [lindex $values 0]) / 15.0}]
+        puts "bank $edge: [format %.2f $mean] ps a code, steps [lmap s $steps {format %.1f $s}]"
+        foreach step $steps {
+            check::true {$step > 0} "$edge delay falls by [format %.2f [expr {-$step}]] ps between codes"
+        }
+        check::near "$edge step" $mean 6.0 1.0
+    }
+}
+
+check::summary
