@@ -86,14 +86,18 @@ c14b v14_b 0 200p
 c10b v10_b 0 200p
 c06b v06_b 0 200p
 
-* clock, strobe and the level sequence 0 1 2 3 0 2 0 3 1 3 2 1 0 for both cells
+* clock, strobe and the level words of both cells: 0 1 2 3 0 to exercise every driver once,
+* then the measured sequence 0 1 2 3 0 2 0 3 1 3 2 1 0 from the edge at 70 ns. The first
+* edge of each driver after the operating point is left out, because the floating plates
+* of its off bank units start away from their switching level.
 vlog vlogic 0 {vdd}
 vclk clks 0 pulse(0 {vdd*clock_on} 10n 50p 50p 4.95n 10n)
 vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 2n 10n)
-va1 wa1 0 pwl(0 0 45n 0 45.1n 1 65n 1 65.1n 0 75n 0 75.1n 1 85n 1 85.1n 0 95n 0 95.1n 1 105n 1
-+ 105.1n 0 115n 0 115.1n 1 135n 1 135.1n 0)
-va0 wa0 0 pwl(0 0 35n 0 35.1n 1 45n 1 45.1n 0 55n 0 55.1n 1 65n 1 65.1n 0 95n 0 95.1n 1 125n 1
-+ 125.1n 0 135n 0 135.1n 1 145n 1 145.1n 0)
+va1 wa1 0 pwl(0 0 35n 0 35.1n 1 55n 1 55.1n 0 85n 0 85.1n 1 105n 1 105.1n 0 115n 0 115.1n 1 125n
++ 1 125.1n 0 135n 0 135.1n 1 145n 1 145.1n 0 155n 0 155.1n 1 175n 1 175.1n 0)
+va0 wa0 0 pwl(0 0 25n 0 25.1n 1 35n 1 35.1n 0 45n 0 45.1n 1 55n 1 55.1n 0 75n 0 75.1n 1 85n 1
++ 85.1n 0 95n 0 95.1n 1 105n 1 105.1n 0 135n 0 135.1n 1 165n 1 165.1n 0 175n 0 175.1n 1 185n 1
++ 185.1n 0)
 bw1 sw1 0 v=v(wa1)*v(vlogic)
 bw0 sw0 0 v=v(wa0)*v(vlogic)
 xbclk clks 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_8
@@ -222,6 +226,16 @@ proc trim::data {file columns} {
     return $data
 }
 
+# Rows of the data from time start on
+proc trim::after {data start} {
+    set first [lsearch -sorted -real -bisect [measure::column $data time] $start]
+    set result {}
+    dict for {name values} $data {
+        dict set result $name [lrange $values [expr {max($first, 0)}] end]
+    }
+    return $result
+}
+
 # Average of a column over a window, trapezoids
 proc trim::average {data name start end} {
     set times [measure::column $data time]
@@ -332,14 +346,14 @@ proc trim::run {} {
     foreach {name a b} [list before 8 8 after $code_a $code_b] {
         append control "alterparam test_on=0\nalterparam clock_on=1\nalterparam strobe_on=0\nalterparam rforce=1e12\n"
         append control "alterparam code_a=$a\nalterparam code_b=$b\n"
-        append control "[tran 162n]\n"
+        append control "[tran 202n]\n"
         append control "let a_w1 = v(la1)\nlet a_w0 = v(la0)\nlet b_w1 = v(lb1)\nlet b_w0 = v(lb0)\n"
         append control "wrdata skew_$name.dat clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0\n"
     }
     session skew $offset $control
     foreach name {before after} {
         set data [measure::read [file join $dir skew_$name.dat] {time clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0}]
-        set result($name) [skew::offsets $data]
+        set result($name) [skew::offsets [after $data 65e-9]]
         puts "skew $name, t_b - t_a per transition in ps: [lmap v [dict get $result($name) skews] {format %.1f $v}]"
     }
 

@@ -12,33 +12,28 @@ xcore vdrv vss test sel strobe tap_a tap_b tap_ref cmp detector_core
 .ends phase_detector
 
 * tap gate, input a next to the output
-* Near minimum size, about 2 fF on input a, because it loads a trim node.
-.subckt detector_nand2 a b y vdrv vss
-xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-.ends detector_nand2
+* About 11 fF on input a, 1% of a trim node. Its delay mismatch adds straight to the
+* detector's, so the devices are about five times minimum area.
+.subckt detector_nand3 a b c y vdrv vss
+xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpc y c vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+.ends detector_nand3
 
-* selector first stage, input a next to the output
-* Twice the tap gate, for a fanout near 2 into the matched stage.
-.subckt detector_nand2_select a b y vdrv vss
-xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-.ends detector_nand2_select
 
 * nand2 with split stacks, same delay from a and b
 * Each input sits next to the output in one half stack and next to vss in the
 * other. Halves of 1.5 um against a 3 um pmos give equal rise and fall.
 .subckt detector_nand2_matched a b y vdrv vss
-xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna1 y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnb2 y b mid2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xna2 mid2 a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xna1 y a mid1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb2 y b mid2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna2 mid2 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends detector_nand2_matched
 
 * control inverter, small because its inputs are static
@@ -97,22 +92,16 @@ xpass_ainv_p y b_inv a_inv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 xtest_inv test test_b vdrv vss detector_inverter
 xsel_inv sel sel_b vdrv vss detector_inverter
 
-* tap gates, identical
-xgate_a tap_a test gate_a vdrv vss detector_nand2
-xgate_b tap_b test gate_b vdrv vss detector_nand2
-xgate_ref tap_ref test gate_ref vdrv vss detector_nand2
+* tap gates, identical, with the cell select in them
+* The unselected cell toggles too in test mode. Gating it at its own tap gate keeps
+* its edges out of the selected path.
+xgate_a tap_a test sel_b gate_a vdrv vss detector_nand3
+xgate_b tap_b test sel gate_b vdrv vss detector_nand3
+xgate_ref tap_ref test vdrv gate_ref vdrv vss detector_nand3
 
-* cell selector, sel low picks cell a
-xmux_a gate_a sel_b mux_a vdrv vss detector_nand2_select
-xmux_b gate_b sel mux_b vdrv vss detector_nand2_select
-xmux_out mux_a mux_b picked vdrv vss detector_nand2_matched
-
-* reference copy of the selector
-* The select is tied to the a side and the unused input is tied off, so the
-* reference passes the same gates and sees the same loads as a selected cell.
-xref_a gate_ref vdrv ref_a vdrv vss detector_nand2_select
-xref_b vss vss ref_b vdrv vss detector_nand2_select
-xref_out ref_a ref_b reference vdrv vss detector_nand2_matched
+* cell selector, sel low picks cell a, and its reference copy
+xpick gate_a gate_b picked vdrv vss detector_nand2_matched
+xref gate_ref vdrv reference vdrv vss detector_nand2_matched
 
 * wire load, routes to the xor
 cw_picked picked vss 2f
@@ -166,7 +155,7 @@ xthreshold_c threshold vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cw_threshold threshold vss 5f
 
 * comparator clock, strobe and test
-xclock_nand strobe test clock_b vdrv vss detector_nand2
+xclock_nand strobe test vdrv clock_b vdrv vss detector_nand3
 xclock_inv clock_b clock vdrv vss detector_inverter
 
 xcomparator vdrv vss clock filtered threshold cmp strongarm_comparator

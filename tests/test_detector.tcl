@@ -84,10 +84,10 @@ meas tran filtered_start find v(xdut.filtered) at=21n
 meas tran filtered_end find v(xdut.filtered) at=81n
 meas tran threshold_start find v(xdut.threshold) at=21n
 meas tran threshold_end find v(xdut.threshold) at=81n
-meas tran cell_rise trig v($tap) val=$half rise=2 targ v(xdut.picked) val=$half fall=2
-meas tran cell_fall trig v($tap) val=$half fall=2 targ v(xdut.picked) val=$half rise=2
-meas tran ref_rise trig v(tap_ref) val=$half rise=2 targ v(xdut.reference) val=$half fall=2
-meas tran ref_fall trig v(tap_ref) val=$half fall=2 targ v(xdut.reference) val=$half rise=2
+meas tran cell_rise trig v($tap) val=$half rise=2 targ v(xdut.picked) val=$half rise=2
+meas tran cell_fall trig v($tap) val=$half fall=2 targ v(xdut.picked) val=$half fall=2
+meas tran ref_rise trig v(tap_ref) val=$half rise=2 targ v(xdut.reference) val=$half rise=2
+meas tran ref_fall trig v(tap_ref) val=$half fall=2 targ v(xdut.reference) val=$half fall=2
 print xor_average cmp_level filtered_start filtered_end threshold_start threshold_end
 print cell_rise cell_fall ref_rise ref_fall
 .endc

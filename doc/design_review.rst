@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. Each finding is listed
+with the case that breaks it, how serious it is, what we changed, and the test or bench
+run that covers it. "None yet" means no run in the project shows the fix so far.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Make waited for the whole new driver after the old gate was sensed off, so a
+       1.4 to 1.8 V step drooped to 0.47 V at tt.
+     - serious
+     - Make and break leave the decoder together, the make path is slower, and an
+       off-sense guard in the last stage holds a make until every other gate is past
+       its sense point.
+     - Switching bench: dead_time_ps, droop_pct, guard_margin_ps, cross_charge_pc.
+       At tt only so far; droop and guard margin miss the budget (see the failure note
+       on the guard path).
+   * - DR-2
+     - A bank on every driver doubled the step of an up-step when break had to finish
+       before make.
+     - serious
+     - Make and break now run in parallel, so banks on all trim nodes move every edge by
+       one step. One code drives all five banks.
+     - ``tests/test_bank.tcl``: p18 trim node monotonic over all 16 codes at tt,
+       6.1 ps a code rising and 5.7 ps falling.
+   * - DR-3
+     - The detector nulls rise plus fall only, and the other drivers are not sensed.
+     - serious
+     - Skew after trim is taken over all 12 transitions. Untrimmed mismatch is met by
+       sizing.
+     - Trim bench, every corner and sample. The 100-sample make target is not built yet.
+   * - DR-4
+     - The lock point ran out of the code range at ff with comparator offset.
+     - serious
+     - Centre bank searched first with cell a at code 8, ``clipped`` output, PMOS-input
+       StrongARM. The centre bank is now 8 bits of quarter steps (see R2-4).
+     - ``tests/test_search.tcl`` with offsets of +5 and -5 mV in both cell orders; trim
+       bench prints centre and codes and fails when clipped.
+   * - DR-5
+     - The reference lacked the n06 break that precedes the cell's p18 make.
+     - serious
+     - The guard sits after the trim node and the reference copies the p18 path with the
+       guard released.
+     - Trim bench. The guard margin is negative in the first cut, so the output make
+       edge is set by the guard and not by the trim node (see the failure note).
+   * - DR-6
+     - An NMOS comparator pair is cut off at 13 mV.
+     - serious
+     - PMOS-input StrongARM.
+     - ``tests/test_comparator.tcl``: +-0.5 mV at 5, 13 and 25 mV at tt, ss_cold and
+       ff_hot, and a ``.noise`` estimate.
+   * - DR-7
+     - Gating the register clock with en delayed wake-up past 10 ns.
+     - serious
+     - The register loads on every clock edge and en only forces the makes off.
+     - Wake bench, en raised at three clock phases.
+   * - DR-8
+     - The standby row depended on an unstated stopped clock.
+     - moderate
+     - The row is measured with the clock stopped, and the clocked current is reported.
+     - Standby bench: current_ua and clocked_current_ua.
+   * - DR-9
+     - tg10 is near threshold at ss_cold.
+     - serious
+     - tg10 sized at ss_cold. The lvt nfet uses l=0.15, which has a higher threshold but
+       43% less gate area per ohm than l=0.35 at ss_cold.
+     - Switching bench level error (tt so far), power bench at tt, standby at ff_hot.
+   * - DR-10
+     - CI time was understated.
+     - moderate
+     - 32-symbol de Bruijn sequence for power, 13 symbols for switching.
+     - ``.ci/run`` prints each bench's CPU time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - A bank on the p18 trim node alone cannot align the transitions that use other
+       switches, so a 30 ps late clock on one cell stays 30 ps late on 0 to 1.
+     - serious
+     - A bank on the penultimate node of every driver, one code, units scaled with each
+       penultimate stage.
+     - Trim bench skew over all 12 transitions; trim test with 30 ps on one cell's clock
+       in both orders.
+   * - R2-2
+     - Test mode bypassed the level register, so a late clock branch was never seen.
+     - serious
+     - The toggle enters both cells' level registers through their data inputs, and the
+       reference leg starts with a copy of the decoder and its clock branch.
+     - Trim test with 30 ps on one cell's clock input, both orders.
+   * - R2-3
+     - Nothing checked the selector, XOR, filter or comparator on transistors.
+     - serious
+     - The trim bench runs the XOR average through both selector paths near the lock
+       point and the comparator's decisions around the threshold on transistors with the
+       sample's mismatch, and fits the model to them.
+     - Trim bench. The filter time constant is not fitted.
+   * - R2-4
+     - The 4-bit centre bank could not reach lock at ff with 3 sigma offset.
+     - serious
+     - The centre bank has 8 bits of quarter steps (64 LSB), with no fixed units, and the
+       trim bench fails when clipped is raised.
+     - Trim bench at every corner.
+   * - R2-5
+     - Two separate truncations at a 10 ps step use up the skew budget at ss.
+     - serious
+     - After cell a, the reference is re-centred on it in quarter steps and moved half an
+       LSB later, so cell b rounds to the nearest code.
+     - ``search_recentre_rounds`` in ``tests/test_search.tcl``.
+   * - R2-6
+     - Waking with a stale register drives the wrong level.
+     - serious
+     - The clock must load the wanted word before en rises. The wake bench starts from
+       standby with the clock stopped and follows that order.
+     - Wake bench.
