@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # Trim bench: characterise both cells and the reference on transistors, fit the
 # detector model, run the search on it in Icarus, then measure the skew of all
-# twelve transitions on transistors at the codes it found. Every ngspice run of a
-# sample uses one netlist, so the seed gives the same mismatch draw in each.
+# twelve transitions on transistors at the codes it found. The sessions of a sample
+# differ only in source values, so the seed gives the same mismatch draw in each.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here trim_fit.tcl]
 source [file join $here skew.tcl]
 source [file join $here .. model search.tcl]
+source [file join $here words.tcl]
 
 namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -47,20 +48,46 @@ proc trim::top {offset} {
     return $text
 }
 
-# The netlist every run of the sample shares
-proc trim::netlist {offset} {
+# Level words of both cells: 0 1 2 3 0 to exercise every driver once, then the measured
+# sequence 0 1 2 3 0 2 0 3 1 3 2 1 0; the whole run twice, the second from 200 ns
+proc trim::words {} {
+    set sequence {0 0 1 2 3 0 0 1 2 3 0 2 0 3 1 3 2 1 0 0}
+    return [words_pwl a 5 10 [concat $sequence $sequence]]
+}
+
+# Settings a session may change; codes and centres come in three time segments
+proc trim::defaults {} {
+    return [dict create code_a0 8 code_a1 8 code_a2 8 code_b0 8 code_b1 8 code_b2 8 \
+                centre0 0 centre1 0 centre2 0 first 50n second 100n test_on 1 clock_on 1 \
+                strobe_on 0 rforce 1e12 vthreshold 0]
+}
+
+proc trim::segments {name bit} {
+    set low "{vdd*bit(${name}0,$bit)}"
+    set middle "{vdd*bit(${name}1,$bit)}"
+    set high "{vdd*bit(${name}2,$bit)}"
+    return "pwl(0 $low {first} $low {first+0.1n} $middle {second} $middle {second+0.1n} $high)"
+}
+
+# The netlist of one session. The settings only change source values, so every
+# session of a sample draws the same mismatch.
+proc trim::netlist {offset settings} {
     variable root
+    variable steps
+    set settings [dict merge [defaults] $settings]
     set lines [list "mode-ladder trim bench" \
         ".include [setting SIGNOFF_HEADER]" \
         ".include [setting SIGNOFF_NETLIST]" \
         ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
         ".include [file join $root cells switching_cell.spice]" \
         [top $offset]]
+    set parameters ".param"
+    dict for {name value} $settings {
+        append parameters " $name=$value"
+    }
+    lappend lines $parameters ".options method=gear klu" \
+        ".func bit(c,n) {floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}"
     lappend lines {
-.param code_a=8 code_b=8 centre=0 test_on=1 clock_on=1 strobe_on=0 rforce=1e12 vfilter=0 vthreshold=0
-.options method=gear klu
-.func bit(c,n) {floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}
-
 * rails: driver rail 0.1 ohm and 1 nF, levels 0.2 ohm and 200 pF a pin
 vdrvs rdrv 0 {vdd}
 rdrv rdrv vdrv 0.1
@@ -86,19 +113,12 @@ c14b v14_b 0 200p
 c10b v10_b 0 200p
 c06b v06_b 0 200p
 
-* clock, strobe and the level words of both cells: 0 1 2 3 0 to exercise every driver once,
-* then the measured sequence 0 1 2 3 0 2 0 3 1 3 2 1 0 from the edge at 70 ns. The first
-* edge of each driver after the operating point is left out, because the floating plates
-* of its off bank units start away from their switching level.
+* clock, strobe and level words through kit buffers
 vlog vlogic 0 {vdd}
 vclk clks 0 pulse(0 {vdd*clock_on} 10n 50p 50p 4.95n 10n)
-vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 2n 10n)
-va1 wa1 0 pwl(0 0 35n 0 35.1n 1 55n 1 55.1n 0 85n 0 85.1n 1 105n 1 105.1n 0 115n 0 115.1n 1 125n
-+ 1 125.1n 0 135n 0 135.1n 1 145n 1 145.1n 0 155n 0 155.1n 1 175n 1 175.1n 0)
-va0 wa0 0 pwl(0 0 25n 0 25.1n 1 35n 1 35.1n 0 45n 0 45.1n 1 55n 1 55.1n 0 75n 0 75.1n 1 85n 1
-+ 85.1n 0 95n 0 95.1n 1 105n 1 105.1n 0 135n 0 135.1n 1 165n 1 165.1n 0 175n 0 175.1n 1 185n 1
-+ 185.1n 0)
-bw1 sw1 0 v=v(wa1)*v(vlogic)
+vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 2n 10n)}
+    lappend lines [words]
+    lappend lines {bw1 sw1 0 v=v(wa1)*v(vlogic)
 bw0 sw0 0 v=v(wa0)*v(vlogic)
 xbclk clks 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_8
 xbstb stbs 0 0 vlogic vlogic strobe sky130_fd_sc_hd__buf_2
@@ -107,33 +127,29 @@ xba0 sw0 0 0 vlogic vlogic la0 sky130_fd_sc_hd__buf_2
 xbb1 sw1 0 0 vlogic vlogic lb1 sky130_fd_sc_hd__buf_2
 xbb0 sw0 0 0 vlogic vlogic lb0 sky130_fd_sc_hd__buf_2
 
-* static pins; sel moves from cell a to cell b at 40 ns
+* static pins; sel picks cell b from 35 to 60 ns of every 60 ns
 ven en 0 {vdd}
 vtest test 0 {vdd*test_on}
-vsel sel 0 pwl(0 0 40n 0 40.1n {vdd})
-vta3 ta3 0 {vdd*bit(code_a,3)}
-vta2 ta2 0 {vdd*bit(code_a,2)}
-vta1 ta1 0 {vdd*bit(code_a,1)}
-vta0 ta0 0 {vdd*bit(code_a,0)}
-vtb3 tb3 0 {vdd*bit(code_b,3)}
-vtb2 tb2 0 {vdd*bit(code_b,2)}
-vtb1 tb1 0 {vdd*bit(code_b,1)}
-vtb0 tb0 0 {vdd*bit(code_b,0)}
-vc7 c7 0 {vdd*bit(centre,7)}
-vc6 c6 0 {vdd*bit(centre,6)}
-vc5 c5 0 {vdd*bit(centre,5)}
-vc4 c4 0 {vdd*bit(centre,4)}
-vc3 c3 0 {vdd*bit(centre,3)}
-vc2 c2 0 {vdd*bit(centre,2)}
-vc1 c1 0 {vdd*bit(centre,1)}
-vc0 c0 0 {vdd*bit(centre,0)}
-
-* comparator characterisation: the testbench holds both comparator inputs
-vff ff 0 {vfilter}
-rff ff xdut.xpd.xcore.filtered {rforce}
-vft ft 0 {vthreshold}
-rft ft xdut.xpd.xcore.threshold {rforce}
-
+vsel sel 0 pulse(0 {vdd} 35n 0.1n 0.1n 24.8n 60n)}
+    foreach {cell pins} {a {ta3 ta2 ta1 ta0} b {tb3 tb2 tb1 tb0}} {
+        foreach pin $pins bit {3 2 1 0} {
+            lappend lines "v$pin $pin 0 [segments code_$cell $bit]"
+        }
+    }
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend lines "vc$bit c$bit 0 [segments centre $bit]"
+    }
+    # comparator inputs held by the testbench: step k from 10k to 10k+10 ns
+    set points "0 {vthreshold+[lindex $steps 0]}"
+    for {set k 1} {$k < [llength $steps]} {incr k} {
+        set t [expr {10 * ($k + 1)}]
+        append points " ${t}n {vthreshold+[lindex $steps $k-1]} $t.1n {vthreshold+[lindex $steps $k]}"
+    }
+    lappend lines "vff ff 0 pwl($points)" \
+        "rff ff xdut.xpd.xcore.filtered {rforce}" \
+        "vft ft 0 {vthreshold}" \
+        "rft ft xdut.xpd.xcore.threshold {rforce}"
+    lappend lines {
 xdut clk en test la1 la0 lb1 lb0 ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0
 + sel strobe c7 c6 c5 c4 c3 c2 c1 c0 cmp pa_a pa_b
 + v18_a v14_a v10_a v06_a v18_b v14_b v10_b v06_b vdrv 0 mode_ladder
@@ -146,14 +162,15 @@ clb pa_b 0 5p
     return [join $lines \n]
 }
 
-# One ngspice session on the shared netlist with its own control block
-proc trim::session {name offset control} {
+# One ngspice session: the shared netlist with its settings and one transient
+proc trim::session {name offset settings length control} {
     variable cpu
     set dir [setting SIGNOFF_DIR]
     set deck [file join $dir $name.spice]
     set handle [open $deck w]
-    puts $handle [netlist $offset]
-    puts $handle ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7"
+    puts $handle [netlist $offset $settings]
+    puts $handle ".tran 50p $length"
+    puts $handle ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7"
     puts $handle $control
     puts $handle ".endc\n.end"
     close $handle
@@ -177,21 +194,22 @@ proc trim::session {name offset control} {
     return $text
 }
 
-proc trim::tran {length} {
-    return "reset\ntran 50p $length"
+# Test-mode writes of the taps, the XOR output and the threshold
+proc trim::toggle_control {name} {
+    return "let tap_ref = v(xdut.xpd.tap_ref)\nlet xor = v(xdut.xpd.xcore.xor_out)
+wrdata $name.dat clk vdrv xdut.tap_a xdut.tap_b tap_ref xor
+let threshold = v(xdut.xpd.xcore.threshold)\nprint threshold\[0\]"
 }
 
-# Test-mode runs at the given codes and centres, writing taps and the XOR output
-proc trim::toggle_runs {prefix runs length} {
-    set control ""
-    foreach {run code centre} $runs {
-        append control "alterparam code_a=$code\nalterparam code_b=$code\nalterparam centre=$centre\n"
-        append control "alterparam test_on=1\n[tran $length]\n"
-        append control "let tap_ref = v(xdut.xpd.tap_ref)\nlet xor = v(xdut.xpd.xcore.xor_out)\n"
-        append control "wrdata $prefix$run.dat clk vdrv xdut.tap_a xdut.tap_b tap_ref xor\n"
-        append control "let threshold$run = v(xdut.xpd.xcore.threshold)\nprint threshold${run}\[0\]\n"
+proc trim::data {file columns} {
+    set data [measure::read [file join [setting SIGNOFF_DIR] $file] $columns]
+    # node vectors are written with their hierarchy
+    foreach {from to} {xdut.tap_a tap_a xdut.tap_b tap_b} {
+        if {[dict exists $data $from]} {
+            dict set data $to [dict get $data $from]
+        }
     }
-    return $control
+    return $data
 }
 
 # Centre whose reference meets cell a at code 8 with the given rise plus fall delay
@@ -215,23 +233,14 @@ proc trim::centre_for {params target} {
     return $best
 }
 
-proc trim::data {file columns} {
-    set data [measure::read [file join [setting SIGNOFF_DIR] $file] $columns]
-    # node vectors are written with their hierarchy
-    foreach {from to} {xdut.tap_a tap_a xdut.tap_b tap_b} {
-        if {[dict exists $data $from]} {
-            dict set data $to [dict get $data $from]
-        }
-    }
-    return $data
-}
-
-# Rows of the data from time start on
-proc trim::after {data start} {
-    set first [lsearch -sorted -real -bisect [measure::column $data time] $start]
+# Rows of the data from start to end
+proc trim::between {data start end} {
+    set times [measure::column $data time]
+    set first [expr {max([lsearch -sorted -real -bisect $times $start], 0)}]
+    set last [lsearch -sorted -real -bisect $times $end]
     set result {}
     dict for {name values} $data {
-        dict set result $name [lrange $values [expr {max($first, 0)}] end]
+        dict set result $name [lrange $values $first $last]
     }
     return $result
 }
@@ -261,18 +270,22 @@ proc trim::run {} {
     if {[info exists env(TRIM_CLOCK_OFFSET)]} {
         set offset $env(TRIM_CLOCK_OFFSET)
     }
+    set columns {time clk vdrv xdut.tap_a xdut.tap_b tap_ref xor}
 
-    # delays against code and centre
-    set runs {0 0 0 1 8 128 2 15 255}
-    set log [session characterise $offset [toggle_runs char $runs 52n]]
-    if {![regexp {threshold1\[0\]\s*=\s*([-+0-9.eE]+)} $log -> threshold]} {
+    # delays against code and centre: codes 0, 8 and 15 with centres 0, 128 and 255,
+    # 50 ns each, read on the two edges after the floating bank plates have settled
+    set segments {0 0 0 1 8 128 2 15 255}
+    set settings {code_a0 0 code_b0 0 centre0 0 code_a1 8 code_b1 8 centre1 128
+                  code_a2 15 code_b2 15 centre2 255 first 50n second 100n}
+    set log [session characterise $offset $settings 151n [toggle_control characterise]]
+    if {![regexp {threshold\[0\]\s*=\s*([-+0-9.eE]+)} $log -> threshold]} {
         error "no threshold in the characterisation log"
     }
-    set columns {time clk vdrv xdut.tap_a xdut.tap_b tap_ref xor}
-    foreach {run code centre} $runs {
-        set data [data char$run.dat $columns]
+    set data [data characterise.dat $columns]
+    foreach {segment code centre} $segments {
+        set start [expr {(50 * $segment + 25) * 1e-9}]
         foreach node {tap_a tap_b tap_ref} {
-            set delays [trimfit::edge_delays $data $node 15e-9 52e-9]
+            set delays [trimfit::edge_delays $data $node $start [expr {$start + 20e-9}]]
             foreach edge {rise fall} {
                 lappend points($node,$edge) [list [expr {$node eq "tap_ref" ? $centre : $code}] \
                                                  [dict get $delays $edge]]
@@ -290,40 +303,45 @@ proc trim::run {} {
         }
     }
 
-    # XOR averages near the lock point through both selector paths, then the
-    # comparator's decisions with its inputs held around the threshold
-    set runs [list 3 8 [centre_for $params 100] 4 8 [centre_for $params 200]]
-    set control [toggle_runs xor $runs 66n]
-    set k 0
-    foreach step $steps {
-        append control "alterparam test_on=1\nalterparam clock_on=0\nalterparam strobe_on=1\nalterparam rforce=1k\n"
-        append control "alterparam vthreshold=$threshold\nalterparam vfilter=[expr {$threshold + $step}]\n"
-        append control "[tran 26n]\nmeas tran decision$k find v(cmp) at=25n\n"
-        incr k
-    }
-    set log [session detector $offset $control]
+    # XOR averages near the lock point through both selector paths: two centres of
+    # 60 ns each, sel on cell a from 15 to 35 ns and on cell b from 40 to 60 ns of each.
+    # The window of cell b starts 5 ns after sel moves, to leave out the selector's glitch.
+    set near [centre_for $params 100]
+    set far [centre_for $params 200]
+    set settings [list centre0 $near centre1 $far centre2 $far first 60n second 120n]
+    session detector $offset $settings 121n [toggle_control detector]
+    set data [data detector.dat $columns]
     set xor_points {}
-    foreach {run code centre} $runs {
-        set data [data xor$run.dat $columns]
+    foreach segment {0 1} {
+        set base [expr {60e-9 * $segment}]
         foreach node {tap_a tap_b tap_ref} {
-            set measured($node) [trimfit::edge_delays $data $node 15e-9 66e-9]
+            set measured($node) [trimfit::edge_delays $data $node [expr {$base + 15e-9}] [expr {$base + 59e-9}]]
         }
-        # sel is on cell a from 20 to 40 ns and on cell b from 40 ns; the window of cell b
-        # starts at 45 ns to leave out the selector's own glitch as sel changes
-        foreach {cell start} {a 20e-9 b 45e-9} {
+        foreach {cell start} {a 15e-9 b 40e-9} {
             set rise [expr {[dict get $measured(tap_ref) rise] - [dict get $measured(tap_$cell) rise]}]
             set fall [expr {[dict get $measured(tap_ref) fall] - [dict get $measured(tap_$cell) fall]}]
-            lappend xor_points [list $cell $rise $fall [average $data xor $start [expr {$start + 20e-9}]]]
+            set from [expr {$base + $start}]
+            lappend xor_points [list $cell $rise $fall [average $data xor $from [expr {$from + 20e-9}]]]
         }
     }
+
+    # comparator decisions with its inputs held around the threshold, clock stopped
+    set settings [list clock_on 0 strobe_on 1 rforce 1k vthreshold $threshold]
+    set control ""
+    set k 0
+    foreach step $steps {
+        incr k
+        append control "meas tran decision$k find v(cmp) at=[expr {10 * $k + 9}]n\n"
+    }
+    set log [session comparator $offset $settings [expr {10 * [llength $steps] + 11}]n $control]
     set decisions {}
     set k 0
     foreach step $steps {
+        incr k
         if {![regexp "decision$k\\s*=\\s*(\[-+0-9.eE\]+)" $log -> level]} {
             error "no comparator decision at [expr {$step * 1e3}] mV"
         }
         lappend decisions [list $step [expr {$level > $vdd / 2.0}]]
-        incr k
     }
     dict set params offset_v [trimfit::offset $decisions]
     set params [dict merge $params [trimfit::xor_fit $xor_points $vdd $period_ps]]
@@ -341,19 +359,21 @@ proc trim::run {} {
     set code_b [dict get $found code_b]
     set centre [dict get $found centre]
 
-    # skew of all twelve transitions before and after trim
-    set control ""
-    foreach {name a b} [list before 8 8 after $code_a $code_b] {
-        append control "alterparam test_on=0\nalterparam clock_on=1\nalterparam strobe_on=0\nalterparam rforce=1e12\n"
-        append control "alterparam code_a=$a\nalterparam code_b=$b\n"
-        append control "[tran 202n]\n"
-        append control "let a_w1 = v(la1)\nlet a_w0 = v(la0)\nlet b_w1 = v(lb1)\nlet b_w0 = v(lb0)\n"
-        append control "wrdata skew_$name.dat clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0\n"
+    # skew of all twelve transitions at mid codes, then from 202 ns at the codes found;
+    # the second half is left out when the codes found are the mid codes
+    set settings [list test_on 0 code_a0 8 code_b0 8 code_a1 $code_a code_b1 $code_b \
+                      code_a2 $code_a code_b2 $code_b first 202n second 404n]
+    set halves [expr {$code_a == 8 && $code_b == 8 ? 1 : 2}]
+    set control "let a_w1 = v(la1)\nlet a_w0 = v(la0)\nlet b_w1 = v(lb1)\nlet b_w0 = v(lb0)
+wrdata skew.dat clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0"
+    session skew $offset $settings [expr {$halves == 1 ? "203n" : "404n"}] $control
+    set data [measure::read [file join $dir skew.dat] {time clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0}]
+    set result(before) [skew::offsets [between $data 65e-9 202e-9]]
+    set result(after) $result(before)
+    if {$halves == 2} {
+        set result(after) [skew::offsets [between $data 265e-9 404e-9]]
     }
-    session skew $offset $control
     foreach name {before after} {
-        set data [measure::read [file join $dir skew_$name.dat] {time clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0}]
-        set result($name) [skew::offsets [after $data 65e-9]]
         puts "skew $name, t_b - t_a per transition in ps: [lmap v [dict get $result($name) skews] {format %.1f $v}]"
     }
 
@@ -376,7 +396,9 @@ proc trim::run {} {
     }
 }
 
-if {[catch trim::run message]} {
-    puts stderr "trim: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch trim::run message]} {
+        puts stderr "trim: $message"
+        exit 1
+    }
 }

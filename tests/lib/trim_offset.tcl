@@ -1,0 +1,48 @@
+# A full trim run with one cell's clock 30 ps late, and its checks
+
+namespace eval trim_offset {}
+
+proc trim_offset::skews {output label} {
+    if {![regexp -line "^skew $label, t_b - t_a per transition in ps: (.*)$" $output -> values]} {
+        error "no per-transition skew $label trim in the trim output"
+    }
+    return $values
+}
+
+proc trim_offset::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc trim_offset::case {late} {
+    set sign [expr {$late eq "b" ? 1 : -1}]
+    set name trim_offset_${late}_late
+    set work [check::workdir $name]
+    trim_env::setup $work tt 1
+    set ::env(TRIM_CLOCK_OFFSET) "$late 30"
+    set output ""
+    check::case ${name}_run {
+        if {[catch {exec tclsh benches/trim.tcl 2>@1} message]} {
+            error "trim run failed: [string range $message end-400 end]"
+        }
+        set ::trim_output $message
+        puts $message
+    }
+    check::case ${name}_seen_before {
+        # every transition of the late cell comes about 30 ps late at mid codes
+        set before [mean [skews $::trim_output before]]
+        check::near "mean skew before trim" [expr {$sign * $before}] 30 8
+    }
+    check::case ${name}_removed {
+        set figures [check::figures $::trim_output]
+        set after [mean [skews $::trim_output after]]
+        check::true {abs($after) <= 6} "mean skew after trim is [format %.1f $after] ps"
+        set shift [expr {$sign * ([dict get $figures code_a] - [dict get $figures code_b])}]
+        check::true {$shift >= 3 && $shift <= 7} "the late cell's code moved by $shift, not about 5"
+        check::true {[dict get $figures clipped] == 0} "the search clipped"
+    }
+    unset ::env(TRIM_CLOCK_OFFSET)
+}

@@ -1,0 +1,7 @@
+# Trim at tt with cell a's clock input 30 ps late in the test deck
+source [file join [file dirname [info script]] lib check.tcl]
+source [file join [file dirname [info script]] lib trim_env.tcl]
+source [file join [file dirname [info script]] lib trim_offset.tcl]
+
+trim_offset::case a
+check::summary
