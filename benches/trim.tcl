@@ -127,10 +127,10 @@ xba0 sw0 0 0 vlogic vlogic la0 sky130_fd_sc_hd__buf_2
 xbb1 sw1 0 0 vlogic vlogic lb1 sky130_fd_sc_hd__buf_2
 xbb0 sw0 0 0 vlogic vlogic lb0 sky130_fd_sc_hd__buf_2
 
-* static pins; sel picks cell b from 35 to 60 ns of every 60 ns
+* static pins; sel picks cell b from 55 to 80 ns of every 60 ns
 ven en 0 {vdd}
 vtest test 0 {vdd*test_on}
-vsel sel 0 pulse(0 {vdd} 35n 0.1n 0.1n 24.8n 60n)}
+vsel sel 0 pulse(0 {vdd} 55n 0.1n 0.1n 24.8n 60n)}
     foreach {cell pins} {a {ta3 ta2 ta1 ta0} b {tb3 tb2 tb1 tb0}} {
         foreach pin $pins bit {3 2 1 0} {
             lappend lines "v$pin $pin 0 [segments code_$cell $bit]"
@@ -304,16 +304,17 @@ proc trim::run {} {
     }
 
     # XOR averages near the lock point through both selector paths: two centres of
-    # 60 ns each, sel on cell a from 15 to 35 ns and on cell b from 40 to 60 ns of each.
-    # The window of cell b starts 5 ns after sel moves, to leave out the selector's glitch.
+    # 60 ns each from 20 ns, sel on cell a from 15 to 35 ns and on cell b from 40 to 60 ns
+    # of each. The first 20 ns are left to the edges after the operating point, and the
+    # window of cell b starts 5 ns after sel moves to leave out the selector's glitch.
     set near [centre_for $params 100]
     set far [centre_for $params 200]
-    set settings [list centre0 $near centre1 $far centre2 $far first 60n second 120n]
-    session detector $offset $settings 121n [toggle_control detector]
+    set settings [list centre0 $near centre1 $near centre2 $far first 20n second 80n]
+    session detector $offset $settings 141n [toggle_control detector]
     set data [data detector.dat $columns]
     set xor_points {}
     foreach segment {0 1} {
-        set base [expr {60e-9 * $segment}]
+        set base [expr {20e-9 + 60e-9 * $segment}]
         foreach node {tap_a tap_b tap_ref} {
             set measured($node) [trimfit::edge_delays $data $node [expr {$base + 15e-9}] [expr {$base + 59e-9}]]
         }

@@ -59,6 +59,7 @@ set passed 0
 set failed 0
 set missed {}
 set unlisted {}
+set passed_names {}
 while {[llength $pending] > 0 || [dict size $running] > 0} {
     while {[llength $pending] > 0 && [dict size $running] < $jobs} {
         launch [lindex $pending 0]
@@ -72,6 +73,7 @@ while {[llength $pending] > 0 || [dict size $running] > 0} {
     foreach line [split $text \n] {
         if {[regexp {^PASS (\S+)} $line -> name]} {
             incr passed
+            lappend passed_names $name
         } elseif {[regexp {^FAIL ([^:]+):} $line -> name]} {
             if {[dict exists $misses $name]} {
                 lappend missed $name
@@ -97,8 +99,8 @@ foreach name $unlisted {
     puts "failed: $name"
 }
 foreach name [dict keys $misses] {
-    if {$name ni $missed} {
-        puts "note: listed miss $name did not fail this run"
+    if {$name in $passed_names} {
+        puts "note: listed miss $name passed this run"
     }
 }
 puts "tests: $passed passed, $failed failed"

@@ -20,18 +20,31 @@ proc delays {name seed settings} {
 
 set first {}
 set second {}
+set moved {}
 set other {}
 check::case trim_sample_runs {
     set ::first [delays first 3 {centre0 128}]
-    # other settings for cell b and the reference, so only source values differ
-    set ::second [delays second 3 {code_b0 3 centre0 40}]
+    set ::second [delays second 3 {centre0 128}]
+    # other codes for cell b and the reference: only source values differ
+    set ::moved [delays moved 3 {code_b0 3 centre0 40}]
     set ::other [delays other 4 {centre0 128}]
 }
 
 check::case trim_sample_same_draw {
+    foreach node {tap_a tap_b} {
+        foreach edge {rise fall} {
+            check::near "$node $edge, second session" [dict get $::second $node $edge] \
+                [dict get $::first $node $edge] 0.01
+        }
+    }
+}
+
+# cell a moves only through the shared rails and clock when cell b and the reference
+# change code, far less than a new draw would move it
+check::case trim_sample_same_draw_other_codes {
     foreach edge {rise fall} {
-        check::near "cell a $edge, second session" [dict get $::second tap_a $edge] \
-            [dict get $::first tap_a $edge] 0.01
+        check::near "cell a $edge, other codes elsewhere" [dict get $::moved tap_a $edge] \
+            [dict get $::first tap_a $edge] 1.0
     }
 }
 
