@@ -14,7 +14,7 @@ namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period_ps 20000.0
     # comparator input differences tried around the threshold, volts
-    variable steps {-0.006 -0.002 0 0.002 0.006}
+    variable steps {-0.010 -0.004 -0.0015 0 0.0015 0.004 0.010}
     variable cpu 0.0
 }
 
@@ -116,7 +116,7 @@ c06b v06_b 0 200p
 * clock, strobe and level words through kit buffers
 vlog vlogic 0 {vdd}
 vclk clks 0 pulse(0 {vdd*clock_on} 10n 50p 50p 4.95n 10n)
-vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 2n 10n)}
+vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 4.9n 10n)}
     lappend lines [words]
     lappend lines {bw1 sw1 0 v=v(wa1)*v(vlogic)
 bw0 sw0 0 v=v(wa0)*v(vlogic)
@@ -307,8 +307,8 @@ proc trim::run {} {
     # 60 ns each from 20 ns, sel on cell a from 15 to 35 ns and on cell b from 40 to 60 ns
     # of each. The first 20 ns are left to the edges after the operating point, and the
     # window of cell b starts 5 ns after sel moves to leave out the selector's glitch.
-    set near [centre_for $params 100]
-    set far [centre_for $params 200]
+    set near [centre_for $params 200]
+    set far [centre_for $params 340]
     set settings [list centre0 $near centre1 $near centre2 $far first 20n second 80n]
     session detector $offset $settings 141n [toggle_control detector]
     set data [data detector.dat $columns]

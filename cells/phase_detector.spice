@@ -128,16 +128,15 @@ xfilter_c filtered vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cw_filtered filtered vss 5f
 
 * threshold divider, on in test mode only
-* Six 150 kOhm units in series over 23 in parallel give 1/139 = 0.00719 of vdrv
-* at about 2 uA. Both sides use the same unit, so the ratio holds over corners
-* and the head resistance cancels. The 4 um switch adds about 0.1 % to the top.
+* Two 150 kOhm units in series over 23 in parallel give 1/47 = 0.0213 of vdrv
+* at about 6 uA. Both sides use the same unit, so the ratio holds over corners
+* and the head resistance cancels. The 4 um switch adds about 0.3 % to the top.
+* The XOR reads 1.6 times the ideal pulse area and the reference is about 33 ps
+* later than a mid-code cell at centre 0, so 1/139 put the lock near centre 9 at tt;
+* at 1/47 it sits near 70 at tt and inside the range at ss and ff.
 xdivider_switch divider_top test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdivider_top1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_top2 divider_1 divider_2 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_top3 divider_2 divider_3 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_top4 divider_3 divider_4 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_top5 divider_4 divider_5 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_top6 divider_5 divider_out vss sky130_fd_pr__res_high_po w=0.35 l=150
+xdivider_top2 divider_1 divider_out vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=23 mult=23
 
 * threshold filter, a copy of the cell filter

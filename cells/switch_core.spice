@@ -4,9 +4,12 @@
 .include trim_bank.spice
 .subckt switch_core f18 f14 f10p f10n f06 b3 b2 b1 b0 v18 v14 v10 v06 pa tap vdrv vss
 
+* last stages sized for gate edges near 60 ps: about 1 um of pull a 10 fF of gate charge,
+* the make stack doubled for its series guard; penultimate stages at a fanout near 5
 xt18 f18 tap g18 rel18 vdrv vss tail_p pm=16 nm=5 wlp=300 wln=240 wlg=320
 xt14 f14 tr14 g14 rel14 vdrv vss tail_p pm=18 nm=6 wlp=360 wln=300 wlg=400
 xt10p f10p tr10p g10p rel10 vdrv vss tail_p pm=8 nm=3 wlp=120 wln=100 wlg=140
+* the 8000 um lvt gate takes 11.6 pC, the largest tail by far
 xt10n f10n tr10n g10n rel10_b vdrv vss tail_n pm=44 nm=14 wln=500 wlp=800 wlg=1000
 xt06 f06 tr06 g06 rel06_b vdrv vss tail_n pm=4 nm=2 wln=40 wlp=100 wlg=120
 

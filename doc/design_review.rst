@@ -120,7 +120,8 @@ Second review
      - The 4-bit centre bank could not reach lock at ff with 3 sigma offset.
      - serious
      - The centre bank has 8 bits of quarter steps (64 LSB), with no fixed units, and the
-       trim bench fails when clipped is raised.
+       trim bench fails when clipped is raised. The threshold divider is 1/47 of vdrv,
+       which puts the lock near centre 70 at tt (see the note on the lock point).
      - Trim bench at every corner.
    * - R2-5
      - Two separate truncations at a 10 ps step use up the skew budget at ss.

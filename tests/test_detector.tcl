@@ -142,11 +142,10 @@ check::case detector_xor_gain {
     check::true {$gain > 0.5*$ideal && $gain < 1.5*$ideal} "xor gain [expr {$gain*1e-9}] mV/ps, formula [expr {$ideal*1e-9}] mV/ps"
 }
 
+# cell b 250 ps early on both edges, well above the 1/47 threshold
 check::case detector_cmp_early {
-    if {[llength $::early] == 0} {
-        error "the early run did not finish"
-    }
-    set level [figure $::early cmp_level]
+    set early [toggle_run cmp_early_b 1 100e-12 44e-12 250e-12 250e-12]
+    set level [figure $early cmp_level]
     check::true {$level > $::vdd/2} "cmp = $level V with cell b early, expected high"
 }
 
@@ -239,7 +238,7 @@ print off_low_current
     puts "detector_threshold_mv = [format %.3f [expr {$ratio*$::vdd*1e3}]]"
     puts "detector_test_on_current_ua = [format %.3f [expr {$on*1e6}]]"
     puts "detector_test_off_current_na = [format %.4f [expr {$off*1e9}]]"
-    check::near "threshold ratio" $ratio 0.0072 [expr {0.01*0.0072}]
+    check::near "threshold ratio" $ratio [expr {1.0/47}] [expr {0.01/47}]
     # About 7 nA of logic leakage at tt, against 2 uA for the divider alone
     check::true {$off < 100e-9} "supply current with test low is [expr {$off*1e9}] nA, expected leakage only (under 100 nA)"
     check::true {$on > 1e-6} "supply current in test mode is [expr {$on*1e6}] uA, the divider should draw about 2 uA"
