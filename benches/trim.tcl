@@ -26,26 +26,26 @@ proc trim::setting {name} {
     return $env($name)
 }
 
-# Top netlist, with a test-only clock delay on one cell when offset is {cell ps}
+# Top netlist. For tests, offset {cell ps} gives each cell a clock of its own through
+# its own kit buffer, that cell's ps later, so both clock buffers carry the same load.
 proc trim::top {offset} {
     variable root
-    set handle [open [file join $root cells mode_ladder.spice]]
-    set text [read $handle]
-    close $handle
     if {$offset eq ""} {
         return ".include [file join $root cells mode_ladder.spice]"
     }
+    set handle [open [file join $root cells mode_ladder.spice]]
+    set text [read $handle]
+    close $handle
     lassign $offset cell picoseconds
-    if {$cell ni {a b}} {
-        error "clock offset cell must be a or b, not '$cell'"
+    if {$cell ni {a b} || ![string is double -strict $picoseconds]} {
+        error "clock offset must be a cell (a or b) and ps, not '$offset'"
     }
-    # ideal delay line behind a buffer, so the clock pin sees no extra load
-    set delay "e_late clk_unloaded 0 clk 0 1\nt_late clk_unloaded 0 clk_late 0 z0=50 td=${picoseconds}p\nr_late clk_late 0 50"
-    if {![regsub -line "^x$cell clk " $text "x$cell clk_late " text]} {
-        error "no instance x$cell in mode_ladder"
+    foreach instance {a b} {
+        if {![regsub -line "^x$instance clk " $text "x$instance clk_$instance " text]} {
+            error "no instance x$instance in mode_ladder"
+        }
     }
-    regsub -line {^\.ends mode_ladder} $text "$delay\n.ends mode_ladder" text
-    return $text
+    return ".global clk_a clk_b\n$text"
 }
 
 # Level words of both cells: 0 1 2 3 0 to exercise every driver once, then the measured
@@ -85,7 +85,7 @@ proc trim::netlist {offset settings} {
     dict for {name value} $settings {
         append parameters " $name=$value"
     }
-    lappend lines $parameters ".options method=gear klu" \
+    lappend lines $parameters ".options method=gear klu rshunt=1e12" \
         ".func bit(c,n) {floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}"
     lappend lines {
 * rails: driver rail 0.1 ohm and 1 nF, levels 0.2 ohm and 200 pF a pin
@@ -118,6 +118,13 @@ vlog vlogic 0 {vdd}
 vclk clks 0 pulse(0 {vdd*clock_on} 10n 50p 50p 4.95n 10n)
 vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 4.9n 10n)}
     lappend lines [words]
+    if {$offset ne ""} {
+        foreach cell {a b} {
+            set start [expr {10000 + ($cell eq [lindex $offset 0] ? [lindex $offset 1] : 0)}]
+            lappend lines "vclk_$cell clks_$cell 0 pulse(0 {vdd*clock_on} ${start}p 50p 50p 4.95n 10n)" \
+                "xbclk_$cell clks_$cell 0 0 vlogic vlogic clk_$cell sky130_fd_sc_hd__buf_8"
+        }
+    }
     lappend lines {bw1 sw1 0 v=v(wa1)*v(vlogic)
 bw0 sw0 0 v=v(wa0)*v(vlogic)
 xbclk clks 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_8

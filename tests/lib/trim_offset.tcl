@@ -33,12 +33,12 @@ proc trim_offset::case {late} {
     }
     check::case ${name}_seen_before {
         # every transition of the late cell comes about 30 ps late at mid codes
-        set before [mean [skews $::trim_output before]]
+        set before [trim_offset::mean [trim_offset::skews $::trim_output before]]
         check::near "mean skew before trim" [expr {$sign * $before}] 30 8
     }
     check::case ${name}_removed {
         set figures [check::figures $::trim_output]
-        set after [mean [skews $::trim_output after]]
+        set after [trim_offset::mean [trim_offset::skews $::trim_output after]]
         check::true {abs($after) <= 6} "mean skew after trim is [format %.1f $after] ps"
         set shift [expr {$sign * ([dict get $figures code_a] - [dict get $figures code_b])}]
         check::true {$shift >= 3 && $shift <= 7} "the late cell's code moved by $shift, not about 5"

@@ -38,10 +38,65 @@ below is from the schematic (no layout yet).
 
 ## Results
 
-Schematic, first cut. Each figure is from `signoff run signoff/mode_ladder.toml` (the
-whole sign-off, RESULTS_RUN) unless another run is named.
+Schematic, first cut. Each figure is from the whole sign-off run described below the
+table unless another run is named.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| Settled level error, both cells | 100 mV | 60.6 mV | tt | met |
+| Settled level error, every corner | 100 mV | 89.5 mV | ss_cold (51.8 at ff_cold) | met |
+| 10-90% transition, 0.6 to 1.8 V | 2.0 ns | 0.110 ns | ss_hot | met |
+| 10-90% transition, 1.8 to 0.6 V | 2.0 ns | 0.553 ns | ss_cold | met |
+| Switch drop at 36 mA, 1.8 V level | 70 mV | 59.7 mV | ss_hot | met |
+| Cross-conduction charge per transition | 1 pC | 0.247 pC | ff_hot (0.170 at tt) | met |
+| Branch skew after trim, six samples | 15 ps | 9.0 to 18.9 ps at tt; up to 26.3 ps at ss_hot | every corner | not met, pending |
+| Branch skew before trim, six samples | reported | 8.2 to 14.8 ps at tt; up to 26.0 ps at ss_hot | every corner | reported |
+| Wake-up to within 2% | 10 ns | 1.35 ns | ss_cold | met |
+| Power-down current, clock stopped | 30 uA | 2.96 uA (22.0 uA clocked) | ff_hot | met |
+| Driver-rail power of both cells | 12 mW | 4.77 mW | tt | met |
+| Model transition agreement | 15% | not built | | pending |
+| Logic bench, reset test, flow slack and routing | 0 | not built | | pending |
+
+The sign-off run is the whole run of `signoff run signoff/mode_ladder.toml` on the sources of
+this release, schematic only. In it four of the 30 trim samples timed out or stopped
+(ss_cold sample 3 on an operating point, since mended; tt sample 4, ss_cold sample 4 and
+ff_cold sample 3 at the 25-minute limit while another job shared the machine), so the
+skew figures above are from the other 26.
+
+Switching bench at tt, both cells, per transition (the same run):
+
+| Transition | Dead time | Droop | Guard margin | Charge |
+|---|---|---|---|---|
+| 0 to 1 | 80 ps | 42% | -36 ps | 0.001 pC |
+| 1 to 2 | -23 ps | 60% | -166 ps | 0.040 pC |
+| 2 to 3 | 161 ps | 27% | -268 ps | 0.170 pC |
+| 3 to 0 | 184 ps | 6% | -80 ps | 0.013 pC |
+| 0 to 2 | 81 ps | 46% | -161 ps | 0.051 pC |
+| 2 to 0 | 220 ps | 6% | -119 ps | 0.019 pC |
+| 0 to 3 | 73 ps | 42% | -124 ps | 0.095 pC |
+| 3 to 1 | 136 ps | 4% | -155 ps | 0.002 pC |
+| 1 to 3 | -30 ps | 57% | -259 ps | 0.082 pC |
+| 3 to 2 | 136 ps | 9% | -252 ps | 0.023 pC |
+| 2 to 1 | 171 ps | 10% | -54 ps | 0.017 pC |
+| 1 to 0 | 30 ps | 31% | -140 ps | 0.045 pC |
+
+Cell b, running the transitions in another order, gives the same figures within 2 ps,
+2% and 0.002 pC.
+
+Trim bench at tt, sample 1 (the same run): both codes stay at 8, the centre lands at 80 of
+255, the bank steps 6.1 ps a code on the rising trim edge and 5.7 ps on the falling one
+(`tests/test_bank.tcl`), and the comparator offset is fitted at -2.75 mV.
+
+The tg10 switch is 1000 um of pfet_01v8 at l=0.18 and 8000 um of nfet_01v8_lvt at l=0.15.
+Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the pfet
+(p18 6.7 pC, n06 1.1 pC), from a direct simulation of `cells/switch_arrays.spice` into
+50 ohm and 5 pF. In power-down at ff_hot its rail carries 0.55 uA per cell (standby bench
+at ff_hot, rail current read separately).
+
+Bench CPU times in that run (ngspice analysis time): switching 78 to 348 s (115 s at tt,
+348 s at ss_cold), drop 21 s, wake 80 to 92 s, standby 60 s, power 310 s, trim 320 to
+520 s a sample. The switching bench at ss_cold, the power bench and the trim bench are
+over the plan's targets of 3, 3 and 2.5 minutes.
 
 Dead time, droop and guard margin are reported, not limited. The plan's budgets for them
 (0 to 100 ps, 33%, 30 ps) are not met in this cut; `doc/failures/guard-path-delay.md` and
