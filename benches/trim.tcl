@@ -26,8 +26,9 @@ proc trim::setting {name} {
     return $env($name)
 }
 
-# Top netlist. For tests, offset {cell ps} gives each cell a clock of its own through
-# its own kit buffer, that cell's ps later, so both clock buffers carry the same load.
+# Top netlist. For tests, offset {cell ps} gives each cell a clock of its own through its
+# own kit buffer, that cell's ps later, so both clock buffers carry the same load. The
+# clocks are global nodes, named so that no node inside a cell can share them.
 proc trim::top {offset} {
     variable root
     if {$offset eq ""} {
@@ -41,11 +42,11 @@ proc trim::top {offset} {
         error "clock offset must be a cell (a or b) and ps, not '$offset'"
     }
     foreach instance {a b} {
-        if {![regsub -line "^x$instance clk " $text "x$instance clk_$instance " text]} {
+        if {![regsub -line "^x$instance clk " $text "x$instance bench_clock_$instance " text]} {
             error "no instance x$instance in mode_ladder"
         }
     }
-    return ".global clk_a clk_b\n$text"
+    return ".global bench_clock_a bench_clock_b\n$text"
 }
 
 # Level words of both cells: 0 1 2 3 0 to exercise every driver once, then the measured
@@ -122,7 +123,7 @@ vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 4.9n 10n)}
         foreach cell {a b} {
             set start [expr {10000 + ($cell eq [lindex $offset 0] ? [lindex $offset 1] : 0)}]
             lappend lines "vclk_$cell clks_$cell 0 pulse(0 {vdd*clock_on} ${start}p 50p 50p 4.95n 10n)" \
-                "xbclk_$cell clks_$cell 0 0 vlogic vlogic clk_$cell sky130_fd_sc_hd__buf_8"
+                "xbclk_$cell clks_$cell 0 0 vlogic vlogic bench_clock_$cell sky130_fd_sc_hd__buf_8"
         }
     }
     lappend lines {bw1 sw1 0 v=v(wa1)*v(vlogic)
