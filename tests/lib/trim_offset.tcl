@@ -18,7 +18,8 @@ proc trim_offset::mean {values} {
 }
 
 proc trim_offset::case {late} {
-    set sign [expr {$late eq "b" ? 1 : -1}]
+    # the cases run at global level, so the sign goes there too
+    set ::trim_offset_sign [expr {$late eq "b" ? 1 : -1}]
     set name trim_offset_${late}_late
     set work [check::workdir $name]
     trim_env::setup $work tt 1
@@ -34,13 +35,13 @@ proc trim_offset::case {late} {
     check::case ${name}_seen_before {
         # every transition of the late cell comes about 30 ps late at mid codes
         set before [trim_offset::mean [trim_offset::skews $::trim_output before]]
-        check::near "mean skew before trim" [expr {$sign * $before}] 30 8
+        check::near "mean skew before trim" [expr {$::trim_offset_sign * $before}] 30 8
     }
     check::case ${name}_removed {
         set figures [check::figures $::trim_output]
         set after [trim_offset::mean [trim_offset::skews $::trim_output after]]
         check::true {abs($after) <= 6} "mean skew after trim is [format %.1f $after] ps"
-        set shift [expr {$sign * ([dict get $figures code_a] - [dict get $figures code_b])}]
+        set shift [expr {$::trim_offset_sign * ([dict get $figures code_a] - [dict get $figures code_b])}]
         check::true {$shift >= 3 && $shift <= 7} "the late cell's code moved by $shift, not about 5"
         check::true {[dict get $figures clipped] == 0} "the search clipped"
     }
