@@ -102,7 +102,8 @@ Second review
      - A bank on the penultimate node of every driver, one code, units scaled with each
        penultimate stage.
      - Trim bench skew over all 12 transitions; trim test with 30 ps on one cell's clock
-       in both orders.
+       in both orders. Cell a late ends 5 ps off; cell b late is over-corrected to
+       17 ps early, a listed miss (see the note on trim over-correction).
    * - R2-2
      - Test mode bypassed the level register, so a late clock branch was never seen.
      - serious
