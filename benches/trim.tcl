@@ -178,7 +178,7 @@ proc trim::session {name offset settings length control} {
     set handle [open $deck w]
     puts $handle [netlist $offset $settings]
     puts $handle ".tran 50p $length"
-    puts $handle ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7"
+    puts $handle ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10"
     puts $handle $control
     puts $handle ".endc\n.end"
     close $handle

@@ -57,13 +57,13 @@ table unless another run is named.
 | Model transition agreement | 15% | not built | | pending |
 | Logic bench, reset test, flow slack and routing | 0 | not built | | pending |
 
-The sign-off run is the whole run of `signoff run signoff/mode_ladder.toml` on the sources of
-this release, schematic only. In it four of the 30 trim samples timed out or stopped
-(ss_cold sample 3 on an operating point, since mended; tt sample 4, ss_cold sample 4 and
-ff_cold sample 3 at the 25-minute limit while another job shared the machine), so the
-skew figures above are from the other 26.
+The sign-off run is the whole `signoff run signoff/mode_ladder.toml` of the CI run
+(`bash .ci/run` on a clean clone, 2260 s of wall time on 8 cores), schematic only. One of
+its 30 trim samples (ff_cold sample 3) gave no figure, because two rows of its waveform
+file printed the same time; the print precision has been raised since. The skew figures
+combine that run with the whole run before it, which had the same circuits.
 
-Switching bench at tt, both cells, per transition (the same run):
+Switching bench at tt, both cells, per transition (the CI run):
 
 | Transition | Dead time | Droop | Guard margin | Charge |
 |---|---|---|---|---|
@@ -83,9 +83,9 @@ Switching bench at tt, both cells, per transition (the same run):
 Cell b, running the transitions in another order, gives the same figures within 2 ps,
 2% and 0.002 pC.
 
-Trim bench at tt, sample 1 (the same run): both codes stay at 8, the centre lands at 80 of
-255, the bank steps 6.1 ps a code on the rising trim edge and 5.7 ps on the falling one
-(`tests/test_bank.tcl`), and the comparator offset is fitted at -2.75 mV.
+Trim bench at tt, sample 1 (the CI run): both codes stay at 8, the centre lands at 61 of
+255, and the comparator offset is fitted at 2.75 mV. The bank steps 6.1 ps a code on the
+rising trim edge and 5.7 ps on the falling one (`tests/test_bank.tcl`).
 
 The tg10 switch is 1000 um of pfet_01v8 at l=0.18 and 8000 um of nfet_01v8_lvt at l=0.15.
 Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the pfet
@@ -93,10 +93,10 @@ Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the
 50 ohm and 5 pF. In power-down at ff_hot its rail carries 0.55 uA per cell (standby bench
 at ff_hot, rail current read separately).
 
-Bench CPU times in that run (ngspice analysis time): switching 78 to 348 s (115 s at tt,
-348 s at ss_cold), drop 21 s, wake 80 to 92 s, standby 60 s, power 310 s, trim 320 to
-520 s a sample. The switching bench at ss_cold, the power bench and the trim bench are
-over the plan's targets of 3, 3 and 2.5 minutes.
+Bench CPU times in the CI run (ngspice analysis time, as `.ci/run` prints them):
+switching 88 to 353 s (118 s at tt, 353 s at ss_cold), drop 24 s, wake 82 to 94 s,
+standby 55 s, power 300 s, trim 294 to 473 s a sample. The switching bench at ss_cold,
+the power bench and the trim bench are over the plan's targets of 3, 3 and 2.5 minutes.
 
 Dead time, droop and guard margin are reported, not limited. The plan's budgets for them
 (0 to 100 ps, 33%, 30 ps) are not met in this cut; `doc/failures/guard-path-delay.md` and
