@@ -213,6 +213,18 @@ proc measure::band {slice limit mode} {
     return ""
 }
 
+# Rows of the data from time start to end
+proc measure::between {data start end} {
+    set times [column $data time]
+    set first [expr {max([lsearch -sorted -real -bisect $times $start], 0)}]
+    set last [lsearch -sorted -real -bisect $times $end]
+    set result {}
+    dict for {name values} $data {
+        dict set result $name [lrange $values $first $last]
+    }
+    return $result
+}
+
 # Edge time and level code of every rising clock edge, for one cell
 proc measure::symbols {data cell} {
     set times [column $data time]

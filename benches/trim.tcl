@@ -241,18 +241,6 @@ proc trim::centre_for {params target} {
     return $best
 }
 
-# Rows of the data from start to end
-proc trim::between {data start end} {
-    set times [measure::column $data time]
-    set first [expr {max([lsearch -sorted -real -bisect $times $start], 0)}]
-    set last [lsearch -sorted -real -bisect $times $end]
-    set result {}
-    dict for {name values} $data {
-        dict set result $name [lrange $values $first $last]
-    }
-    return $result
-}
-
 # Average of a column over a window, trapezoids
 proc trim::average {data name start end} {
     set times [measure::column $data time]
@@ -377,10 +365,10 @@ proc trim::run {} {
 wrdata skew.dat clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0"
     session skew $offset $settings [expr {$halves == 1 ? "203n" : "404n"}] $control
     set data [measure::read [file join $dir skew.dat] {time clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0}]
-    set result(before) [skew::offsets [between $data 65e-9 202e-9]]
+    set result(before) [skew::offsets [measure::between $data 65e-9 202e-9]]
     set result(after) $result(before)
     if {$halves == 2} {
-        set result(after) [skew::offsets [between $data 265e-9 404e-9]]
+        set result(after) [skew::offsets [measure::between $data 265e-9 404e-9]]
     }
     foreach name {before after} {
         puts "skew $name, t_b - t_a per transition in ps: [lmap v [dict get $result($name) skews] {format %.1f $v}]"

@@ -3,21 +3,6 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-# Rows of the data from start to end, in seconds
-proc rows {data start end} {
-    set times [measure::column $data time]
-    set first [lsearch -sorted -real -bisect $times $start]
-    set last [lsearch -sorted -real -bisect $times $end]
-    if {$first < 0} {
-        set first 0
-    }
-    set result {}
-    dict for {name values} $data {
-        dict set result $name [lrange $values $first $last]
-    }
-    return $result
-}
-
 # wake-ups: window, wanted level, rail voltage parameter
 set events {
     {46e-9  60e-9  0 V06}
@@ -48,7 +33,7 @@ proc report {} {
     set worst 0.0
     foreach event $events {
         lassign $event start end level rail
-        set part [rows $data [expr {$start - 1e-9}] $end]
+        set part [measure::between $data [expr {$start - 1e-9}] $end]
         foreach pin {pa_a pa_b} {
             set settled [lindex [measure::column $part $pin] end]
             set wanted $env(SIGNOFF_$rail)
@@ -63,7 +48,7 @@ proc report {} {
     puts [format "wake_ns = %.4f" $worst]
 
     # supply ramp and standby, en low: charge from a higher rail into a lower one
-    set ramp [rows $data 0 40e-9]
+    set ramp [measure::between $data 0 40e-9]
     set times [measure::column $ramp time]
     set charge 0.0
     foreach cell {a b} {
