@@ -107,11 +107,11 @@ let b_g18 = v(xdut.xb.xcore.rel18)
 let b_g14 = v(xdut.xb.xcore.rel14)
 let b_g10 = v(vdrv) - v(xdut.xb.xcore.rel10_b)
 let b_g06 = v(vdrv) - v(xdut.xb.xcore.rel06_b)
-let a_m18 = v(xdut.tap_a)
+let a_m18 = v(xdut.xa.xcore.tr18)
 let a_m14 = v(xdut.xa.xcore.tr14)
 let a_m10 = v(vdrv) - v(xdut.xa.xcore.tr10n)
 let a_m06 = v(vdrv) - v(xdut.xa.xcore.tr06)
-let b_m18 = v(xdut.tap_b)
+let b_m18 = v(xdut.xb.xcore.tr18)
 let b_m14 = v(xdut.xb.xcore.tr14)
 let b_m10 = v(vdrv) - v(xdut.xb.xcore.tr10n)
 let b_m06 = v(vdrv) - v(xdut.xb.xcore.tr06)

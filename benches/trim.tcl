@@ -205,14 +205,14 @@ proc trim::session {name offset settings length control} {
 # Test-mode writes of the taps, the XOR output and the threshold
 proc trim::toggle_control {name} {
     return "let tap_ref = v(xdut.xpd.tap_ref)\nlet xor = v(xdut.xpd.xcore.xor_out)
-wrdata $name.dat clk vdrv xdut.tap_a xdut.tap_b tap_ref xor
+wrdata $name.dat clk vdrv pa_a pa_b tap_ref xor
 let threshold = v(xdut.xpd.xcore.threshold)\nprint threshold\[0\]"
 }
 
 proc trim::data {file columns} {
     set data [measure::read [file join [setting SIGNOFF_DIR] $file] $columns]
     # node vectors are written with their hierarchy
-    foreach {from to} {xdut.tap_a tap_a xdut.tap_b tap_b} {
+    foreach {from to} {pa_a tap_a pa_b tap_b} {
         if {[dict exists $data $from]} {
             dict set data $to [dict get $data $from]
         }
@@ -266,7 +266,7 @@ proc trim::run {} {
     if {[info exists env(TRIM_CLOCK_OFFSET)]} {
         set offset $env(TRIM_CLOCK_OFFSET)
     }
-    set columns {time clk vdrv xdut.tap_a xdut.tap_b tap_ref xor}
+    set columns {time clk vdrv pa_a pa_b tap_ref xor}
 
     # delays against code and centre: codes 0, 8 and 15 with centres 0, 128 and 255,
     # 50 ns each, read on the two edges after the floating bank plates have settled

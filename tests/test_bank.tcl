@@ -43,8 +43,7 @@ xbt togs 0 0 vdrv vdrv toggle sky130_fd_sc_hd__buf_2
 ven en 0 1.8
 vtest test 0 1.8
 vlo lo 0 0
-xcell clk en test toggle lo lo b3 b2 b1 b0 v18 v14 v10 v06 pa tap vdrv 0 switching_cell
-ctap tap 0 2f
+xcell clk en test toggle lo lo b3 b2 b1 b0 v18 v14 v10 v06 pa vdrv 0 switching_cell
 rl pa 0 50
 cl pa 0 5p
 .tran 20p 672n
@@ -54,6 +53,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+let tap = v(xcell.xcore.tr18)
 wrdata bank.dat clk vdrv tap
 .endc
 .end}

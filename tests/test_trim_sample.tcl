@@ -10,7 +10,7 @@ proc delays {name seed settings} {
     global work
     trim_env::setup [file join $work $name] tt $seed
     trim::session run "" $settings 32n [trim::toggle_control run]
-    set data [trim::data run.dat {time clk vdrv xdut.tap_a xdut.tap_b tap_ref xor}]
+    set data [trim::data run.dat {time clk vdrv pa_a pa_b tap_ref xor}]
     set result {}
     foreach node {tap_a tap_b} {
         dict set result $node [trimfit::edge_delays $data $node 15e-9 32e-9]
