@@ -4,8 +4,17 @@ namespace eval measure {
     # rail suffixes in level-code order (0 = 0.6 V ... 3 = 1.8 V)
     variable rails {06 10 14 18}
 
-    # current that counts a switch as conducting, in A
-    variable conducting 1e-3
+    # devices of each level's switch: gate column, kind (p: pfet_01v8, l: nfet_01v8_lvt,
+    # n: nfet_01v8) and the level of its rail
+    variable devices {
+        0 {{g06 n 0}}
+        1 {{g10p p 1} {g10n l 1}}
+        2 {{g14 p 2}}
+        3 {{g18 p 3}}
+    }
+
+    # threshold replica columns by kind and rail level
+    variable replicas {p {3 tp18 2 tp14 1 tp10} l {1 tl10 0 tl06} n {0 tn06}}
 
     # settled values are taken this long before the next clock edge, in s
     variable settle 0.5e-9
@@ -346,7 +355,8 @@ proc measure::level_error {data cell} {
     return $result
 }
 
-# 10-90% time between the settled levels, in ns
+# 10-90% time, from where the output leaves the old level's band of 10% of the step in
+# either direction to its 90% crossing, in ns
 proc measure::transition_time {data cell} {
     set times [column $data time]
     set output [column $data pa_$cell]
@@ -360,18 +370,80 @@ proc measure::transition_time {data cell} {
             error "[describe $window]: the output does not move"
         }
         set direction [expr {$new > $old ? "rise" : "fall"}]
-        set slice [slice $times $output $start $end]
-        set t10 [crossing $slice [expr {$old + 0.1 * ($new - $old)}] $direction]
-        if {$t10 eq ""} {
-            error "[describe $window]: the output never reaches 10%"
+        lassign [slice $times $output $start $end] stamps points
+        set offsets [lmap point $points {expr {$point - $old}}]
+        set leave [band [list $stamps $offsets] [expr {0.1 * abs($new - $old)}] leave]
+        if {$leave eq ""} {
+            error "[describe $window]: the output never leaves the old level"
         }
-        set t90 [crossing $slice [expr {$old + 0.9 * ($new - $old)}] $direction $t10]
+        set t90 [crossing [list $stamps $points] [expr {$old + 0.9 * ($new - $old)}] $direction $leave]
         if {$t90 eq ""} {
             error "[describe $window]: the output never reaches 90%"
         }
-        lappend result [item $window [expr {($t90 - $t10) * 1e9}]]
+        lappend result [item $window [expr {($t90 - $leave) * 1e9}]]
     }
     return $result
+}
+
+# Clock edge to the output's 50% crossing between the settled levels, in ps
+proc measure::delay {data cell} {
+    set times [column $data time]
+    set output [column $data pa_$cell]
+    set result {}
+    foreach window [transitions $data $cell] {
+        set start [dict get $window start]
+        set end [dict get $window end]
+        set old [settled $times $output $start]
+        set new [settled $times $output $end]
+        if {$new == $old} {
+            error "[describe $window]: the output does not move"
+        }
+        set direction [expr {$new > $old ? "rise" : "fall"}]
+        set middle [crossing [slice $times $output $start $end] [expr {($old + $new) / 2.0}] $direction]
+        if {$middle eq ""} {
+            error "[describe $window]: the output never crosses 50%"
+        }
+        lappend result [item $window [expr {($middle - $start) * 1e12}]]
+    }
+    return $result
+}
+
+# Worst distance of one transition's b - a delay from the mean of the 0->3 and 3->0 ones
+proc measure::spread {delays_a delays_b} {
+    set skews {}
+    foreach item $delays_a {
+        set key [dict get $item from]->[dict get $item to]
+        if {[dict exists $skews $key]} {
+            error "transition $key appears twice in cell a"
+        }
+        dict set skews $key [expr {-[dict get $item value]}]
+    }
+    set seen {}
+    foreach item $delays_b {
+        set key [dict get $item from]->[dict get $item to]
+        if {![dict exists $skews $key]} {
+            error "transition $key of cell b is missing in cell a"
+        }
+        if {$key in $seen} {
+            error "transition $key appears twice in cell b"
+        }
+        lappend seen $key
+        dict set skews $key [expr {[dict get $skews $key] + [dict get $item value]}]
+    }
+    if {[llength $seen] != [dict size $skews]} {
+        error "the cells do not run the same transitions"
+    }
+    foreach key {0->3 3->0} {
+        if {![dict exists $skews $key]} {
+            error "no $key transition in both cells"
+        }
+    }
+    set mean [expr {([dict get $skews 0->3] + [dict get $skews 3->0]) / 2.0}]
+    set worst 0.0
+    dict for {key skew} $skews {
+        set worst [expr {max($worst, abs($skew - $mean))}]
+    }
+    return [dict create skews $skews mean $mean value $worst]
 }
 
 # Sum over rails of min(sink, sources above) for currents in level order
@@ -441,98 +513,199 @@ proc measure::segment_charge {t0 t1 first second} {
     return [expr {$charge * ($t1 - $t0)}]
 }
 
-# Charge from a higher rail into a lower one over the symbol, in pC
+# Conduction margin of one switch device at every sample, positive while it conducts.
+# The source is the rail or the output, whichever is on the conducting side (the higher
+# for a pfet, the lower for an nfet), and its threshold comes from the replica of that
+# kind at that source. On the output side the threshold is the output voltage plus the
+# replica's gate-source voltage at the nearest rail that it passes, which holds the
+# body effect within one level.
+proc measure::conduction {data cell device} {
+    variable replicas
+    variable rails
+    lassign $device gate kind level
+    set gates [column $data ${cell}_$gate]
+    set output [column $data pa_$cell]
+    set family [dict get $replicas $kind]
+    set own [column $data ${cell}_t[string index $kind 0][lindex $rails $level]]
+    set rail [column $data r[lindex $rails $level]]
+
+    # gate-source voltage of the replica at each rail of this kind, in level order
+    set levels [lsort -integer [dict keys $family]]
+    foreach other $levels {
+        set replica [column $data ${cell}_[dict get $family $other]]
+        set supply [column $data r[lindex $rails $other]]
+        lappend shifts [lmap t $replica v $supply {expr {$t - $v}}]
+        lappend supplies $supply
+    }
+
+    set result {}
+    set count [llength $gates]
+    for {set k 0} {$k < $count} {incr k} {
+        set pa [lindex $output $k]
+        set threshold [lindex $own $k]
+        set v [lindex $rail $k]
+        if {($kind eq "p" && $pa > $v) || ($kind ne "p" && $pa < $v)} {
+            # nearest rail of this kind to the output
+            set best 0
+            set distance Inf
+            foreach shift $shifts supply $supplies {
+                set d [expr {abs([lindex $supply $k] - $pa)}]
+                if {$d < $distance} {
+                    set distance $d
+                    set best [lindex $shift $k]
+                }
+            }
+            set threshold [expr {$pa + $best}]
+        }
+        if {$kind eq "p"} {
+            lappend result [expr {$threshold - [lindex $gates $k]}]
+        } else {
+            lappend result [expr {[lindex $gates $k] - $threshold}]
+        }
+    }
+    return $result
+}
+
+# Conduction margins of every device of one level's switch
+proc measure::margins {data cell level} {
+    variable devices
+    set result {}
+    foreach device [dict get $devices $level] {
+        lappend result [conduction $data $cell $device]
+    }
+    return $result
+}
+
+# Charge from a higher rail into a lower one through the switch channels, in pC.
+# A rail's current counts only while its switch conducts by its gate, so the charge
+# that a switch's own gate swing couples into its rail while it is off never counts.
+# While a switch conducts its gate current is counted too, so the figure bounds the
+# channel charge from above.
 proc measure::cross_charge {data cell} {
     variable rails
     set times [column $data time]
-    foreach rail $rails {
-        lappend currents [column $data ${cell}_i$rail]
+    set currents {}
+    set states {}
+    foreach level {0 1 2 3} {
+        lappend currents [column $data ${cell}_i[lindex $rails $level]]
+        lappend states [margins $data $cell $level]
     }
     set result {}
     foreach window [transitions $data $cell] {
         set start [dict get $window start]
         set end [dict get $window end]
-        set slices {}
-        foreach current $currents {
-            lassign [slice $times $current $start $end] stamps points
-            lappend slices $points
-        }
-
-        # plain trapezoid unless a current reverses or a sink meets its sources
+        set first [expr {max([lsearch -sorted -real -bisect $times $start], 0)}]
+        set last [expr {min([lsearch -sorted -real -bisect $times $end] + 1, [llength $times] - 1)}]
         set charge 0.0
-        set t0 ""
-        foreach t1 $stamps i06 [lindex $slices 0] i10 [lindex $slices 1] \
-                i14 [lindex $slices 2] i18 [lindex $slices 3] {
-            set above 0.0
-            set value 0.0
-            set signs ""
-            foreach current [list $i18 $i14 $i10 $i06] {
-                set sink [expr {$current < 0 ? -$current : 0.0}]
-                append signs [expr {$current < 0}] [expr {$sink < $above}]
-                set value [expr {$value + min($sink, $above)}]
-                set above [expr {$above + ($current > 0 ? $current : 0.0)}]
+        for {set k $first} {$k < $last} {incr k} {
+            set t0 [lindex $times $k]
+            set t1 [lindex $times $k+1]
+            set lower [expr {max($t0, $start)}]
+            set upper [expr {min($t1, $end)}]
+            if {$upper <= $lower} {
+                continue
             }
-            set second [list $i06 $i10 $i14 $i18]
-            if {$t0 ne ""} {
-                if {$signs eq $previous} {
-                    set charge [expr {$charge + 0.5 * ($value + $before) * ($t1 - $t0)}]
-                } else {
-                    set charge [expr {$charge + [segment_charge $t0 $t1 $first $second]}]
+
+            # cut the segment where a device starts or stops conducting
+            set cuts [list [expr {($lower - $t0) / ($t1 - $t0)}] [expr {($upper - $t0) / ($t1 - $t0)}]]
+            foreach level_states $states {
+                foreach margin $level_states {
+                    set a [lindex $margin $k]
+                    set b [lindex $margin $k+1]
+                    if {($a > 0) != ($b > 0) && $a != $b} {
+                        set u [expr {$a / ($a - $b)}]
+                        if {$u > [lindex $cuts 0] && $u < [lindex $cuts 1]} {
+                            lappend cuts $u
+                        }
+                    }
                 }
             }
-            set t0 $t1
-            set first $second
-            set before $value
-            set previous $signs
+            set cuts [lsort -real -unique $cuts]
+            foreach u0 [lrange $cuts 0 end-1] u1 [lrange $cuts 1 end] {
+                set middle [expr {($u0 + $u1) / 2.0}]
+                set ends {{} {}}
+                foreach current $currents level_states $states {
+                    set on 0
+                    foreach margin $level_states {
+                        set a [lindex $margin $k]
+                        set b [lindex $margin $k+1]
+                        if {$a + $middle * ($b - $a) > 0} {
+                            set on 1
+                        }
+                    }
+                    set a [lindex $current $k]
+                    set b [lindex $current $k+1]
+                    lset ends 0 end+1 [expr {$on * ($a + $u0 * ($b - $a))}]
+                    lset ends 1 end+1 [expr {$on * ($a + $u1 * ($b - $a))}]
+                }
+                set charge [expr {$charge + [segment_charge [expr {$t0 + $u0 * ($t1 - $t0)}] \
+                    [expr {$t0 + $u1 * ($t1 - $t0)}] {*}$ends]}]
+            }
         }
         lappend result [item $window [expr {$charge * 1e12}]]
     }
     return $result
 }
 
-# t_on(new) - t_off(old) at 1 mA, in ps; negative is overlap
+# First time in the window that one of a switch's devices starts (on) or the last that
+# it stops (off) conducting
+proc measure::switch_edge {times margins start end mode window} {
+    set found {}
+    foreach margin $margins {
+        set slice [slice $times $margin $start $end]
+        if {$mode eq "on"} {
+            set t [crossing $slice 0.0 rise]
+        } else {
+            set t ""
+            foreach t [crossings $slice 0.0 fall] {}
+        }
+        if {$t ne ""} {
+            lappend found $t
+        }
+    }
+    if {[llength $found] == 0} {
+        error "[describe $window]: the [expr {$mode eq "on" ? "new" : "old"}] switch never turns $mode"
+    }
+    return [expr {$mode eq "on" ? [::tcl::mathfunc::min {*}$found] : [::tcl::mathfunc::max {*}$found]}]
+}
+
+# From the old switch's gate crossing its off threshold to the new switch's gate
+# crossing its on threshold, in ps; negative is overlap
 proc measure::dead_time {data cell} {
-    variable rails
-    variable conducting
     set times [column $data time]
     set result {}
     foreach window [transitions $data $cell] {
         set start [dict get $window start]
         set end [dict get $window end]
-        set old [column $data ${cell}_i[lindex $rails [dict get $window old]]]
-        set new [column $data ${cell}_i[lindex $rails [dict get $window level]]]
-        set off [band [slice $times $old $start $end] $conducting enter]
-        if {$off eq ""} {
-            error "[describe $window]: the old rail current never falls below 1 mA"
-        }
-        set on [band [slice $times $new $start $end] $conducting leave]
-        if {$on eq ""} {
-            error "[describe $window]: the new rail current never rises above 1 mA"
-        }
+        set off [switch_edge $times [margins $data $cell [dict get $window old]] $start $end off $window]
+        set on [switch_edge $times [margins $data $cell [dict get $window level]] $start $end on $window]
         lappend result [item $window [expr {($on - $off) * 1e12}]]
     }
     return $result
 }
 
-# Dip of pa below the lower of the two ideal levels, in % of that level
+# Dip of the output below its old level on an up-step, in % of the step
 proc measure::droop {data cell} {
-    variable rails
     set times [column $data time]
     set output [column $data pa_$cell]
     set result {}
     foreach window [transitions $data $cell] {
+        if {[dict get $window level] < [dict get $window old]} {
+            continue
+        }
         set start [dict get $window start]
         set end [dict get $window end]
-        set lower [expr {min([dict get $window old], [dict get $window level])}]
-        set level [at $times [column $data r[lindex $rails $lower]] $start]
+        set old [settled $times $output $start]
+        set new [settled $times $output $end]
         set lowest [::tcl::mathfunc::min {*}[lindex [slice $times $output $start $end] 1]]
-        set dip [expr {max(0.0, $level - $lowest)}]
-        lappend result [item $window [expr {100.0 * $dip / $level}]]
+        set dip [expr {max(0.0, $old - $lowest)}]
+        lappend result [item $window [expr {100.0 * $dip / ($new - $old)}]]
     }
     return $result
 }
 
-# Make edge minus guard release of the new switch, in ps
+# Make edge minus guard release of the new switch, in ps. A switch with two make nodes
+# (tg10) is timed on the earlier one.
 proc measure::guard_margin {data cell} {
     variable rails
     set times [column $data time]
@@ -543,13 +716,19 @@ proc measure::guard_margin {data cell} {
         set end [dict get $window end]
         set rail [lindex $rails [dict get $window level]]
         set half [expr {[at $times $drive $start] / 2.0}]
-        set make [crossing [slice $times [column $data ${cell}_m$rail] $start $end] $half rise]
-        if {$make eq ""} {
-            error "[describe $window]: no make edge on ${cell}_m$rail"
+        set nodes [expr {$rail eq "10" ? {m10p m10n} : "m$rail"}]
+        set edges {}
+        foreach node $nodes {
+            set t [crossing [slice $times [column $data ${cell}_$node] $start $end] $half rise]
+            if {$t eq ""} {
+                error "[describe $window]: no make edge on ${cell}_$node"
+            }
+            lappend edges $t
         }
+        set make [::tcl::mathfunc::min {*}$edges]
 
         # the guard may already be released at the edge
-        set guard [slice $times [column $data ${cell}_g$rail] $start $end]
+        set guard [slice $times [column $data ${cell}_r$rail] $start $end]
         if {[at {*}$guard $make] > $half} {
             set release $start
             foreach t [crossings $guard $half rise] {
@@ -560,7 +739,7 @@ proc measure::guard_margin {data cell} {
         } else {
             set release [crossing $guard $half rise $make]
             if {$release eq ""} {
-                error "[describe $window]: ${cell}_g$rail never releases"
+                error "[describe $window]: ${cell}_r$rail never releases"
             }
         }
         lappend result [item $window [expr {($make - $release) * 1e12}]]

@@ -13,15 +13,21 @@ xm0 d0 w0 toggle test test_b vdrv vss dec_mux
 xr1 d1 ck ck_b q1 q1_b vdrv vss level_flop
 xr0 d0 ck ck_b q0 q0_b vdrv vss level_flop
 
-* en low forces every enable off at once. PMOS drivers take an active-low enable from
-* a NAND and NMOS drivers an active-high one from a NOR, so all see one gate delay.
-xen en_b en vdrv vss dec_inv
+* en low forces every enable off at once. Every enable comes from a NAND of the same
+* size, so each flop output carries two equal loads; the NMOS drivers take theirs
+* through an inverter.
 xn18 on_b18 en q1 q0 vdrv vss dec_nand3
 xn14 on_b14 en q1 q0_b vdrv vss dec_nand3
 xn10 on_b10 en q1_b q0 vdrv vss dec_nand3
-xr10 on10 en_b q1 q0_b vdrv vss dec_nor3
-xr06 on06 en_b q1 q0 vdrv vss dec_nor3
+xn06 on_b06 en q1_b q0_b vdrv vss dec_nand3
+xi10 on10 on_b10 vdrv vss dec_enable
+xi06 on06 on_b06 vdrv vss dec_enable
 .ends level_decoder
+
+.subckt dec_enable y a vdrv vss
+xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends dec_enable
 
 .subckt dec_inv y a vdrv vss
 xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,48 +44,55 @@ xi1 m_b m vdrv vss dec_inv
 xi2 y m_b vdrv vss dec_inv
 .ends dec_mux
 
-.subckt dec_nor3 y a b c vdrv vss
-xpa y a s1 vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb s1 b s2 vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpc s2 c vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends dec_nor3
-
 .subckt dec_nand3 y a b c vdrv vss
-xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpc y c vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xna y a s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc s2 c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpc y c vdrv vdrv sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xna y a s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnc s2 c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends dec_nand3
 
-* positive-edge master-slave flop; 1 um devices keep the clock-to-q mismatch low
+* positive-edge master-slave flop
+* Both slave nodes load through their own transmission gate and hold each other through
+* a pair of weak keepers, so q and q_b switch together and every decoder output sees the
+* same clock-to-q.
 .subckt level_flop d ck ck_b q q_b vdrv vss
 * master, open while ck is low
-xt1n a ck_b d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1p a ck d vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1 b a vdrv vss dec_inv
+xt1n a ck_b d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1p a ck d vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1 b a vdrv vss dec_buf
 xi2 c b vdrv vss flop_keep
+xi5 h b vdrv vss dec_buf
 xt2n a ck c vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xt2p a ck_b c vdrv sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * slave, open while ck is high
-xt3n e ck b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3p e ck_b b vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi3 f e vdrv vss dec_inv
-xi4 g f vdrv vss flop_keep
-xt4n e ck_b g vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xt4p e ck g vdrv sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xt3n e ck b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3p e ck_b b vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt5n f ck h vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt5p f ck_b h vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi3 f e vdrv vss flop_keep
+xi4 e f vdrv vss flop_keep
 
-* outputs buffered from both slave nodes
-xo1 q e vdrv vss dec_inv
-xo2 q_b f vdrv vss dec_inv
+* two-stage outputs, strong enough that their unequal fanouts barely move q against q_b
+xo1 qx f vdrv vss dec_buf
+xo2 q qx vdrv vss dec_drive
+xo3 qx_b e vdrv vss dec_buf
+xo4 q_b qx_b vdrv vss dec_drive
 cwq q vss 3f
 cwqb q_b vss 3f
 .ends level_flop
+
+.subckt dec_buf y a vdrv vss
+xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends dec_buf
+
+.subckt dec_drive y a vdrv vss
+xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.18 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends dec_drive
 
 .subckt flop_keep y a vdrv vss
 xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
