@@ -1,18 +1,31 @@
 # Off-sense guard too slow for the make lag
 
-The plan asks for a guard that releases at least 30 ps before the make edge and a dead
-time of 0 to 100 ps. In the first cut the guard path (sense, NAND, guard driver, then the
-last stage to the new gate's threshold) takes 130 to 190 ps after the old gate passes
-mid-rail at tt. A make lag long enough for a 30 ps margin would give 250 to 300 ps of
-dead time and the PA pin would droop by most of its level.
+In the first cut the guard sensed every other switch gate near mid-rail, and the path
+from there (sense, NAND, a driver into a 320 um series device, then the last stage) took
+130 to 190 ps at tt. A make lag long enough to clear it gave 250 to 300 ps of dead time,
+so the make lag was cut and the guard set the make edges instead (guard margin -269 ps).
 
-We first sized the make lag for margin and measured 150 to 330 ps of dead time at tt.
-We then sped up the sense (skewed inverters and NAND stacks that trip early), the guard
-drivers and the last stages, and took a short make lag, so the guard now sets the make
-edge: switching bench at tt gives dead time -32 to 220 ps and guard margin -265 to
-+11 ps. Cross-conduction stays below 0.2 pC because the guard still waits for every other
-gate. Because a code moves every driver's bank, the guard-set edges move with the trim
-too, but the trim node no longer tells the output edge exactly.
+The guard now senses each switch at its penultimate stage, at the node that is high when
+the switch is commanded off: the front output of a PMOS switch, and the same node through
+a sense inverter for an NMOS switch. A NAND of the other switches and one driver release
+the series device, which is in the last stage of a PMOS tail and in the penultimate stage
+of an NMOS tail, where it is small. Because the sensed node leads the old switch's own
+off crossing by its penultimate and last stages (about 200 ps at tt), the make lag only
+has to cover the guard path minus that lead, and the make lags came down from 250 ps to
+about 60 ps. The breaks were then balanced against each other, since dead time is the new
+switch's on time minus the old one's off time and every pair of levels occurs.
 
-Open: a guard path near 60 ps, or a different interlock, is needed to meet both the
-margin and the dead-time budget.
+Switching bench at tt (both cells, no mismatch): guard margin 1.0 to 163 ps, dead time on
+up-steps -20 to +47 ps, cross-conduction below 0.0001 pC. The design bench of one cell
+gives margins of 14 ps at ss_cold and -2 ps at ff_cold.
+
+Open:
+- Two up-steps overlap at tt by the gate thresholds (1->3 by 20 ps, 0->2 by 7 ps), and
+  their guard margins are 1 and 6 ps, so at tt the make lags of p18 and p14 are at their
+  lower limit.
+- 0->1 at ss_cold has 224 ps of dead time. The lvt half of tg10 turns on only at 71% of
+  its gate swing there (1.22 V of 1.71 V with the output as source), and its make path
+  through the penultimate NMOS and the series guard is slow.
+- The 1->x breaks depend on which flop output switched: with both bits changing (1->2)
+  tg10 breaks about 25 ps earlier than with one (1->3), which takes 25 ps of the 60 ps
+  window.

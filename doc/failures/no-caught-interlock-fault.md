@@ -1,9 +1,9 @@
-# No single break-before-make slip trips the cross-conduction row
+# Break-before-make slips and the cross-conduction row
 
-A planted slip in break-before-make should turn the cross-conduction row (1 pC) from met
-to missed. Break-before-make has two independent parts in this design, the make lag of
-each driver front and the off-sense guard in each last stage, and every single slip
-tried so far leaves one of them working. Switching bench, worst transition:
+A planted slip in break-before-make should turn a row from met to missed. This design
+has two independent parts, the make lag of each driver front and the off-sense guard,
+and a single slip leaves one of them working, so no single slip moves the
+cross-conduction row. Switching bench, worst transition, first cut:
 
 | Slip, applied as a patch to a copy | Corner | Charge |
 |---|---|---|
@@ -14,6 +14,13 @@ tried so far leaves one of them working. Switching bench, worst transition:
 | tg10 nfet break device 50 um instead of 500 um | tt | 0.44 pC |
 | weak device on the break side of the PMOS fronts | tt | 0.16 pC |
 
-Decoder slips that assert two enables at once either leave one switch held off by the
-guard, which stops the bench's dead-time measurement, or are absorbed by the guard. The
-fault stays on the pending list until a slip is found that this row catches on its own.
+Those figures counted each switch's own gate charge as conduction. With the charge now
+counted only while both switches conduct by their gates, the same slips read less, and
+with the new guard a missing guard input leaves the make lag, which alone keeps the gates
+apart.
+
+The planted fault is therefore a guard slip that fails the other way: the p18 guard
+takes the n06 front output without its sense inverter (`tests/faults/guard_sense_polarity.patch`).
+It reads n06 as on whenever n06 is off, so p18 never makes. The drop bench holds level 3
+and reads 668 mV at ss_hot against the 70 mV switch drop row (met with 58 mV without the
+patch), so the fault is caught by a 30 s bench.
