@@ -25,6 +25,7 @@ proc skew::offsets {data} {
 
     set times [::measure::column $data time]
     set skews {}
+    set pairs {}
     foreach window $windows {
         set start [dict get $window start]
         set end [dict get $window end]
@@ -46,11 +47,33 @@ proc skew::offsets {data} {
         }
         lassign $crossings a b
         lappend skews [expr {($b - $a) * 1e12}]
+        lappend pairs "[dict get $window old][dict get $window level]"
     }
 
     set worst 0.0
     foreach value $skews {
         set worst [expr {max($worst, abs($value))}]
     }
-    return [dict create skews $skews worst $worst]
+    return [dict create skews $skews transitions $pairs worst $worst]
+}
+
+# Largest distance of one transition's skew from the mean of the 0->3 and 3->0 skews,
+# the part of the skew that the detector cannot see
+proc skew::spread {offsets} {
+    set skews [dict get $offsets skews]
+    set pairs [dict get $offsets transitions]
+    set toggle {}
+    foreach pair {03 30} {
+        set index [lsearch -exact $pairs $pair]
+        if {$index < 0} {
+            error "no $pair transition among [join $pairs { }]"
+        }
+        lappend toggle [lindex $skews $index]
+    }
+    set mean [expr {([lindex $toggle 0] + [lindex $toggle 1]) / 2.0}]
+    set spread 0.0
+    foreach value $skews {
+        set spread [expr {max($spread, abs($value - $mean))}]
+    }
+    return $spread
 }

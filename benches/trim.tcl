@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# Trim bench: characterise both cells and the reference on transistors, fit the
-# detector model, run the search on it in Icarus, then measure the skew of all
-# twelve transitions on transistors at the codes it found. The sessions of a sample
-# differ only in source values, so the seed gives the same mismatch draw in each.
+# Trim bench: one ngspice session a sample. Test mode characterises both cells, the
+# reference and the comparator, normal mode measures the skew of all twelve transitions
+# at mid codes, the search runs on the fitted model in Icarus while ngspice waits, and
+# the same transient resumes at the codes found to measure the skew after trim.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here trim_fit.tcl]
@@ -13,8 +13,27 @@ source [file join $here words.tcl]
 namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period_ps 20000.0
-    # comparator input differences tried around the threshold, volts
+
+    # comparator input differences, one a clock from 10 ns, volts
     variable steps {-0.010 -0.004 -0.0015 0 0.0015 0.004 0.010}
+
+    # test mode: three settings of both codes and the centre, each held for a window
+    # with cell a selected and one with cell b selected. Codes and centres only add
+    # units from one setting to the next, so no bank plate is left floating.
+    variable settings {{0 32} {8 96} {15 224}}
+    variable first_window 20
+    variable window 20
+    variable test_end 141
+
+    # normal mode: tg10 and p14 make once, then the sequence that holds all twelve
+    # transitions; after the search two more symbols let the banks settle at the new codes
+    variable exercise {1 2}
+    variable sequence {0 1 2 3 0 2 0 3 1 3 2 1 0}
+    variable settle {1 2 3}
+
+    # common mode of the forced comparator inputs, a fraction of vdd near the divider's
+    variable threshold_ratio [expr {1.0 / 29}]
+
     variable cpu 0.0
 }
 
@@ -49,45 +68,77 @@ proc trim::top {offset} {
     return ".global bench_clock_a bench_clock_b\n$text"
 }
 
-# Level words of both cells: 0 1 2 3 0 to exercise every driver once, then the measured
-# sequence 0 1 2 3 0 2 0 3 1 3 2 1 0; the whole run twice, the second from 200 ns
-proc trim::words {} {
-    set sequence {0 0 1 2 3 0 0 1 2 3 0 2 0 3 1 3 2 1 0 0}
-    return [words_pwl a 5 10 [concat $sequence $sequence]]
+# Times of the plan, ns; clock edges are at multiples of 10 ns
+proc trim::plan {} {
+    variable settings
+    variable first_window
+    variable window
+    variable test_end
+    variable exercise
+    variable sequence
+    variable settle
+
+    set windows {}
+    set start $first_window
+    foreach setting $settings {
+        foreach cell {a b} {
+            lappend windows [list $cell $start [expr {$start + $window}] {*}$setting]
+            set start [expr {$start + $window}]
+        }
+    }
+    if {$start > $test_end} {
+        error "test windows end at $start ns, after test mode"
+    }
+
+    # The first word after test mode is loaded on the first clock edge after it. The
+    # session stops and ends 5 ns after the last edge of a sequence, when the outputs
+    # have settled and before the next edge.
+    set first_word [expr {10 * (int($test_end / 10) + 1)}]
+    set before [expr {$first_word + 10 * [llength $exercise]}]
+    set stop [expr {$before + 10 * [llength $sequence] + 5}]
+    set after [expr {$before + 10 * ([llength $sequence] + [llength $settle])}]
+    set end [expr {$after + 10 * [llength $sequence] + 5}]
+    return [dict create windows $windows first_word $first_word before $before \
+                stop $stop after $after end $end]
 }
 
-# Settings a session may change; codes and centres come in three time segments
-proc trim::defaults {} {
-    return [dict create code_a0 8 code_a1 8 code_a2 8 code_b0 8 code_b1 8 code_b2 8 \
-                centre0 0 centre1 0 centre2 0 first 50n second 100n test_on 1 clock_on 1 \
-                strobe_on 0 rforce 1e12 vthreshold 0]
+# Level words of both cells: the same symbol on every clock edge, the test-mode edges
+# held at 0
+proc trim::words {plan} {
+    variable exercise
+    variable sequence
+    variable settle
+    set levels [lrepeat [expr {[dict get $plan first_word] / 10 - 1}] 0]
+    lappend levels {*}$exercise {*}$sequence {*}$settle {*}$sequence 0
+    return [words_pwl a 5 10 $levels]
 }
 
-proc trim::segments {name bit} {
-    set low "{vdd*bit(${name}0,$bit)}"
-    set middle "{vdd*bit(${name}1,$bit)}"
-    set high "{vdd*bit(${name}2,$bit)}"
-    return "pwl(0 $low {first} $low {first+0.1n} $middle {second} $middle {second+0.1n} $high)"
+# Piecewise-linear bit of a value that steps at the given times, ns
+proc trim::steps_pwl {changes bit} {
+    set previous [expr {([lindex $changes 1] >> $bit) & 1}]
+    set points "0 {vdd*$previous}"
+    foreach {time value} [lrange $changes 2 end] {
+        set level [expr {($value >> $bit) & 1}]
+        if {$level != $previous} {
+            append points " ${time}n {vdd*$previous} [expr {$time + 0.1}]n {vdd*$level}"
+            set previous $level
+        }
+    }
+    return "pwl($points)"
 }
 
-# The netlist of one session. The settings only change source values, so every
-# session of a sample draws the same mismatch.
-proc trim::netlist {offset settings} {
+# The netlist of the session
+proc trim::netlist {offset plan} {
     variable root
     variable steps
-    set settings [dict merge [defaults] $settings]
+    set vdd [setting SIGNOFF_VDD]
     set lines [list "mode-ladder trim bench" \
         ".include [setting SIGNOFF_HEADER]" \
         ".include [setting SIGNOFF_NETLIST]" \
         ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
         ".include [file join $root cells switching_cell.spice]" \
-        [top $offset]]
-    set parameters ".param"
-    dict for {name value} $settings {
-        append parameters " $name=$value"
-    }
-    lappend lines $parameters ".options method=gear klu rshunt=1e12" \
-        ".func bit(c,n) {floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}"
+        [top $offset] \
+        ".options method=gear klu rshunt=1e12"]
     lappend lines {
 * rails: driver rail 0.1 ohm and 1 nF, levels 0.2 ohm and 200 pF a pin
 vdrvs rdrv 0 {vdd}
@@ -116,13 +167,13 @@ c06b v06_b 0 200p
 
 * clock, strobe and level words through kit buffers
 vlog vlogic 0 {vdd}
-vclk clks 0 pulse(0 {vdd*clock_on} 10n 50p 50p 4.95n 10n)
-vstb stbs 0 pulse(0 {vdd*strobe_on} 13n 50p 50p 4.9n 10n)}
-    lappend lines [words]
+vclk clks 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
+vstb stbs 0 pulse(0 {vdd} 13n 50p 50p 4.9n 10n)}
+    lappend lines [words $plan]
     if {$offset ne ""} {
         foreach cell {a b} {
             set start [expr {10000 + ($cell eq [lindex $offset 0] ? [lindex $offset 1] : 0)}]
-            lappend lines "vclk_$cell clks_$cell 0 pulse(0 {vdd*clock_on} ${start}p 50p 50p 4.95n 10n)" \
+            lappend lines "vclk_$cell clks_$cell 0 pulse(0 {vdd} ${start}p 50p 50p 4.95n 10n)" \
                 "xbclk_$cell clks_$cell 0 0 vlogic vlogic bench_clock_$cell sky130_fd_sc_hd__buf_8"
         }
     }
@@ -134,29 +185,48 @@ xba1 sw1 0 0 vlogic vlogic la1 sky130_fd_sc_hd__buf_2
 xba0 sw0 0 0 vlogic vlogic la0 sky130_fd_sc_hd__buf_2
 xbb1 sw1 0 0 vlogic vlogic lb1 sky130_fd_sc_hd__buf_2
 xbb0 sw0 0 0 vlogic vlogic lb0 sky130_fd_sc_hd__buf_2
+ven en 0 {vdd}}
 
-* static pins; sel picks cell b from 55 to 80 ns of every 60 ns
-ven en 0 {vdd}
-vtest test 0 {vdd*test_on}
-vsel sel 0 pulse(0 {vdd} 55n 0.1n 0.1n 24.8n 60n)}
+    # test mode, select, codes and centre
+    set test_end [dict get $plan first_word]
+    set fall [expr {$test_end - 9}]
+    lappend lines "vtest test 0 pwl(0 {vdd} ${fall}n {vdd} [expr {$fall + 0.1}]n 0)"
+    set select {0 0}
+    set codes {0 0}
+    set centres {0 0}
+    foreach window [dict get $plan windows] {
+        lassign $window cell start end code centre
+        set change [expr {$start - 3}]
+        lappend select $change [expr {$cell eq "b"}]
+        lappend codes $change $code
+        lappend centres $change $centre
+    }
+    lappend codes [expr {$test_end - 8}] 8
+    lappend lines "vsel sel 0 [steps_pwl $select 0]"
+    # the code pins are the test codes plus a step that the search result sets
     foreach {cell pins} {a {ta3 ta2 ta1 ta0} b {tb3 tb2 tb1 tb0}} {
         foreach pin $pins bit {3 2 1 0} {
-            lappend lines "v$pin $pin 0 [segments code_$cell $bit]"
+            lappend lines "vstep_$pin $pin ${pin}_test dc 0" "v$pin ${pin}_test 0 [steps_pwl $codes $bit]"
         }
     }
     foreach bit {7 6 5 4 3 2 1 0} {
-        lappend lines "vc$bit c$bit 0 [segments centre $bit]"
+        lappend lines "vc$bit c$bit 0 [steps_pwl $centres $bit]"
     }
-    # comparator inputs held by the testbench: step k from 10k to 10k+10 ns
-    set points "0 {vthreshold+[lindex $steps 0]}"
+
+    # comparator inputs forced around the threshold, step k from 10k to 10k+10 ns;
+    # the XOR output is read before the filter, so the force leaves it alone
+    variable threshold_ratio
+    set threshold [expr {$vdd * $threshold_ratio}]
+    set points "0 [expr {$threshold + [lindex $steps 0]}]"
     for {set k 1} {$k < [llength $steps]} {incr k} {
         set t [expr {10 * ($k + 1)}]
-        append points " ${t}n {vthreshold+[lindex $steps $k-1]} $t.1n {vthreshold+[lindex $steps $k]}"
+        append points " ${t}n [expr {$threshold + [lindex $steps $k-1]}]\
+                        $t.1n [expr {$threshold + [lindex $steps $k]}]"
     }
     lappend lines "vff ff 0 pwl($points)" \
-        "rff ff xdut.xpd.xcore.filtered {rforce}" \
-        "vft ft 0 {vthreshold}" \
-        "rft ft xdut.xpd.xcore.threshold {rforce}"
+        "rff ff xdut.xpd.xcore.filtered 1k" \
+        "vft ft 0 $threshold" \
+        "rft ft xdut.xpd.xcore.threshold 1k"
     lappend lines {
 xdut clk en test la1 la0 lb1 lb0 ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0
 + sel strobe c7 c6 c5 c4 c3 c2 c1 c0 cmp pa_a pa_b
@@ -167,78 +237,70 @@ cla pa_a 0 5p
 rlb pa_b 0 50
 clb pa_b 0 5p
 }
+    lappend lines ".tran 50p [dict get $plan end]n" ".end"
     return [join $lines \n]
 }
 
-# One ngspice session: the shared netlist with its settings and one transient
-proc trim::session {name offset settings length control} {
+# ngspice in pipe mode, one command at a time; every reply ends at a marker line
+proc trim::start {deck} {
+    set dir [file dirname $deck]
+    set channel [open "|sh -c {cd '$dir' && exec /usr/bin/time -f 'cpu %U %S'\
+                       ngspice -p '[file tail $deck]' 2>&1}" r+]
+    fconfigure $channel -buffering line
+    command $channel "set num_threads=1"
+    return $channel
+}
+
+proc trim::command {channel text} {
+    puts $channel $text
+    puts $channel "echo @@@"
+    set reply ""
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "ngspice ended during '$text': [string range $reply end-600 end]"
+        }
+        if {$line eq "@@@"} {
+            break
+        }
+        append reply $line\n
+    }
+    foreach line [split $reply \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted by|no such vector|not available|timestep too small} $line]} {
+            error "ngspice, '$text': $line"
+        }
+    }
+    return $reply
+}
+
+proc trim::finish {channel} {
     variable cpu
-    set dir [setting SIGNOFF_DIR]
-    set deck [file join $dir $name.spice]
-    set handle [open $deck w]
-    puts $handle [netlist $offset $settings]
-    puts $handle ".tran 50p $length"
-    puts $handle ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10"
-    puts $handle $control
-    puts $handle ".endc\n.end"
-    close $handle
-
-    set log [file join $dir $name.log]
-    set failed [catch {exec sh -c "cd '$dir' && /usr/bin/time -f 'cpu %U %S' ngspice -b '$name.spice' > '$name.log' 2>&1"} message]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp {cpu ([0-9.]+) ([0-9.]+)} $text -> user system]} {
-        set cpu [expr {$cpu + $user + $system}]
+    puts $channel quit
+    flush $channel
+    set text [read $channel]
+    catch {close $channel}
+    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $text -> user system]} {
+        error "no cpu time from the ngspice session: [string range $text end-300 end]"
     }
-    if {$failed} {
-        error "ngspice session $name failed: $message (see $log)"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|no such vector|not available} $line]} {
-            error "ngspice session $name: $line (see $log)"
-        }
-    }
-    return $text
+    set cpu [expr {$cpu + $user + $system}]
 }
 
-# Test-mode writes of the taps, the XOR output and the threshold
-proc trim::toggle_control {name} {
-    return "let tap_ref = v(xdut.xpd.tap_ref)\nlet xor = v(xdut.xpd.xcore.xor_out)
-wrdata $name.dat clk vdrv pa_a pa_b tap_ref xor
-let threshold = v(xdut.xpd.xcore.threshold)\nprint threshold\[0\]"
+proc trim::columns {} {
+    return {time clk vdrv pa_a pa_b reference xor divider a_w1 a_w0 b_w1 b_w0 cmp}
 }
 
-proc trim::data {file columns} {
-    set data [measure::read [file join [setting SIGNOFF_DIR] $file] $columns]
-    # node vectors are written with their hierarchy
-    foreach {from to} {pa_a tap_a pa_b tap_b} {
-        if {[dict exists $data $from]} {
-            dict set data $to [dict get $data $from]
-        }
-    }
-    return $data
-}
-
-# Centre whose reference meets cell a at code 8 with the given rise plus fall delay
-proc trim::centre_for {params target} {
-    set best 0
-    set error Inf
-    for {set centre 0} {$centre < 256} {incr centre} {
-        set total 0.0
-        foreach edge {rise fall} {
-            set reference [expr {[dict get $params ref_${edge}_d0] + [dict get $params ref_${edge}_unit] * $centre
-                                 + [dict get $params ref_${edge}_q] * $centre * $centre}]
-            set cell [expr {[dict get $params cell_a_${edge}_d0] + [dict get $params cell_a_${edge}_lsb] * 8
-                            + [dict get $params cell_a_${edge}_q] * 64}]
-            set total [expr {$total + $reference - $cell}]
-        }
-        if {abs($total - $target) < $error} {
-            set error [expr {abs($total - $target)}]
-            set best $centre
-        }
-    }
-    return $best
+proc trim::write {channel file} {
+    command $channel "let reference = v(xdut.xpd.xcore.reference)
+let xor = v(xdut.xpd.xcore.xor_out)
+let divider = v(xdut.xpd.xcore.divider_out)
+let a_w1 = v(la1)
+let a_w0 = v(la0)
+let b_w1 = v(lb1)
+let b_w0 = v(lb0)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata $file [lrange [columns] 1 end]"
+    return [measure::read [file join [setting SIGNOFF_DIR] $file] [columns]]
 }
 
 # Average of a column over a window, trapezoids
@@ -253,10 +315,76 @@ proc trim::average {data name start end} {
     return [expr {$sum / ($end - $start)}]
 }
 
-proc trim::run {} {
+# Edge delays in one test window: the PA pins at the middle of their swing and the
+# reference, whose edges are inverted and are named after the PA edges they meet
+proc trim::window_delays {data start end} {
+    set result {}
+    foreach cell {a b} {
+        dict set result $cell [trimfit::edge_delays $data pa_$cell $start $end [expr {2.0 / 3}]]
+    }
+    set reference [trimfit::edge_delays $data reference $start $end]
+    dict set result ref [dict create rise [dict get $reference fall] fall [dict get $reference rise]]
+    return $result
+}
+
+# Model parameters from the test-mode part of the session
+proc trim::characterise {data plan vdd seed} {
     variable period_ps
     variable steps
+
+    set threshold [trim::average $data divider 60e-9 100e-9]
+    set params [dict create vdrv $vdd period_ps $period_ps tau_ns 1000 xor_offset_v 0 \
+                    threshold_v $threshold noise_v 0.0003 seed $seed]
+
+    # delays against code and centre, averaged over both windows of a setting
+    set xor_points {}
+    foreach window [dict get $plan windows] {
+        lassign $window cell start end code centre
+        set delays [window_delays $data [expr {$start * 1e-9}] [expr {$end * 1e-9 - 1e-9}]]
+        foreach node {a b ref} {
+            foreach edge {rise fall} {
+                lappend sum($node,$edge,$code,$centre) [dict get $delays $node $edge]
+            }
+        }
+        set rise [expr {[dict get $delays ref rise] - [dict get $delays $cell rise]}]
+        set fall [expr {[dict get $delays ref fall] - [dict get $delays $cell fall]}]
+        lappend xor_points [list $cell $rise $fall [average $data xor [expr {$start * 1e-9}] [expr {$end * 1e-9}]]]
+    }
+    foreach {node name x} {a cell_a code b cell_b code ref ref centre} {
+        foreach edge {rise fall} {
+            set points {}
+            foreach key [lsort [array names sum $node,$edge,*]] {
+                lassign [split $key ,] - - code centre
+                set total 0.0
+                foreach value $sum($key) {
+                    set total [expr {$total + $value}]
+                }
+                lappend points [list [set $x] [expr {$total / [llength $sum($key)]}]]
+            }
+            lassign [trimfit::quadratic [lsort -real -index 0 $points]] d0 slope q
+            dict set params ${name}_${edge}_d0 $d0
+            dict set params ${name}_${edge}_[expr {$node eq "ref" ? "unit" : "lsb"}] $slope
+            dict set params ${name}_${edge}_q $q
+        }
+    }
+
+    # comparator decisions, read 1 ns before the end of each step
+    set times [measure::column $data time]
+    set levels [measure::column $data cmp]
+    set decisions {}
+    set k 0
+    foreach step $steps {
+        incr k
+        set level [measure::at $times $levels [expr {(10 * $k + 9) * 1e-9}]]
+        lappend decisions [list $step [expr {$level > $vdd / 2.0}]]
+    }
+    dict set params offset_v [trimfit::offset $decisions]
+    return [dict merge $params [trimfit::xor_fit $xor_points $vdd $period_ps]]
+}
+
+proc trim::run {} {
     variable cpu
+    variable sequence
     global env
 
     set dir [setting SIGNOFF_DIR]
@@ -266,82 +394,23 @@ proc trim::run {} {
     if {[info exists env(TRIM_CLOCK_OFFSET)]} {
         set offset $env(TRIM_CLOCK_OFFSET)
     }
-    set columns {time clk vdrv pa_a pa_b tap_ref xor}
+    set plan [plan]
+    set deck [file join $dir session.spice]
+    set handle [open $deck w]
+    puts $handle [netlist $offset $plan]
+    close $handle
 
-    # delays against code and centre: codes 0, 8 and 15 with centres 0, 128 and 255,
-    # 50 ns each, read on the two edges after the floating bank plates have settled
-    set segments {0 0 0 1 8 128 2 15 255}
-    set settings {code_a0 0 code_b0 0 centre0 0 code_a1 8 code_b1 8 centre1 128
-                  code_a2 15 code_b2 15 centre2 255 first 50n second 100n}
-    set log [session characterise $offset $settings 151n [toggle_control characterise]]
-    if {![regexp {threshold\[0\]\s*=\s*([-+0-9.eE]+)} $log -> threshold]} {
-        error "no threshold in the characterisation log"
+    # test mode and the skew at mid codes
+    set channel [start $deck]
+    if {[catch {
+        command $channel "stop when time = [dict get $plan stop]n"
+        command $channel run
+        set data [write $channel before.dat]
+    } message]} {
+        catch {finish $channel}
+        error $message
     }
-    set data [data characterise.dat $columns]
-    foreach {segment code centre} $segments {
-        set start [expr {(50 * $segment + 25) * 1e-9}]
-        foreach node {tap_a tap_b tap_ref} {
-            set delays [trimfit::edge_delays $data $node $start [expr {$start + 20e-9}]]
-            foreach edge {rise fall} {
-                lappend points($node,$edge) [list [expr {$node eq "tap_ref" ? $centre : $code}] \
-                                                 [dict get $delays $edge]]
-            }
-        }
-    }
-    set params [dict create vdrv $vdd period_ps $period_ps tau_ns 1000 xor_offset_v 0 \
-                    threshold_v $threshold noise_v 0.0003 seed $seed]
-    foreach {node name} {tap_a cell_a tap_b cell_b tap_ref ref} {
-        foreach edge {rise fall} {
-            lassign [trimfit::quadratic $points($node,$edge)] d0 slope q
-            dict set params ${name}_${edge}_d0 $d0
-            dict set params ${name}_${edge}_[expr {$node eq "tap_ref" ? "unit" : "lsb"}] $slope
-            dict set params ${name}_${edge}_q $q
-        }
-    }
-
-    # XOR averages near the lock point through both selector paths: two centres of
-    # 60 ns each from 20 ns, sel on cell a from 15 to 35 ns and on cell b from 40 to 60 ns
-    # of each. The first 20 ns are left to the edges after the operating point, and the
-    # window of cell b starts 5 ns after sel moves to leave out the selector's glitch.
-    set near [centre_for $params 200]
-    set far [centre_for $params 340]
-    set settings [list centre0 $near centre1 $near centre2 $far first 20n second 80n]
-    session detector $offset $settings 141n [toggle_control detector]
-    set data [data detector.dat $columns]
-    set xor_points {}
-    foreach segment {0 1} {
-        set base [expr {20e-9 + 60e-9 * $segment}]
-        foreach node {tap_a tap_b tap_ref} {
-            set measured($node) [trimfit::edge_delays $data $node [expr {$base + 15e-9}] [expr {$base + 59e-9}]]
-        }
-        foreach {cell start} {a 15e-9 b 40e-9} {
-            set rise [expr {[dict get $measured(tap_ref) rise] - [dict get $measured(tap_$cell) rise]}]
-            set fall [expr {[dict get $measured(tap_ref) fall] - [dict get $measured(tap_$cell) fall]}]
-            set from [expr {$base + $start}]
-            lappend xor_points [list $cell $rise $fall [average $data xor $from [expr {$from + 20e-9}]]]
-        }
-    }
-
-    # comparator decisions with its inputs held around the threshold, clock stopped
-    set settings [list clock_on 0 strobe_on 1 rforce 1k vthreshold $threshold]
-    set control ""
-    set k 0
-    foreach step $steps {
-        incr k
-        append control "meas tran decision$k find v(cmp) at=[expr {10 * $k + 9}]n\n"
-    }
-    set log [session comparator $offset $settings [expr {10 * [llength $steps] + 11}]n $control]
-    set decisions {}
-    set k 0
-    foreach step $steps {
-        incr k
-        if {![regexp "decision$k\\s*=\\s*(\[-+0-9.eE\]+)" $log -> level]} {
-            error "no comparator decision at [expr {$step * 1e3}] mV"
-        }
-        lappend decisions [list $step [expr {$level > $vdd / 2.0}]]
-    }
-    dict set params offset_v [trimfit::offset $decisions]
-    set params [dict merge $params [trimfit::xor_fit $xor_points $vdd $period_ps]]
+    set params [characterise $data $plan $vdd $seed]
     set paramfile [file join $dir model.txt]
     set handle [open $paramfile w]
     puts $handle "# fitted to the transistor runs of this corner and sample"
@@ -349,40 +418,63 @@ proc trim::run {} {
         puts $handle "$name $value"
     }
     close $handle
+    set margin 5e-9
+    set before [skew::offsets [measure::between $data \
+        [expr {[dict get $plan before] * 1e-9 - $margin}] [dict get $plan stop]e-9]]
 
-    # search on the model
-    set found [search::run $paramfile [file join $dir search]]
+    # search on the model while ngspice waits
+    if {[catch {search::run $paramfile [file join $dir search]} found]} {
+        catch {finish $channel}
+        error $found
+    }
     set code_a [dict get $found code_a]
     set code_b [dict get $found code_b]
     set centre [dict get $found centre]
 
-    # skew of all twelve transitions at mid codes, then from 202 ns at the codes found;
-    # the second half is left out when the codes found are the mid codes
-    set settings [list test_on 0 code_a0 8 code_b0 8 code_a1 $code_a code_b1 $code_b \
-                      code_a2 $code_a code_b2 $code_b first 202n second 404n]
-    set halves [expr {$code_a == 8 && $code_b == 8 ? 1 : 2}]
-    set control "let a_w1 = v(la1)\nlet a_w0 = v(la0)\nlet b_w1 = v(lb1)\nlet b_w0 = v(lb0)
-wrdata skew.dat clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0"
-    session skew $offset $settings [expr {$halves == 1 ? "203n" : "404n"}] $control
-    set data [measure::read [file join $dir skew.dat] {time clk vdrv pa_a pa_b a_w1 a_w0 b_w1 b_w0}]
-    set result(before) [skew::offsets [measure::between $data 65e-9 202e-9]]
-    set result(after) $result(before)
-    if {$halves == 2} {
-        set result(after) [skew::offsets [measure::between $data 265e-9 404e-9]]
+    # the same transient at the codes found; left out when they are the mid codes
+    set after $before
+    if {$code_a != 8 || $code_b != 8} {
+        if {[catch {
+            foreach {cell code} [list a $code_a b $code_b] {
+                foreach bit {3 2 1 0} {
+                    set step [expr {$vdd * ((($code >> $bit) & 1) - ((8 >> $bit) & 1))}]
+                    command $channel "alter vstep_t$cell$bit dc = $step"
+                }
+            }
+            command $channel resume
+            set data [write $channel after.dat]
+        } message]} {
+            catch {finish $channel}
+            error $message
+        }
+        set after [skew::offsets [measure::between $data \
+            [expr {[dict get $plan after] * 1e-9 - $margin}] [dict get $plan end]e-9]]
     }
-    foreach name {before after} {
-        puts "skew $name, t_b - t_a per transition in ps: [lmap v [dict get $result($name) skews] {format %.1f $v}]"
-    }
+    finish $channel
 
+    foreach {name result} [list before $before after $after] {
+        if {[llength [dict get $result skews]] != [llength $sequence] - 1} {
+            error "skew $name trim has [llength [dict get $result skews]] transitions,\
+                   expected [expr {[llength $sequence] - 1}]"
+        }
+        puts "skew $name, t_b - t_a per transition in ps:\
+              [lmap v [dict get $result skews] {format %.1f $v}]"
+    }
+    puts "transitions: [dict get $before transitions]"
     foreach cell {a b} {
-        puts [format "cell %s trim node: %.1f ps a code on the rise, %.1f ps on the fall" $cell \
+        puts [format "cell %s PA pin: %.2f ps a code on the rise, %.2f ps on the fall" $cell \
                   [dict get $params cell_${cell}_rise_lsb] [dict get $params cell_${cell}_fall_lsb]]
     }
-    puts [format "comparator offset %.2f mV, XOR gain %.3f, selector paths a %.1f ps and b %.1f ps" \
-              [expr {[dict get $params offset_v] * 1e3}] [dict get $params xor_gain] \
-              [dict get $params sel_a_ps] [dict get $params sel_b_ps]]
-    puts "skew_after_ps = [format %.2f [dict get $result(after) worst]]"
-    puts "skew_before_ps = [format %.2f [dict get $result(before) worst]]"
+    puts [format "reference: %.2f and %.2f ps a centre unit, %.1f and %.1f ps after cell a at code 8 and centre 0" \
+              [dict get $params ref_rise_unit] [dict get $params ref_fall_unit] \
+              [expr {[dict get $params ref_rise_d0] - [dict get $params cell_a_rise_d0] - 8 * [dict get $params cell_a_rise_lsb] - 64 * [dict get $params cell_a_rise_q]}] \
+              [expr {[dict get $params ref_fall_d0] - [dict get $params cell_a_fall_d0] - 8 * [dict get $params cell_a_fall_lsb] - 64 * [dict get $params cell_a_fall_q]}]]
+    puts [format "comparator offset %.2f mV, threshold %.2f mV, XOR gain %.3f, selector paths a %.1f ps and b %.1f ps" \
+              [expr {[dict get $params offset_v] * 1e3}] [expr {[dict get $params threshold_v] * 1e3}] \
+              [dict get $params xor_gain] [dict get $params sel_a_ps] [dict get $params sel_b_ps]]
+    puts "skew_after_ps = [format %.2f [dict get $after worst]]"
+    puts "skew_before_ps = [format %.2f [dict get $before worst]]"
+    puts "spread_ps = [format %.2f [skew::spread $before]]"
     puts "code_a = $code_a"
     puts "code_b = $code_b"
     puts "centre = $centre"

@@ -4,9 +4,11 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval trimfit {}
 
-# Delay from each rising clock edge to the first vdrv/2 crossing of node before the
-# next edge, in ps, for edges from start to end. Returns rise and fall averages.
-proc trimfit::edge_delays {data node start end} {
+# Delay from each rising clock edge to the first crossing of node before the next edge,
+# in ps, for edges from start to end. Returns rise and fall averages. The level is a
+# fraction of vdrv: one half for logic nodes, two thirds for the middle of a PA pin's
+# 0.6 to 1.8 V swing, since v06 is a third of vdrv at every corner.
+proc trimfit::edge_delays {data node start end {fraction 0.5}} {
     set times [measure::column $data time]
     set clock [measure::column $data clk]
     set drive [measure::column $data vdrv]
@@ -16,7 +18,7 @@ proc trimfit::edge_delays {data node start end} {
     set node_margin {}
     foreach c $clock v $values d $drive {
         lappend clock_margin [expr {$c - $d / 2.0}]
-        lappend node_margin [expr {$v - $d / 2.0}]
+        lappend node_margin [expr {$v - $d * $fraction}]
     }
     set edges [measure::crossings [list $times $clock_margin] 0.0 rise]
     lappend edges [lindex $times end]

@@ -1,19 +1,42 @@
 * mode-ladder phase detector: test toggle, reference leg and the detector back end
-* The reference leg copies a cell's p18 path, so this block takes the cells' own subcircuits.
+* The reference leg copies a cell's drive path, so this block takes the cells' own subcircuits.
 .include level_decoder.spice
 .include driver_front.spice
 .include driver_tail.spice
 .include trim_bank.spice
 
-.subckt phase_detector clk test sel strobe c7 c6 c5 c4 c3 c2 c1 c0 tap_a tap_b toggle cmp vdrv vss
+.subckt phase_detector clk test sel strobe c7 c6 c5 c4 c3 c2 c1 c0 pa_a pa_b v06_a v06_b
++ toggle cmp vdrv vss
 xtoggle clk test toggle vdrv vss test_toggle
 xref clk test toggle c7 c6 c5 c4 c3 c2 c1 c0 tap_ref vdrv vss reference_leg
-xcore vdrv vss test sel strobe tap_a tap_b tap_ref cmp detector_core
+xcore vdrv vss test sel strobe pa_a pa_b v06_a v06_b tap_ref cmp detector_core
 .ends phase_detector
 
-* tap gate, input a next to the output
-* About 11 fF on input a, 1% of a trim node. Its delay mismatch adds straight to the
-* detector's, so the devices are about five times minimum area.
+* slicer, PA pin next to the output
+* The pull-down returns to the cell's own 0.6 V rail, so the slicer runs between v06 and
+* vdrv like the PA pin and trips near the middle of the 0 to 3 swing (1.27 V at tt, 1.22
+* to 1.29 V over the corners). Low-threshold input devices give it about twice the
+* overdrive of standard ones there, which halves its delay on the slow falling edge. A
+* low test opens the stack, and the output is held at vdrv with no current from the PA
+* levels.
+.subckt detector_slicer a test y low vdrv vss
+xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpt y test vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a mid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt mid test low vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends detector_slicer
+
+* tap gate with the cell select, back to full swing
+* The slicer's low is 0.6 V and it settles there slowly, so the pull-down is a weak
+* stack that trips near 1.2 V and stays nearly off at 0.6 V.
+.subckt detector_tap a select y vdrv vss
+xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xps y select vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns mid select vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends detector_tap
+
+* plain gated nand3 for the reference tap
 .subckt detector_nand3 a b c y vdrv vss
 xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -35,6 +58,14 @@ xnb1 mid1 b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 xnb2 y b mid2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xna2 mid2 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends detector_nand2_matched
+
+* reference buffer, scale times 4 um of pmos
+.subckt detector_buffer a y vdrv vss scale=1
+xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m={scale} mult={scale}
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={scale} mult={scale}
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends detector_buffer
 
 * control inverter, small because its inputs are static
 .subckt detector_inverter a y vdrv vss
@@ -86,17 +117,19 @@ xpass_ainv_n y b_true a_inv vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xpass_ainv_p y b_inv a_inv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends detector_xor
 
-.subckt detector_core vdrv vss test sel strobe tap_a tap_b tap_ref cmp
+.subckt detector_core vdrv vss test sel strobe pa_a pa_b v06_a v06_b tap_ref cmp
 
 * mode decode
 xtest_inv test test_b vdrv vss detector_inverter
 xsel_inv sel sel_b vdrv vss detector_inverter
 
-* tap gates, identical, with the cell select in them
-* The unselected cell toggles too in test mode. Gating it at its own tap gate keeps
+* slicers on the PA pins and tap gates, identical, with the cell select in them
+* The unselected cell toggles too in test mode. Gating it at its own tap keeps
 * its edges out of the selected path.
-xgate_a tap_a test sel_b gate_a vdrv vss detector_nand3
-xgate_b tap_b test sel gate_b vdrv vss detector_nand3
+xslice_a pa_a test sliced_a v06_a vdrv vss detector_slicer
+xslice_b pa_b test sliced_b v06_b vdrv vss detector_slicer
+xgate_a sliced_a sel_b gate_a vdrv vss detector_tap
+xgate_b sliced_b sel gate_b vdrv vss detector_tap
 xgate_ref tap_ref test vdrv gate_ref vdrv vss detector_nand3
 
 * cell selector, sel low picks cell a, and its reference copy
@@ -128,16 +161,15 @@ xfilter_c filtered vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cw_filtered filtered vss 5f
 
 * threshold divider, on in test mode only
-* Two 150 kOhm units in series over 23 in parallel give 1/47 = 0.0213 of vdrv
-* at about 6 uA. Both sides use the same unit, so the ratio holds over corners
-* and the head resistance cancels. The 4 um switch adds about 0.3 % to the top.
-* The XOR reads 1.6 times the ideal pulse area and the reference is about 33 ps
-* later than a mid-code cell at centre 0, so 1/139 put the lock near centre 9 at tt;
-* at 1/47 it sits near 70 at tt and inside the range at ss and ff.
+* Two 150 kOhm units in series over 14 in parallel give 1/29 = 0.0345 of vdrv at about
+* 6 uA. Both sides use the same unit, so the ratio holds over corners and the head
+* resistance cancels. The 4 um switch adds about 0.3 % to the top. The XOR reads close
+* to the ideal pulse area, so the lock is at about 690 ps of reference minus sliced PA
+* delay, rise and fall added, which puts the centre near 140 at tt.
 xdivider_switch divider_top test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdivider_top1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_top2 divider_1 divider_out vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=23 mult=23
+xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=14 mult=14
 
 * threshold filter, a copy of the cell filter
 xthreshold1 divider_out threshold_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
@@ -161,19 +193,43 @@ xcomparator vdrv vss clock filtered threshold cmp strongarm_comparator
 
 .ends detector_core
 
-* reference leg: the p18 path of a cell from its clock branch to its trim node
-.subckt reference_leg clk test toggle c7 c6 c5 c4 c3 c2 c1 c0 trim vdrv vss
+* reference leg: a cell's drive path from its clock branch to the PA edges, then a slow stage
+.subckt reference_leg clk test toggle c7 c6 c5 c4 c3 c2 c1 c0 late vdrv vss
 * the cell's own decoder and front, held in test mode
 xdec clk test test toggle toggle toggle on_b18 on_b14 on_b10 on10 on06 vdrv vss level_decoder
 xfront on_b18 on_b14 on_b10 on10 on06 f18 f14 f10p f10n f06 vdrv vss driver_front
 
-* p18 tail with its guard released, into the gate charge of the p18 array
-xtail f18 trim gate vdrv vdrv vss tail_p pm=16 nm=5 wlp=300 wln=240 wlg=320
-xload gate vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 m=1 mult=1
+* p18 and n06 tails with their guards released, into copies of the gate charge
+xtail18 f18 trim18 gate18 vdrv vdrv vss tail_p pm=16 nm=5 wlp=300 wln=240 wlg=320
+xtail06 f06 trim06 gate06 vss vdrv vss tail_n pm=4 nm=2 wln=40 wlp=100 wlg=120
+xload18 gate18 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 m=1 mult=1
+xload06 gate06 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=1 mult=1
+cw18 gate18 vss 150f
+cw06 gate06 vss 40f
 
-* the cell's bank at its mid code, then the centre bank
-xbank trim vdrv vss vss vss vss trim_bank side=5.6 sw=6.2
-xcentre trim c7 c6 c5 c4 c3 c2 c1 c0 vss centre_bank
+* the cell's banks at their mid code
+xbank18 trim18 vdrv vss vss vss vss trim_bank side=5.6 sw=6.2
+xbank06 trim06 vdrv vss vss vss vss trim_bank side=2.8 sw=1.55
+
+* small copy of the output stage, at the PA's ratio of switch width to load, so the
+* replica rises on the p18 make and falls on the n06 make like the PA pin
+xreplica_p replica gate18 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=4 mult=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_n replica gate06 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 mult=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwreplica replica vss 5f
+xslice replica test sliced vss vdrv vss detector_slicer
+xbuffer sliced buffered vdrv vss detector_buffer scale=4
+
+* slow stage: the penultimate inverter of the p18 tail, so the centre units keep their
+* quarter-LSB steps, with 8 fixed LSB units and the centre bank. The fixed units keep
+* the reference about 40 ps later than the sliced rising PA edge at centre 0 at tt.
+xslow_p late buffered vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=16 mult=16
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslow_n late buffered vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=5 mult=5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfixed late vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m=8 mult=8
+xcentre late c7 c6 c5 c4 c3 c2 c1 c0 vss centre_bank
 .ends reference_leg
 
 * 8-bit centre bank in quarter units of the cell's trim LSB
