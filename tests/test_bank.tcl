@@ -1,4 +1,4 @@
-# Trim bank steps at tt: one cell in test mode, the code stepped every toggle period
+# Trim bank steps at the PA pin at tt: one cell in test mode, the code stepped every 40 ns
 source [file join [file dirname [info script]] lib check.tcl]
 source [file join [file dirname [info script]] lib kit.tcl]
 source [file join [file dirname [info script]] .. benches trim_fit.tcl]
@@ -53,8 +53,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let tap = v(xcell.xcore.tr18)
-wrdata bank.dat clk vdrv tap
+wrdata bank.dat clk vdrv pa
 .endc
 .end}
 close $handle
@@ -64,30 +63,55 @@ check::case bank_run {
     check::ngspice $deck
 }
 
-check::case bank_steps_monotonic {
-    set data [measure::read [file join $work bank.dat] {time clk vdrv tap}]
-    set previous {}
+proc mean_step {values} {
+    expr {([lindex $values end] - [lindex $values 0]) / 15.0}
+}
+
+# rise and fall delay at the middle of the PA swing for every code
+set delays {}
+check::case bank_read {
+    set data [measure::read [file join $work bank.dat] {time clk vdrv pa}]
     set rises {}
     set falls {}
     for {set code 0} {$code < 16} {incr code} {
         set start [expr {(40 * $code + 49) * 1e-9}]
-        set delays [trimfit::edge_delays $data tap $start [expr {$start + 12e-9}]]
-        lappend rises [dict get $delays rise]
-        lappend falls [dict get $delays fall]
+        set edges [trimfit::edge_delays $data pa $start [expr {$start + 12e-9}] [expr {2.0 / 3}]]
+        lappend rises [dict get $edges rise]
+        lappend falls [dict get $edges fall]
     }
+    set ::delays [dict create rise $rises fall $falls]
     foreach edge {rise fall} {
-        set values [set ${edge}s]
+        set values [dict get $::delays $edge]
         set steps {}
         foreach a [lrange $values 0 end-1] b [lrange $values 1 end] {
-            lappend steps [expr {$b - $a}]
+            lappend steps [format %.1f [expr {$b - $a}]]
         }
-        set mean [expr {([lindex $values end] - [lindex $values 0]) / 15.0}]
-        puts "bank $edge: [format %.2f $mean] ps a code, steps [lmap s $steps {format %.1f $s}]"
-        foreach step $steps {
-            check::true {$step > 0} "$edge delay falls by [format %.2f [expr {-$step}]] ps between codes"
-        }
-        check::near "$edge step" $mean 6.0 1.0
+        puts "bank $edge at the PA pin: [format %.2f [mean_step $values]] ps a code, steps $steps"
     }
+}
+
+check::case bank_pa_monotonic {
+    foreach edge {rise fall} {
+        set values [dict get $::delays $edge]
+        foreach a [lrange $values 0 end-1] b [lrange $values 1 end] {
+            check::true {$b > $a} "$edge delay falls by [format %.2f [expr {$a - $b}]] ps between codes"
+        }
+    }
+}
+
+check::case bank_pa_step {
+    foreach edge {rise fall} {
+        check::near "$edge step" [mean_step [dict get $::delays $edge]] 6.0 1.0
+    }
+}
+
+# one code must move the p18 make and the n06 make alike
+check::case bank_pa_rise_fall_match {
+    set rise [mean_step [dict get $::delays rise]]
+    set fall [mean_step [dict get $::delays fall]]
+    set difference [expr {abs($rise - $fall) / (($rise + $fall) / 2.0)}]
+    check::true {$difference <= 0.10} "rising step [format %.2f $rise] ps and falling step\
+        [format %.2f $fall] ps are [format %.0f [expr {100 * $difference}]]% apart"
 }
 
 check::summary
