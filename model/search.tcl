@@ -6,7 +6,7 @@ namespace eval search {
 }
 
 # One search with the model parameters in paramfile. overrides is a dict of
-# search_tb parameters (CENTRE_SHIFT, MAX_CLOCKS, HOLD_CLOCKS).
+# search_tb parameters (SHIFT_EIGHTHS, FINE_STROBES, MAX_CLOCKS, HOLD_CLOCKS).
 proc search::run {paramfile workdir {overrides {}}} {
     variable root
     variable sources
@@ -44,7 +44,7 @@ proc search::run {paramfile workdir {overrides {}}} {
 
     # Figures
     set result [dict create log $logfile]
-    foreach name {code_a code_b centre clipped cycles} {
+    foreach name {code_a code_b centre centre_eighths clipped cycles} {
         if {![regexp -line "^$name = (\\d+)\\s*$" $log -> value]} {
             error "search: no $name in $logfile"
         }

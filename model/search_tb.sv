@@ -3,8 +3,9 @@
 // Trim search on the detector model, one full search from reset
 module search_tb;
 
-  parameter int CENTRE_SHIFT = 2;
-  parameter int MAX_CLOCKS = 20000;
+  parameter int SHIFT_EIGHTHS = 17;
+  parameter int FINE_STROBES = 127;
+  parameter int MAX_CLOCKS = 40000;
   parameter int HOLD_CLOCKS = 2000;
 
   logic clk = 1'b0;
@@ -18,7 +19,8 @@ module search_tb;
   always #5 clk = !clk;
 
   trim_search #(
-      .CENTRE_SHIFT(CENTRE_SHIFT)
+      .SHIFT_EIGHTHS(SHIFT_EIGHTHS),
+      .FINE_STROBES (FINE_STROBES)
   ) search (
       .clk(clk),
       .rst_n(rst_n),
@@ -92,6 +94,7 @@ module search_tb;
     $display("code_a = %0d", bank_a);
     $display("code_b = %0d", bank_b);
     $display("centre = %0d", centre);
+    $display("centre_eighths = %0d", search.level);
     $display("clipped = %0d", clipped);
     $display("cycles = %0d", cycles);
     $display("filtered_mv = %0.3f", model.filtered * 1000.0);

@@ -2,19 +2,26 @@
 
 // Successive-approximation trim search for switching cells a and b. A coarse
 // pass moves the reference onto cell a at mid code, then cell a, a fine
-// re-centre of the reference and finally cell b are searched MSB first.
-// Every trial waits for the detector filter to settle, strobes the comparator
-// three times on alternate clocks and keeps the majority, reading cmp on the
-// clock after each strobe.
+// re-centre of the reference on cell a and finally cell b are searched MSB
+// first. The fine re-centre resolves a quarter of a centre unit by dithering
+// the centre's last bit over the toggle periods, and cell b is searched half
+// an LSB later, so that cell b rounds to the code nearest cell a. Every trial
+// waits for the detector filter to settle, then strobes the comparator on
+// every second clock and keeps the majority: three strobes in the coarse
+// pass and on cell a, FINE_STROBES in the two phases that set the rounding.
 module trim_search #(
-    // Half a cell LSB in reference units. The re-centre result is moved this
-    // much later so that the cell b search rounds to the nearest code, because
-    // a cell search on its own keeps the last code that is still early.
-    parameter int CENTRE_SHIFT = 2,
-  // One cell LSB in reference units. The coarse pass also keeps the last early
-  // centre, so the reference is moved one LSB later to bring cell a back to
-  // its mid code instead of one code below it.
-  parameter int COARSE_SHIFT = 4
+    // Reference shift after the re-centre, in eighths of a centre unit: half
+    // a cell LSB (2 units) plus half of the re-centre's quarter-unit step,
+    // because the re-centre keeps the last position that is still early.
+    parameter int SHIFT_EIGHTHS = 17,
+    // One cell LSB in centre units. The coarse pass also keeps the last early
+    // centre, so the reference is moved one LSB later to bring cell a back to
+    // its mid code instead of one code below it.
+    parameter int COARSE_SHIFT = 4,
+    parameter int FINE_STROBES = 127,
+    // Clocks in each dither slot: two, one toggle period, so every slot holds
+    // one rising and one falling edge.
+    parameter int DWELL = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,14 +37,10 @@ module trim_search #(
 );
 
   localparam int SETTLE = 512;
-  localparam logic [9:0] FIRST_STROBE = 10'(SETTLE - 1);
-  localparam logic [9:0] SECOND_STROBE = 10'(SETTLE + 1);
-  localparam logic [9:0] THIRD_STROBE = 10'(SETTLE + 3);
-  // Decide one clock after the last sample. The trial then lasts 518 clocks,
-  // an even number, so every strobe falls on the same phase of the toggle.
-  localparam logic [9:0] LAST_CLOCK = 10'(SETTLE + 5);
-  localparam logic [8:0] SHIFT = 9'(CENTRE_SHIFT);
-  localparam logic [8:0] COARSE_STEP = 9'(COARSE_SHIFT);
+  localparam int COARSE_STROBES = 3;
+  localparam logic [10:0] FIRST_STROBE = 11'(SETTLE - 1);
+  localparam logic [10:0] MIDDLE = 11'(1024);
+  localparam logic [11:0] TOP = 12'(255 * 8);
 
   typedef enum logic [2:0] {
     IDLE,
@@ -48,45 +51,67 @@ module trim_search #(
   } phase_t;
 
   phase_t phase;
-  logic [2:0] bit_index;
-  logic [9:0] count;
-  logic [1:0] votes;
+  logic [3:0] position;
+  logic [10:0] count;
+  logic [7:0] votes;
 
-  // Vote and decision
+  // The reference position in eighths of a centre unit; centre carries its
+  // integer part and dithers the last bit with the fraction
+  logic [10:0] level;
+
+  // Strobe schedule. A trial lasts SETTLE + 2 * strobes clocks, an even
+  // number, so every strobe falls on the same phase of the toggle.
+  logic fine;
+  logic [10:0] strobes;
+  logic [10:0] since_first;
+  logic take;
   logic decide;
   logic majority;
-  logic keep;
-  logic last_bit;
 
-  assign decide = count == LAST_CLOCK;
-  assign majority = votes[1];
+  assign fine = phase == RECENTRE || phase == CELL_B;
+  assign strobes = fine ? 11'(FINE_STROBES) : 11'(COARSE_STROBES);
+  assign since_first = count - FIRST_STROBE;
+  assign take = count >= FIRST_STROBE && since_first < 2 * strobes && !since_first[0];
+  assign decide = count == FIRST_STROBE + 2 * strobes;
+  assign majority = {3'b000, votes} > strobes / 2;
 
   // A high cmp means the selected cell is early, so a cell search keeps its
   // trial bit and a reference search drops it
-  assign keep = (phase == CELL_A || phase == CELL_B) ? majority : !majority;
-  assign last_bit = (phase == COARSE) ? bit_index == 3'd2 : bit_index == 3'd0;
+  logic keep;
+  logic last_bit;
+  logic cell_phase;
+
+  assign cell_phase = phase == CELL_A || phase == CELL_B;
+  assign keep = cell_phase ? majority : !majority;
+  always_comb begin
+    case (phase)
+      COARSE:   last_bit = position == 4'd5;
+      RECENTRE: last_bit = position == 4'd1;
+      default:  last_bit = position == 4'd0;
+    endcase
+  end
 
   // Trial register update
-  logic [7:0] current;
-  logic [7:0] decided;
-  logic [7:0] advanced;
-  logic [8:0] shifted;
-  logic [8:0] coarse_shifted;
+  logic [10:0] current;
+  logic [10:0] decided;
+  logic [10:0] advanced;
+  logic [11:0] coarse_shifted;
+  logic [11:0] shifted;
 
   always_comb begin
     case (phase)
-      CELL_A:  current = {4'b0000, bank_a};
-      CELL_B:  current = {4'b0000, bank_b};
-      default: current = centre;
+      CELL_A:  current = {7'd0, bank_a};
+      CELL_B:  current = {7'd0, bank_b};
+      default: current = level;
     endcase
     decided = current;
-    decided[bit_index] = keep;
+    decided[position] = keep;
     advanced = decided;
     if (!last_bit) begin
-      advanced[bit_index-3'd1] = 1'b1;
+      advanced[position-4'd1] = 1'b1;
     end
-    shifted = {1'b0, decided} + SHIFT;
-    coarse_shifted = {1'b0, decided} + COARSE_STEP;
+    coarse_shifted = {1'b0, decided} + 12'(COARSE_SHIFT * 8);
+    shifted = {1'b0, decided} + 12'(SHIFT_EIGHTHS);
   end
 
   // Clip flags at the end of each phase
@@ -94,57 +119,83 @@ module trim_search #(
   logic bank_clip;
   logic centre_clip;
 
-  assign coarse_clip = decided[7:2] == 6'd0 || decided[7:2] == 6'h3f;
+  assign coarse_clip = decided[10:5] == 6'd0 || decided[10:5] == 6'h3f;
   assign bank_clip = decided[3:0] == 4'd0 || decided[3:0] == 4'hf;
-  assign centre_clip = decided == 8'd0 || shifted >= 9'd255;
+  assign centre_clip = decided == 11'd0 || shifted > TOP;
+
+  // Dither: the fraction of eight slots that carry one more centre unit
+  localparam int DWELL_BITS = $clog2(DWELL + 1);
+  localparam logic [DWELL_BITS-1:0] DWELL_LAST = DWELL_BITS'(DWELL - 1);
+  logic [2:0] slot;
+  logic [DWELL_BITS-1:0] dwell;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slot <= 3'd0;
+      dwell <= '0;
+      centre <= 8'd128;
+    end else begin
+      if (dwell == DWELL_LAST) begin
+        dwell <= '0;
+        slot <= slot + 3'd1;
+      end else begin
+        dwell <= dwell + 1'b1;
+      end
+      if (phase == IDLE || (phase == CELL_B && decide && last_bit) || level[10:3] == 8'hff) begin
+        centre <= level[10:3];
+      end else begin
+        centre <= level[10:3] + {7'd0, level[2:0] > slot};
+      end
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= IDLE;
-      bit_index <= 3'd0;
-      count <= 10'd0;
-      votes <= 2'd0;
+      position <= 4'd0;
+      count <= 11'd0;
+      votes <= 8'd0;
       sel <= 1'b0;
       strobe <= 1'b0;
-      centre <= 8'd128;
+      level <= MIDDLE;
       bank_a <= 4'd8;
       bank_b <= 4'd8;
       done <= 1'b0;
       clipped <= 1'b0;
     end else if (start) begin
       phase <= COARSE;
-      bit_index <= 3'd7;
-      count <= 10'd0;
-      votes <= 2'd0;
+      position <= 4'd10;
+      count <= 11'd0;
+      votes <= 8'd0;
       sel <= 1'b0;
       strobe <= 1'b0;
-      centre <= 8'd128;
+      level <= MIDDLE;
       bank_a <= 4'd8;
       bank_b <= 4'd8;
       done <= 1'b0;
       clipped <= 1'b0;
     end else if (phase != IDLE) begin
-      strobe <= count == FIRST_STROBE || count == SECOND_STROBE || count == THIRD_STROBE;
-      count <= count + 10'd1;
+      strobe <= take;
+      count <= count + 11'd1;
 
       if (strobe) begin
-        votes <= votes + {1'b0, cmp};
+        votes <= votes + {7'd0, cmp};
       end
 
       if (decide) begin
-        count <= 10'd0;
-        votes <= 2'd0;
-        bit_index <= bit_index - 3'd1;
+        count <= 11'd0;
+        votes <= 8'd0;
+        position <= position - 4'd1;
 
         case (phase)
           COARSE: begin
             if (last_bit) begin
-              centre <= coarse_shifted[8] ? 8'd255 : coarse_shifted[7:0];
+              level <= coarse_shifted > TOP ? TOP[10:0] : coarse_shifted[10:0];
               clipped <= clipped || coarse_clip;
               phase <= CELL_A;
-              bit_index <= 3'd3;
+              position <= 4'd3;
             end else begin
-              centre <= advanced;
+              level <= advanced;
             end
           end
 
@@ -152,9 +203,9 @@ module trim_search #(
             if (last_bit) begin
               bank_a <= decided[3:0];
               clipped <= clipped || bank_clip;
-              centre <= 8'd128;
+              level <= MIDDLE;
               phase <= RECENTRE;
-              bit_index <= 3'd7;
+              position <= 4'd10;
             end else begin
               bank_a <= advanced[3:0];
             end
@@ -162,13 +213,13 @@ module trim_search #(
 
           RECENTRE: begin
             if (last_bit) begin
-              centre <= shifted[8] ? 8'd255 : shifted[7:0];
+              level <= shifted > TOP ? TOP[10:0] : shifted[10:0];
               clipped <= clipped || centre_clip;
               sel <= 1'b1;
               phase <= CELL_B;
-              bit_index <= 3'd3;
+              position <= 4'd3;
             end else begin
-              centre <= advanced;
+              level <= advanced;
             end
           end
 

@@ -3,8 +3,9 @@ source [file join [file dirname [info script]] lib check.tcl]
 source [file join [file dirname [info script]] .. model search.tcl]
 
 namespace eval ideal {
-    # 6 decisions coarse, 4 on cell a, 8 re-centre, 4 on cell b, 518 clocks each
-    variable cycles [expr {1 + (6 + 4 + 8 + 4) * 518}]
+    # 6 decisions coarse and 4 on cell a of 518 clocks; 10 re-centre and 4 on cell b
+    # of 512 clocks and 127 strobes on every second clock
+    variable cycles [expr {1 + (6 + 4) * 518 + (10 + 4) * (512 + 2 * 127)}]
 }
 
 # Noise-free answers worked out from the case files
@@ -108,9 +109,9 @@ proc ideal::code_b {p code_a {path 0}} {
     return $best
 }
 
-# Reference after the re-centre, the last centre still early plus half an LSB
+# Reference after the re-centre, in centre units: the lock on cell a plus half an LSB
 proc ideal::centre {p code_a} {
-    expr {int([lock_centre $p $code_a]) + 2}
+    expr {[lock_centre $p $code_a] + 2.0}
 }
 
 # b minus a in cell a LSBs at the final codes
@@ -125,13 +126,14 @@ proc search_case {name} {
     set p [ideal::parameters $file]
     set result [search::run $file [check::workdir $name]]
     dict with result {}
-    puts "$name: code_a = $code_a, code_b = $code_b, centre = $centre, clipped = $clipped,\
-          cycles = $cycles, mismatch = [format %.2f [ideal::mismatch $p $code_a $code_b]] LSB"
+    puts "$name: code_a = $code_a, code_b = $code_b, centre = [expr {$centre_eighths / 8.0}],\
+          clipped = $clipped, cycles = $cycles,\
+          mismatch = [format %.2f [ideal::mismatch $p $code_a $code_b]] LSB"
 
     check::true {$clipped == 0} "search clipped"
     check::near code_a $code_a [ideal::code_a $p] 1
     check::near code_b $code_b [ideal::code_b $p $code_a] 1
-    check::near centre $centre [ideal::centre $p $code_a] 2
+    check::near centre [expr {$centre_eighths / 8.0}] [ideal::centre $p $code_a] 0.5
     check::near cycles $cycles $ideal::cycles 0
     return [list $p $result]
 }
@@ -162,26 +164,53 @@ check::case search_a_late_offset_neg {
         "case does not put cell a 4 codes later"
 }
 
-# Re-centre shift against plain truncation on the same noise
+# Rounding between the cells with the comparator noise on. Cell b is swept over one
+# LSB in sixteenths against cell a, each with its own noise draw, at tt and at an ff
+# point where a centre unit is 0.21 mV against 0.3 mV of noise.
 
-check::case search_recentre_rounds {
-    set file tests/cases/search_tt_rounding.txt
-    set p [ideal::parameters $file]
-    set rounded [search::run $file [check::workdir search_recentre_rounds]]
-    set truncated [search::run $file [check::workdir search_recentre_truncates] {CENTRE_SHIFT 0}]
-    set code_a [dict get $rounded code_a]
-    set near [ideal::mismatch $p $code_a [dict get $rounded code_b]]
-    set far [ideal::mismatch $p $code_a [dict get $truncated code_b]]
-    puts "search_recentre_rounds: code_a = $code_a, code_b = [dict get $rounded code_b]\
-          shifted and [dict get $truncated code_b] truncated,\
-          mismatch [format %.2f $near] and [format %.2f $far] LSB"
+proc rounding_sweep {name base overrides} {
+    set p [ideal::parameters $base]
+    set worst 0.0
+    set results {}
+    for {set k 0} {$k < 16} {incr k} {
+        set case [dict merge $p [list seed [expr {100 + $k}]]]
+        foreach edge {rise fall} {
+            set lsb [dict get $p cell_a_${edge}_lsb]
+            dict set case cell_b_${edge}_d0 [expr {[dict get $p cell_a_${edge}_d0] - 2 * $lsb + $k * $lsb / 16.0}]
+        }
+        set dir [check::workdir ${name}_$k]
+        set file [file join $dir case.txt]
+        set handle [open $file w]
+        dict for {key value} $case {
+            puts $handle "$key $value"
+        }
+        close $handle
+        set result [search::run $file $dir $overrides]
+        if {[dict get $result clipped]} {
+            error "offset $k/16 clipped"
+        }
+        set mismatch [ideal::mismatch $case [dict get $result code_a] [dict get $result code_b]]
+        lappend results [format %.2f $mismatch]
+        set worst [expr {max($worst, abs($mismatch))}]
+    }
+    puts "$name: cell b minus cell a in LSB for offsets 0 to 15/16: $results, worst [format %.2f $worst]"
+    return $worst
+}
 
-    check::true {[dict get $truncated code_a] == $code_a} "cell a differs between the two searches"
-    check::near "centre shift" [expr {[dict get $rounded centre] - [dict get $truncated centre]}] 2 0
-    check::true {[dict get $rounded clipped] == 0 && [dict get $truncated clipped] == 0} "search clipped"
-    check::near "code_b shifted" [dict get $rounded code_b] [ideal::code_b $p $code_a] 0
-    check::true {abs($near) <= 0.5} "shifted search leaves [format %.2f $near] LSB between the cells"
-    check::true {abs($far) >= 0.7} "truncating search leaves only [format %.2f $far] LSB, case does not show the step"
+check::case search_rounding_tt {
+    set worst [rounding_sweep search_rounding_tt tests/cases/search_tt_rounding.txt {}]
+    check::true {$worst <= 0.6} "cells end [format %.2f $worst] LSB apart"
+}
+
+check::case search_rounding_ff {
+    set worst [rounding_sweep search_rounding_ff tests/cases/search_ff_rounding.txt {}]
+    check::true {$worst <= 0.6} "cells end [format %.2f $worst] LSB apart"
+}
+
+# without the half-LSB shift cell b truncates, and the sweep must show it
+check::case search_rounding_sees_truncation {
+    set worst [rounding_sweep search_rounding_truncated tests/cases/search_tt_rounding.txt {SHIFT_EIGHTHS 0}]
+    check::true {$worst >= 0.8} "a truncating search leaves only [format %.2f $worst] LSB"
 }
 
 # The detector sees each cell through its own selector path, so a skew
