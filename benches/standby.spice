@@ -44,10 +44,12 @@ let supply = abs(i(vdrvs)) + abs(i(v18as)) + abs(i(v14as)) + abs(i(v10as)) + abs
 + + abs(i(v18bs)) + abs(i(v14bs)) + abs(i(v10bs)) + abs(i(v06bs))
 meas tran stopped avg supply from=100n to=200n
 meas tran running avg supply from=220n to=400n
+meas tran cmp_v find v(cmp) at=195n
 let current_ua = stopped * 1e6
 let clocked_current_ua = running * 1e6
 print current_ua
 print clocked_current_ua
+print cmp_v
 rusage time
 .endc
 .end

@@ -189,7 +189,7 @@ cw_threshold threshold vss 5f
 xclock_nand strobe test vdrv clock_b vdrv vss detector_nand3
 xclock_inv clock_b clock vdrv vss detector_inverter
 
-xcomparator vdrv vss clock filtered threshold cmp strongarm_comparator
+xcomparator vdrv vss clock filtered threshold cmp test strongarm_comparator
 
 .ends detector_core
 

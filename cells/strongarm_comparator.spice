@@ -1,10 +1,12 @@
 * strongarm comparator, pmos input, latched output
 
-.subckt strongarm_comparator vdrv vss clk inp inn out
+.subckt strongarm_comparator vdrv vss clk inp inn out enable
 
-* clock inverter, drives the tail and the reset delay
+* clock nand with enable, drives the tail and the reset delay
 xclock_p clk_b clk vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclock_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclock_pe clk_b enable vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclock_n clk_b clk clock_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclock_ne clock_s enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset release, delayed
 * The resets let go about 200 ps after the tail turns on, set by the long
@@ -50,14 +52,17 @@ xbuffer_op_p reset_b op vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xbuffer_op_n reset_b op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nand set-reset latch, holds out while op and on are reset
-* The on side wins when inp is above inn, and that sets out.
+* The on side wins when inp is above inn, and that sets out. A low enable holds the
+* comparator in reset, so set_b stays high, and forces out_b high, which clears out.
 xhold_p1 out set_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold_p2 out out_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold_n1 out set_b hold_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold_n2 hold_s out_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold_p3 out_b reset_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold_p4 out_b out vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_p5 out_b enable vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold_n3 out_b reset_b hold_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhold_n4 hold_r out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_n4 hold_r out hold_e vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_n5 hold_e enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends strongarm_comparator

@@ -50,7 +50,7 @@ vd vdrv 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n $period)
 vp inp 0 [input_pwl 1]
 vn inn 0 [input_pwl -1]
-xc vdrv 0 clk $pins out strongarm_comparator
+xc vdrv 0 clk $pins out vdrv strongarm_comparator
 cload out 0 5f
 .tran 10p [expr {$count*$period}]
 .control
@@ -123,6 +123,41 @@ check::case comparator_swap_flips {
         lappend flipped [expr {1 - $bit}]
     }
     check::true {$got eq $flipped} "swapped inputs gave $got, expected $flipped"
+}
+
+# Output cleared outside test mode: a decision of 1, then enable falls with the clock
+# low, and the output must fall and stay low through two more clocks with a 1 input
+check::case comparator_cleared {
+    set text "comparator cleared by enable
+[kit::header tt]
+.include $::cell
+vd vdrv 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vp inp 0 13.25m
+vn inn 0 12.75m
+ven enable 0 pwl(0 {vdd} 11n {vdd} 11.1n 0)
+xc vdrv 0 clk inp inn out enable strongarm_comparator
+cload out 0 5f
+.tran 10p 40n
+.control
+set num_threads=1
+run
+meas tran set_level find v(out) at=10.5n
+meas tran cleared_level find v(out) at=13n
+meas tran held_max max v(out) from=13n to=40n
+print set_level cleared_level held_max
+.endc
+.end
+"
+    set deck [file join $::work cleared.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set figures [check::figures [check::ngspice $deck]]
+    set high [expr {[dict get $kit::corners tt vdd] / 2}]
+    check::true {[figure $figures set_level] > $high} "the decision before the clear is [figure $figures set_level] V, not 1"
+    check::true {[figure $figures cleared_level] < 0.1} "out is [figure $figures cleared_level] V 1.9 ns after enable falls"
+    check::true {[figure $figures held_max] < 0.1} "out rises to [figure $figures held_max] V while enable is low"
 }
 
 # Input pair noise, an estimate: the tail and the pair lines are taken from the
