@@ -36,7 +36,7 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xns mid select vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends detector_tap
 
-* plain gated nand3 for the reference tap
+* gated nand3, for the comparator clock
 .subckt detector_nand3 a b c y vdrv vss
 xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -45,6 +45,16 @@ xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 
 xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends detector_nand3
+
+* reference tap gate, low while test is low
+* The cell side reads high through the selector while test is low, so this keeps the
+* reference high too and the XOR output low outside test mode.
+.subckt detector_nor2 a b y vdrv vss
+xpa y a mid vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb mid b vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends detector_nor2
 
 
 * nand2 with split stacks, same delay from a and b
@@ -130,7 +140,7 @@ xslice_a pa_a test sliced_a v06_a vdrv vss detector_slicer
 xslice_b pa_b test sliced_b v06_b vdrv vss detector_slicer
 xgate_a sliced_a sel_b gate_a vdrv vss detector_tap
 xgate_b sliced_b sel gate_b vdrv vss detector_tap
-xgate_ref tap_ref test vdrv gate_ref vdrv vss detector_nand3
+xgate_ref tap_ref test_b gate_ref vdrv vss detector_nor2
 
 * cell selector, sel low picks cell a, and its reference copy
 xpick gate_a gate_b picked vdrv vss detector_nand2_matched

@@ -1,6 +1,7 @@
 # Trim bench characterisation fits on known answers
 source [file join [file dirname [info script]] lib check.tcl]
 source [file join [file dirname [info script]] .. benches trim_fit.tcl]
+source [file join [file dirname [info script]] .. benches skew.tcl]
 
 set work [check::workdir trim_fit]
 file copy -force tests/cases/trim_delays.spice $work
@@ -22,6 +23,15 @@ check::case trim_edge_delays_window {
     set delays [trimfit::edge_delays $data node 15e-9 35e-9]
     check::near "rise delay" [dict get $delays rise] 300 1
     check::near "fall delay" [dict get $delays fall] 250 1
+}
+
+# a node read at two thirds of vdrv, the middle of a PA pin's swing
+check::case trim_edge_delays_level {
+    set data [measure::read [file join $work delays.dat]]
+    set half [trimfit::edge_delays $data node 5e-9 45e-9]
+    set third [trimfit::edge_delays $data node 5e-9 45e-9 [expr {2.0 / 3}]]
+    check::true {[dict get $third rise] > [dict get $half rise]} "a higher level is not crossed later on the rise"
+    check::true {[dict get $third fall] < [dict get $half fall]} "a higher level is not crossed earlier on the fall"
 }
 
 check::case trim_edge_delays_still_node {
@@ -96,6 +106,30 @@ check::case trim_offset_bad {
     check::fails "no flip" {trimfit::offset {{-0.003 0} {0 0} {0.003 0}}} "never changes"
     check::fails "flip back" {trimfit::offset {{-0.003 0} {0 1} {0.003 0}}} "decides 1"
     check::fails "garbled decision" {trimfit::offset {{-0.003 0} {0 x}}} "not 0 or 1"
+}
+
+# Spread about the mean of the 0->3 and 3->0 skews: the mean here is 7 ps, 2->0 is
+# 8.5 ps from it and 1->2 5 ps
+proc spread_case {order} {
+    set skews {10 4 3 12 -1.5}
+    set pairs {03 30 01 12 20}
+    if {$order eq "reversed"} {
+        set skews [lreverse $skews]
+        set pairs [lreverse $pairs]
+    }
+    return [dict create skews $skews transitions $pairs worst 12]
+}
+
+check::case trim_spread {
+    check::near "spread" [skew::spread [spread_case forward]] 8.5 1e-9
+    check::near "spread, order reversed" [skew::spread [spread_case reversed]] 8.5 1e-9
+    set positive [dict create skews {10 4 3 12} transitions {03 30 01 12} worst 12]
+    check::near "spread without 2->0" [skew::spread $positive] 5 1e-9
+}
+
+check::case trim_spread_missing {
+    set offsets [dict create skews {10 3 12} transitions {03 01 12} worst 12]
+    check::fails "no 3->0 transition" {skew::spread $offsets} "no 30 transition"
 }
 
 check::summary

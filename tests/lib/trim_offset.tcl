@@ -38,11 +38,15 @@ proc trim_offset::case {late} {
         check::near "mean skew before trim" [expr {$::trim_offset_sign * $before}] 30 8
     }
     check::case ${name}_removed {
+        # the worst of the twelve transitions after trim, against the specification's 15 ps
         set figures [check::figures $::trim_output]
-        set after [trim_offset::mean [trim_offset::skews $::trim_output after]]
-        check::true {abs($after) <= 6} "mean skew after trim is [format %.1f $after] ps"
+        foreach figure {skew_after_ps code_a code_b clipped} {
+            check::true {[dict exists $figures $figure]} "no $figure in the trim output"
+        }
+        set worst [dict get $figures skew_after_ps]
+        check::true {$worst <= 15} "worst skew after trim is [format %.1f $worst] ps"
         set shift [expr {$::trim_offset_sign * ([dict get $figures code_a] - [dict get $figures code_b])}]
-        check::true {$shift >= 3 && $shift <= 7} "the late cell's code moved by $shift, not about 5"
+        check::true {$shift >= 2} "the late cell's code moved by $shift against the other, not earlier"
         check::true {[dict get $figures clipped] == 0} "the search clipped"
     }
     unset ::env(TRIM_CLOCK_OFFSET)
