@@ -316,14 +316,13 @@ proc trim::average {data name start end} {
 }
 
 # Edge delays in one test window: the PA pins at the middle of their swing and the
-# reference, whose edges are inverted and are named after the PA edges they meet
+# reference at the XOR input
 proc trim::window_delays {data start end} {
     set result {}
     foreach cell {a b} {
         dict set result $cell [trimfit::edge_delays $data pa_$cell $start $end [expr {2.0 / 3}]]
     }
-    set reference [trimfit::edge_delays $data reference $start $end]
-    dict set result ref [dict create rise [dict get $reference fall] fall [dict get $reference rise]]
+    dict set result ref [trimfit::edge_delays $data reference $start $end]
     return $result
 }
 

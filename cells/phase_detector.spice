@@ -5,38 +5,31 @@
 .include driver_tail.spice
 .include trim_bank.spice
 
-.subckt phase_detector clk test sel strobe c7 c6 c5 c4 c3 c2 c1 c0 pa_a pa_b v06_a v06_b
-+ toggle cmp vdrv vss
+.subckt phase_detector clk test sel strobe c7 c6 c5 c4 c3 c2 c1 c0 pa_a pa_b toggle cmp vdrv vss
 xtoggle clk test toggle vdrv vss test_toggle
 xref clk test toggle c7 c6 c5 c4 c3 c2 c1 c0 tap_ref vdrv vss reference_leg
-xcore vdrv vss test sel strobe pa_a pa_b v06_a v06_b tap_ref cmp detector_core
+xcore vdrv vss test sel strobe pa_a pa_b tap_ref cmp detector_core
 .ends phase_detector
 
-* slicer, PA pin next to the output
-* The pull-down returns to the cell's own 0.6 V rail, so the slicer runs between v06 and
-* vdrv like the PA pin and trips near the middle of the 0 to 3 swing (1.27 V at tt, 1.22
-* to 1.29 V over the corners). Low-threshold input devices give it about twice the
-* overdrive of standard ones there, which halves its delay on the slow falling edge. A
-* low test opens the stack, and the output is held at vdrv with no current from the PA
-* levels.
-.subckt detector_slicer a test y low vdrv vss
-xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt y test vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna y a mid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnt mid test low vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* slicer, ratioed against a load that is on in test mode only
+* The load pmos is held fully on, so both edges are fast at every corner, and the trip
+* follows the middle of the PA swing: 1.24 V at tt, 1.13 V at ss_cold and 1.35 V at
+* ff_hot. A low test opens the stack and turns the load off, and the output is held at
+* vdrv with no current from the PA levels.
+.subckt detector_slicer a test test_b y vdrv vss
+xload y test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhold y test vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin y a mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtest mid test vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends detector_slicer
 
-* tap gate with the cell select, back to full swing
-* The slicer's low is 0.6 V and it settles there slowly, so the pull-down is a weak
-* stack that trips near 1.2 V and stays nearly off at 0.6 V.
-.subckt detector_tap a select y vdrv vss
-xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xps y select vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns mid select vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends detector_tap
+* transmission gate
+.subckt detector_pass a y on on_b vdrv vss
+xn a on y vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp a on_b y vdrv sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+.ends detector_pass
 
-* gated nand3, for the comparator clock
+* gated nand3, for the reference tap and the comparator clock
 .subckt detector_nand3 a b c y vdrv vss
 xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -46,15 +39,6 @@ xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends detector_nand3
 
-* reference tap gate, low while test is low
-* The cell side reads high through the selector while test is low, so this keeps the
-* reference high too and the XOR output low outside test mode.
-.subckt detector_nor2 a b y vdrv vss
-xpa y a mid vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpb mid b vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-.ends detector_nor2
 
 
 * nand2 with split stacks, same delay from a and b
@@ -76,6 +60,14 @@ xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 m={scale} mult={scale}
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={scale} mult={scale}
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends detector_buffer
+
+* control nor2, small because its inputs are static
+.subckt detector_nor2 a b y vdrv vss
+xpa y a mid vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb mid b vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends detector_nor2
 
 * control inverter, small because its inputs are static
 .subckt detector_inverter a y vdrv vss
@@ -127,23 +119,26 @@ xpass_ainv_n y b_true a_inv vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xpass_ainv_p y b_inv a_inv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends detector_xor
 
-.subckt detector_core vdrv vss test sel strobe pa_a pa_b v06_a v06_b tap_ref cmp
+.subckt detector_core vdrv vss test sel strobe pa_a pa_b tap_ref cmp
 
 * mode decode
 xtest_inv test test_b vdrv vss detector_inverter
 xsel_inv sel sel_b vdrv vss detector_inverter
 
-* slicers on the PA pins and tap gates, identical, with the cell select in them
-* The unselected cell toggles too in test mode. Gating it at its own tap keeps
-* its edges out of the selected path.
-xslice_a pa_a test sliced_a v06_a vdrv vss detector_slicer
-xslice_b pa_b test sliced_b v06_b vdrv vss detector_slicer
-xgate_a sliced_a sel_b gate_a vdrv vss detector_tap
-xgate_b sliced_b sel gate_b vdrv vss detector_tap
-xgate_ref tap_ref test_b gate_ref vdrv vss detector_nor2
+* cell select ahead of one slicer
+* Both cells pass the same slicer, so its trip mismatch, several mV against a PA fall
+* of about 3 mV/ps, cannot set them apart. Only the two transmission gates differ.
+xon_a sel test_b on_a vdrv vss detector_nor2
+xon_b sel_b test_b on_b vdrv vss detector_nor2
+xon_a_inv on_a on_a_b vdrv vss detector_inverter
+xon_b_inv on_b on_b_b vdrv vss detector_inverter
+xpass_a pa_a selected on_a on_a_b vdrv vss detector_pass
+xpass_b pa_b selected on_b on_b_b vdrv vss detector_pass
+xslice selected test test_b sliced vdrv vss detector_slicer
+xpick sliced picked vdrv vss detector_buffer scale=1
 
-* cell selector, sel low picks cell a, and its reference copy
-xpick gate_a gate_b picked vdrv vss detector_nand2_matched
+* reference tap
+xgate_ref tap_ref test vdrv gate_ref vdrv vss detector_nand3
 xref gate_ref vdrv reference vdrv vss detector_nand2_matched
 
 * wire load, routes to the xor
@@ -228,8 +223,10 @@ xreplica_p replica gate18 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=4 mult=
 xreplica_n replica gate06 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 mult=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwreplica replica vss 5f
-xslice replica test sliced vss vdrv vss detector_slicer
-xbuffer sliced buffered vdrv vss detector_buffer scale=4
+xtest_inv test test_b vdrv vss detector_inverter
+xslice replica test test_b sliced vdrv vss detector_slicer
+xbuffer1 sliced buffered_b vdrv vss detector_buffer scale=1
+xbuffer2 buffered_b buffered vdrv vss detector_buffer scale=4
 
 * slow stage: the penultimate inverter of the p18 tail, so the centre units keep their
 * quarter-LSB steps, with 8 fixed LSB units and the centre bank. The fixed units keep

@@ -44,9 +44,9 @@ proc pa_source {name node rise fall} {
     return "$name $node 0 pulse({v06} {vdd} $delay 100p 400p $width $period)"
 }
 
-# Test mode run, three periods averaged after one period to settle. The reference tap
-# is inverted, as the reference leg's output is, and the filter starts at the value
-# the formula expects for the intended delays. The comparator is strobed twice.
+# Test mode run, three periods averaged after one period to settle. The filter starts
+# at the value the formula expects for the intended delays. The comparator is strobed
+# twice.
 proc toggle_run {name sel a_rise a_fall b_rise b_fall {start ""}} {
     global vdd period
     if {$sel} {
@@ -71,10 +71,10 @@ vsel sel 0 [expr {$sel ? "{vdd}" : 0}]
 vstrobe strobe 0 pulse(0 {vdd} 45n 50p 50p 9.9n 20n)
 [pa_source vpa_a pa_a $a_rise $a_fall]
 [pa_source vpa_b pa_b $b_rise $b_fall]
-vsource_ref source_ref 0 pulse({vdd} 0 1.3n 100p 100p [expr {$period/2 - 0.1e-9}] $period)
+vsource_ref source_ref 0 pulse(0 {vdd} 1.3n 100p 100p [expr {$period/2 - 0.1e-9}] $period)
 xbuffer_ref source_ref vss vss vdrv vdrv tap_ref sky130_fd_sc_hd__buf_2
 cload_ref tap_ref 0 10f
-xdut vdrv vss test sel strobe pa_a pa_b v06 v06 tap_ref cmp detector_core
+xdut vdrv vss test sel strobe pa_a pa_b tap_ref cmp detector_core
 .ic v(xdut.filtered)=$start
 .tran 20p 81n
 .control
@@ -86,12 +86,12 @@ meas tran filtered_start find v(xdut.filtered) at=21n
 meas tran filtered_end find v(xdut.filtered) at=80.9n
 meas tran threshold_start find v(xdut.threshold) at=21n
 meas tran threshold_end find v(xdut.threshold) at=80.9n
-meas tran cell_rise trig v($pa) val=$middle rise=2 targ v(xdut.picked) val=$half fall=2
-meas tran cell_fall trig v($pa) val=$middle fall=2 targ v(xdut.picked) val=$half rise=2
-meas tran ref_rise trig v(tap_ref) val=$half fall=2 targ v(xdut.reference) val=$half fall=2
-meas tran ref_fall trig v(tap_ref) val=$half rise=2 targ v(xdut.reference) val=$half rise=2
-meas tran pulse_rise trig v(xdut.picked) val=$half fall=2 targ v(xdut.reference) val=$half fall=2
-meas tran pulse_fall trig v(xdut.picked) val=$half rise=2 targ v(xdut.reference) val=$half rise=2
+meas tran cell_rise trig v($pa) val=$middle rise=2 targ v(xdut.picked) val=$half rise=2
+meas tran cell_fall trig v($pa) val=$middle fall=2 targ v(xdut.picked) val=$half fall=2
+meas tran ref_rise trig v(tap_ref) val=$half rise=2 targ v(xdut.reference) val=$half rise=2
+meas tran ref_fall trig v(tap_ref) val=$half fall=2 targ v(xdut.reference) val=$half fall=2
+meas tran pulse_rise trig v(xdut.picked) val=$half rise=2 targ v(xdut.reference) val=$half rise=2
+meas tran pulse_fall trig v(xdut.picked) val=$half fall=2 targ v(xdut.reference) val=$half fall=2
 print xor_average cmp_level filtered_start filtered_end threshold_start threshold_end
 print cell_rise cell_fall ref_rise ref_fall pulse_rise pulse_fall
 .endc
@@ -170,7 +170,7 @@ check::case detector_cmp_late {
 }
 
 # Filter and threshold time constants near the operating level. The filter
-# decays from 26 mV with the xor output low (all taps low), and the threshold
+# decays from 26 mV with the xor output low (PA pins and reference low), and the threshold
 # rises to its final value after test goes high.
 check::case detector_filter_tau {
     set start [expr {2*0.0072*$::vdd}]
@@ -184,8 +184,8 @@ vstrobe strobe 0 0
 vlow v06 0 {v06}
 vpa_a pa_a 0 {v06}
 vpa_b pa_b 0 {v06}
-vtap_ref tap_ref 0 {vdd}
-xdut vdrv vss test sel strobe pa_a pa_b v06 v06 tap_ref cmp detector_core
+vtap_ref tap_ref 0 0
+xdut vdrv vss test sel strobe pa_a pa_b tap_ref cmp detector_core
 .ic v(xdut.filtered)=$start
 .tran 2n 6.01u
 .control
@@ -223,7 +223,7 @@ vstrobe strobe 0 {vdd}
 vpa_a pa_a 0 {vdd}
 vpa_b pa_b 0 {vdd}
 vtap_ref tap_ref 0 {vdd}
-xdut vdrv vss test sel strobe pa_a pa_b v06 v06 tap_ref cmp detector_core
+xdut vdrv vss test sel strobe pa_a pa_b tap_ref cmp detector_core
 .control
 set num_threads=1
 op
