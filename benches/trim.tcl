@@ -18,21 +18,29 @@ namespace eval trim {
     variable steps {-0.010 -0.004 -0.0015 0 0.0015 0.004 0.010}
 
     # test mode: three settings of both codes and the centre, each held for a window
-    # with cell a selected and one with cell b selected. Codes and centres only add
-    # units from one setting to the next, so no bank plate is left floating.
+    # with cell a selected and, in the first two, one with cell b selected. Codes and
+    # centres only add units from one setting to the next, so no bank plate is left
+    # floating.
     variable settings {{0 32} {8 96} {15 224}}
-    variable first_window 20
+    variable selections {{a b} {a b} {a}}
+    # The toggle flop and the cells' registers start from the operating point, which can
+    # leave a latch half set; at ss_cold the toggle has held one state for two clocks
+    # after it, so the first window starts on the third edge.
+    variable first_window 30
     variable window 20
-    variable test_end 141
+    variable test_end 131
 
-    # normal mode: tg10 and p14 make once, then the sequence that holds all twelve
-    # transitions; after the search two more symbols let the banks settle at the new codes
-    variable exercise {1 2}
-    variable sequence {0 1 2 3 0 2 0 3 1 3 2 1 0}
-    variable settle {1 2 3}
+    # normal mode: tg10 makes once after test mode, then the shortest sequence that
+    # holds all twelve transitions, from 2 so that p14 makes before it too. The search
+    # result is applied after the first settling symbol, and every switch makes once
+    # at the new codes before the sequence, to pump the plates of bank units just
+    # switched off to their running level.
+    variable exercise {1}
+    variable sequence {2 1 0 3 2 3 1 3 0 2 0 1 2}
+    variable settle {3 0 3 1}
 
     # common mode of the forced comparator inputs, a fraction of vdd near the divider's
-    variable threshold_ratio [expr {1.0 / 29}]
+    variable threshold_ratio [expr {1.0 / 27}]
 
     variable cpu 0.0
 }
@@ -71,6 +79,7 @@ proc trim::top {offset} {
 # Times of the plan, ns; clock edges are at multiples of 10 ns
 proc trim::plan {} {
     variable settings
+    variable selections
     variable first_window
     variable window
     variable test_end
@@ -80,8 +89,8 @@ proc trim::plan {} {
 
     set windows {}
     set start $first_window
-    foreach setting $settings {
-        foreach cell {a b} {
+    foreach setting $settings cells $selections {
+        foreach cell $cells {
             lappend windows [list $cell $start [expr {$start + $window}] {*}$setting]
             set start [expr {$start + $window}]
         }

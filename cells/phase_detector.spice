@@ -174,7 +174,7 @@ cw_filtered filtered vss 5f
 xdivider_switch divider_top test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdivider_top1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_top2 divider_1 divider_out vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=14 mult=14
+xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=13 mult=13
 
 * threshold filter, a copy of the cell filter
 xthreshold1 divider_out threshold_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
@@ -205,16 +205,16 @@ xdec clk test test toggle toggle toggle on_b18 on_b14 on_b10 on10 on06 vdrv vss 
 xfront on_b18 on_b14 on_b10 on10 on06 f18 f14 f10p f10n f06 vdrv vss driver_front
 
 * p18 and n06 tails with their guards released, into copies of the gate charge
-xtail18 f18 trim18 gate18 vdrv vdrv vss tail_p pm=16 nm=5 wlp=300 wln=240 wlg=320
-xtail06 f06 trim06 gate06 vss vdrv vss tail_n pm=4 nm=2 wln=40 wlp=100 wlg=120
+xtail18 f18 trim18 gate18 vdrv vdrv vss tail_p pm=30 nm=10 wlp=500 wln=160 wlg=220
+xtail06 f06 trim06 gate06 vdrv vdrv vss tail_n pm=4 nm=2 wln=25 wlp=100 wlg=24
 xload18 gate18 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 m=1 mult=1
 xload06 gate06 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=1 mult=1
 cw18 gate18 vss 150f
 cw06 gate06 vss 40f
 
 * the cell's banks at their mid code
-xbank18 trim18 vdrv vss vss vss vss trim_bank side=5.6 sw=6.2
-xbank06 trim06 vdrv vss vss vss vss trim_bank side=2.8 sw=1.55
+xbank18 trim18 vdrv vss vss vss vss trim_bank side=7.67 sw=9.5
+xbank06 trim06 vdrv vss vss vss vss trim_bank side=2.44 sw=1.55
 
 * small copy of the output stage, at the PA's ratio of switch width to load, so the
 * replica rises on the p18 make and falls on the n06 make like the PA pin
@@ -228,14 +228,12 @@ xslice replica test test_b sliced vdrv vss detector_slicer
 xbuffer1 sliced buffered_b vdrv vss detector_buffer scale=1
 xbuffer2 buffered_b buffered vdrv vss detector_buffer scale=4
 
-* slow stage: the penultimate inverter of the p18 tail, so the centre units keep their
-* quarter-LSB steps, with 8 fixed LSB units and the centre bank. The fixed units keep
-* the reference about 40 ps later than the sliced rising PA edge at centre 0 at tt.
+* slow stage: the penultimate inverter of a first-cut p18 tail, so the centre units
+* keep their quarter-LSB steps, with the centre bank
 xslow_p late buffered vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=16 mult=16
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslow_n late buffered vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=5 mult=5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfixed late vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m=8 mult=8
 xcentre late c7 c6 c5 c4 c3 c2 c1 c0 vss centre_bank
 .ends reference_leg
 

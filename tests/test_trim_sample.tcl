@@ -17,7 +17,7 @@ proc delays {name seed} {
     close $handle
     set channel [trim::start $deck]
     if {[catch {
-        trim::command $channel "stop when time = 42n"
+        trim::command $channel "stop when time = [expr {$trim::first_window + 22}]n"
         trim::command $channel run
         set data [trim::write $channel run.dat]
     } message]} {
@@ -25,7 +25,8 @@ proc delays {name seed} {
         error $message
     }
     trim::finish $channel
-    return [trim::window_delays $data 20e-9 39e-9]
+    set start [expr {$trim::first_window * 1e-9}]
+    return [trim::window_delays $data $start [expr {$start + 19e-9}]]
 }
 
 set first {}
