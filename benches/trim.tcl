@@ -40,7 +40,7 @@ namespace eval trim {
     variable settle {3 0 3 1}
 
     # common mode of the forced comparator inputs, a fraction of vdd near the divider's
-    variable threshold_ratio [expr {1.0 / 27}]
+    variable threshold_ratio [expr {1.0 / 29}]
 
     variable cpu 0.0
 }

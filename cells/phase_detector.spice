@@ -174,7 +174,7 @@ cw_filtered filtered vss 5f
 xdivider_switch divider_top test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdivider_top1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_top2 divider_1 divider_out vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=13 mult=13
+xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=14 mult=14
 
 * threshold filter, a copy of the cell filter
 xthreshold1 divider_out threshold_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29

@@ -121,18 +121,71 @@ Second review
      - The 4-bit centre bank could not reach lock at ff with 3 sigma offset.
      - serious
      - The centre bank has 8 bits of quarter steps (64 LSB), with no fixed units, and the
-       trim bench fails when clipped is raised. The threshold divider is 1/47 of vdrv,
-       which puts the lock near centre 70 at tt (see the note on the lock point).
+       trim bench fails when clipped is raised. The threshold divider is 1/29 of vdrv
+       (see the note on the lock point).
      - Trim bench at every corner.
    * - R2-5
      - Two separate truncations at a 10 ps step use up the skew budget at ss.
      - serious
-     - After cell a, the reference is re-centred on it in quarter steps and moved half an
-       LSB later, so cell b rounds to the nearest code.
-     - ``search_recentre_rounds`` in ``tests/test_search.tcl``.
+     - After cell a, the reference is re-centred on it and moved half an LSB later, so
+       cell b rounds to the nearest code (see FC-7).
+     - ``search_rounding_*`` in ``tests/test_search.tcl``.
    * - R2-6
      - Waking with a stale register drives the wrong level.
      - serious
      - The clock must load the wanted word before en rises. The wake bench starts from
        standby with the clock stopped and follows that order.
      - Wake bench.
+
+Review of the first cut, time alignment
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - The detector sensed the p18 trim node, which set no PA edge while every make
+       waited for the guard, so the search mostly left both codes at 8.
+     - serious
+     - Each PA pin reaches one shared slicer through its own transmission gate, so the
+       detector sees the very edges that the skew row judges. The reference leg repeats
+       the p18 and n06 paths with the guards released, into a small output stage and a
+       slicer copy, before the centre bank.
+     - Trim bench at every corner and sample; detector test at tt, ss_cold and ff_hot.
+   * - FC-7
+     - The searches truncate, so cell b lands -0.75 to +0.5 LSB from cell a, and the
+       offset test judged the mean of the 12 transitions.
+     - serious
+     - The re-centre resolves a sixteenth of an LSB by dithering the centre's last bit,
+       cell b is searched 2 1/8 units later, and both take 127 strobes a decision. The
+       offset tests judge the worst transition after trim against 15 ps.
+     - ``search_rounding_tt`` and ``search_rounding_ff`` (at most 0.54 LSB with noise);
+       ``tests/test_trim_offset_*``.
+   * - FC-8
+     - The comparator's output latch had no defined state outside test mode.
+     - moderate
+     - A low test holds the comparator in reset and clears its output latch.
+     - ``comparator_cleared``; detector operating points; standby bench ``cmp_v``.
+   * - FC-9
+     - The trim bench took 300 to 470 s of CPU in four ngspice sessions a sample.
+     - moderate
+     - One session in pipe mode that stops for the search and resumes at the codes found
+       (see the note on the trim bench run time).
+     - ``cpu_s`` of the trim bench.
+   * - RP-1
+     - The skew budget left out the part of each transition's skew that the 0 to 3
+       toggle does not show.
+     - serious
+     - The trim bench prints ``spread_ps`` about the mean of the 0 to 3 and 3 to 0 skews.
+     - Trim bench at every corner and sample.
+   * - RP-2
+     - Truncation left a window 1.25 LSB wide, and at ff the last bits are mostly noise.
+     - serious
+     - As FC-7.
+     - As FC-7.

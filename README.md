@@ -11,9 +11,9 @@ driver feeds each switch gate. Make and break leave the decoder together, the ma
 slower, and an off-sense guard in the last driver stage holds any make until every other
 switch gate is sensed off. A 4-bit trim bank on the penultimate node of every driver moves
 all four levels of a cell by one step a code. In test mode both cells toggle between
-levels 0 and 3, an XOR compares either cell with a slowed reference leg, and a StrongARM
-comparator judges the filtered result; a successive-approximation search picks each
-cell's code.
+levels 0 and 3, an XOR compares either cell's PA pin, sliced near the middle of its
+swing, with a slowed reference leg, and a StrongARM comparator judges the filtered
+result; a successive-approximation search picks each cell's code.
 
 This is the first cut: every block is transistors on the kit's devices and every figure
 below is from the schematic (no layout yet).
@@ -28,10 +28,11 @@ below is from the schematic (no layout yet).
  (cell b the  │ register, test    │ enables │ first stages │  │ tails, guard, banks,  │    50 ohm ∥ 5 pF
   same)       │ toggle mux, en    │         └──────────────┘  │ switch arrays         │
               └───────────────────┘                           └──────────┬────────────┘
-                        ▲ toggle            trim_a[3:0] ────────────────►│ p18 trim node
-                        │                                                v
- phase_detector: toggle flop, reference leg (decoder, front and p18 tail copy, centre bank)
-                 tap gates with select ─► XOR ─► res_high_po RC ─► PMOS StrongARM ◄─ divider
+                        ▲ toggle            trim_a[3:0] ────────────────►│ all five banks
+                        │
+ phase_detector: toggle flop, reference leg (decoder, front, p18 and n06 tails, small
+                 output stage, slicer, centre bank); pa_a or pa_b through a select gate
+                 ─► one slicer ─► XOR ─► res_high_po RC ─► PMOS StrongARM ◄─ divider
                                                                         │ cmp
  trim search (rtl/trim_search.sv): sel, strobe, centre[7:0], bank_a[3:0], bank_b[3:0]
 ```
@@ -133,12 +134,19 @@ reports as the clocked current.
 ## Production trim
 
 With the trim codes static the macro runs as above. To trim, raise test and start the
-search. The search core first searches the 8-bit centre code of the reference with cell a
-held at code 8, then cell a, then re-centres the reference on cell a in quarter steps and
-moves it half a step later, then searches cell b. Every decision waits 512 clocks for the
-filter and keeps the majority of three strobes. A search takes 11 397 clocks (114 us). The
-codes found are then held on the trim pins. A code at 0 or 15, or a centre at either end,
-means the lock point was out of range, and the part fails trim.
+search. The search core first searches the centre code of the reference in whole LSB
+steps with cell a held at code 8, then cell a, then re-centres the reference on cell a
+to a quarter of a centre unit (a sixteenth of an LSB) by dithering the centre's last bit,
+moves it 2 1/8 units later, and searches cell b, which then rounds to the code nearest
+cell a. Every decision waits 512 clocks for the filter. The coarse pass and cell a keep
+the majority of three strobes, the re-centre and cell b the majority of 127, one every
+second clock. A search takes 15 905 clocks (159 us). The codes found are then held on the
+trim pins. A code at 0 or 15, or a centre at either end, means the lock point was out of
+range, and the part fails trim.
+
+In test mode the detector draws about 140 uA (slicers and divider). With test low the
+select gates, slicer and divider are off, the comparator is held in reset and `cmp` is
+low.
 
 ## Running it
 

@@ -1,9 +1,16 @@
 # Lock point at the bottom of the centre range
 
 The first sign-off run clipped the centre search at tt in two of six samples, with
-centres of 2 to 24 out of 255. The XOR reads about 1.6 times the ideal pulse area, so
-the 1/139 threshold locks at 91 ps of rise plus fall delay, and the reference leg is
-already 66 ps later than a mid-code cell at centre 0. The lock then needs only 8 quarter
-units, and comparator offset pushes some samples below zero. The divider now gives 1/47
-of vdrv, which puts the lock near 270 ps of rise plus fall delay, near centre 70 at tt,
-with room for the comparator offset at ss and ff.
+centres of 2 to 24 out of 255. The XOR read about 1.6 times the ideal pulse area, so the
+1/139 threshold locked at 91 ps of rise plus fall delay, and the reference leg was
+already 66 ps later than a mid-code cell at centre 0. The lock then needed only 8 quarter
+units, and comparator offset pushed some samples below zero.
+
+Since then the detector reads the PA pins and the XOR reads within 1% of the ideal pulse
+area. At centre 0 the reference is 170 ps (rising PA edge) and 90 ps (falling edge) later
+than a mid-code cell as the XOR sees it at tt, with the guard releasing before the make.
+A centre unit moves the reference about 1.3 ps at ff and 3 ps at ss_cold, while the lock
+stays at a fixed delay, so the lock centre is highest at ff and lowest at ss. The divider
+gives 1/29 of vdrv, a lock at about 690 ps of rise plus fall delay, which puts the
+centre between about 55 (ss_cold) and 200 (ff_cold), with room for 3 sigma of comparator
+offset (about 20 units) at either end.

@@ -1,13 +1,16 @@
 # Untrimmed skew from guard-limited makes
 
 The first whole sign-off run met every transistor row at tt but the trimmed skew: six
-samples at tt gave 9 to 19 ps against 15 ps, and the ss samples up to 26 ps. The spread is
-between transitions into the same level from different levels: at ss_hot sample 4 the
-0 to 3 and 1 to 3 edges are 17 to 18 ps apart between the cells while 2 to 3 is -2.5 ps.
-Because the guard sets the make edge in this cut (see the note on the guard path), an
-output edge follows the old switch's break and the guard path, whose mismatch the
-detector does not see, since it senses the p18 trim node. The trim mostly leaves both
-codes at 8 because the p18 paths of the two cells already agree.
+samples at tt gave 9 to 19 ps against 15 ps, and the ss samples up to 26 ps. The spread
+was between transitions into the same level from different levels: at ss_hot sample 4 the
+0 to 3 and 1 to 3 edges were 17 to 18 ps apart between the cells while 2 to 3 was
+-2.5 ps. The guard set every make edge, so an output edge followed the old switch's break
+and the guard path, whose mismatch the detector could not see, since it sensed the p18
+trim node. The trim mostly left both codes at 8 because the p18 paths of the two cells
+already agreed.
 
-Open: a guard that releases before the make edge, so that the trimmed trim nodes set
-the output edges again, and larger sense and guard devices for matching.
+The guard now releases before the make (see the note on the guard path) and the detector
+reads the PA pins. What the trim cannot correct is the spread of the 12 transitions'
+skews about the mean of the 0 to 3 and 3 to 0 skews, which the trim bench prints as
+spread_ps. At seed 1 it reads 9.1 ps at tt, 13.5 ps at ss_cold and 7.1 ps at ff_cold,
+against the plan's 4 ps, and it bounds the skew after trim from below.
