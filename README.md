@@ -50,8 +50,8 @@ table unless another run is named.
 | 10-90% transition, 1.8 to 0.6 V | 2.0 ns | 0.553 ns | ss_cold | met |
 | Switch drop at 36 mA, 1.8 V level | 70 mV | 59.7 mV | ss_hot | met |
 | Cross-conduction charge per transition | 1 pC | 0.247 pC | ff_hot (0.170 at tt) | met |
-| Branch skew after trim, six samples | 15 ps | 9.0 to 18.9 ps at tt; up to 26.3 ps at ss_hot | every corner | not met, pending |
-| Branch skew before trim, six samples | reported | 8.2 to 14.8 ps at tt; up to 26.0 ps at ss_hot | every corner | reported |
+| Branch skew after trim, six samples | 15 ps | 3.6 to 13.8 ps at tt (six samples); 2.3 to 12.3 ps over the other corners (two samples each) | every corner | met where run, pending |
+| Branch skew before trim, six samples | reported | 3.6 to 13.8 ps at tt; 2.3 to 18.4 ps over the other corners | every corner | reported |
 | Wake-up to within 2% | 10 ns | 1.35 ns | ss_cold | met |
 | Power-down current, clock stopped | 30 uA | 2.96 uA (22.0 uA clocked) | ff_hot | met |
 | Driver-rail power of both cells | 12 mW | 4.77 mW | tt | met |
@@ -84,9 +84,33 @@ Switching bench at tt, both cells, per transition (the CI run):
 Cell b, running the transitions in another order, gives the same figures within 2 ps,
 2% and 0.002 pC.
 
-Trim bench at tt, sample 1 (the CI run): both codes stay at 8, the centre lands at 61 of
-255, and the comparator offset is fitted at 2.75 mV. The bank steps 6.1 ps a code on the
-rising trim edge and 5.7 ps on the falling one (`tests/test_bank.tcl`).
+The skew rows above come from the trim bench on the switching cell whose guard releases
+before the make, run as `signoff sim signoff/mode_ladder.toml trim --corner tt -j 2` (six
+samples) and `signoff sim signoff/mode_ladder.toml trim --corner
+ss_hot,ff_hot,ss_cold,ff_cold --samples 2 -j 2`, schematic:
+
+| Corner | Sample | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 11.72 ps | 7.20 ps | 5.51 ps | 8 | 9 | 114 | 182 s |
+| tt | 2 | 3.60 ps | 3.60 ps | 4.44 ps | 8 | 8 | 110 | 94 s |
+| tt | 3 | 9.23 ps | 9.23 ps | 6.96 ps | 8 | 8 | 107 | 112 s |
+| tt | 4 | 8.22 ps | 8.22 ps | 6.62 ps | 8 | 8 | 105 | 95 s |
+| tt | 5 | 7.56 ps | 7.40 ps | 7.28 ps | 7 | 7 | 105 | 131 s |
+| tt | 6 | 13.80 ps | 13.80 ps | 12.02 ps | 8 | 8 | 113 | 82 s |
+| ss_hot | 1 | 16.61 ps | 9.99 ps | 9.04 ps | 8 | 9 | 54 | 198 s |
+| ss_hot | 2 | 4.30 ps | 4.30 ps | 4.49 ps | 8 | 8 | 51 | 144 s |
+| ss_cold | 1 | 18.42 ps | 12.31 ps | 10.61 ps | 8 | 9 | 64 | 243 s |
+| ss_cold | 2 | 5.81 ps | 5.81 ps | 5.01 ps | 8 | 8 | 32 | 148 s |
+| ff_hot | 1 | 7.90 ps | 5.12 ps | 4.05 ps | 8 | 9 | 181 | 232 s |
+| ff_hot | 2 | 2.26 ps | 2.26 ps | 3.18 ps | 8 | 8 | 183 | 155 s |
+| ff_cold | 1 | 8.34 ps | 5.24 ps | 3.73 ps | 7 | 8 | 205 | 296 s |
+| ff_cold | 2 | 2.89 ps | 2.89 ps | 3.32 ps | 8 | 8 | 203 | 210 s |
+
+spread_ps is the largest distance of one transition's skew from the mean of the 0 to 3
+and 3 to 0 skews, before trim; the detector cannot see it, so it bounds the skew after
+trim from below. One code moves the rising PA edge 9.0 ps and the falling one 6.6 ps at
+tt (`tests/test_bank.tcl`), 31% apart against the plan's 10%, which turns several codes
+of correction into a few ps between transitions.
 
 The tg10 switch is 1000 um of pfet_01v8 at l=0.18 and 8000 um of nfet_01v8_lvt at l=0.15.
 Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the pfet
@@ -98,6 +122,12 @@ Bench CPU times in the CI run (ngspice analysis time, as `.ci/run` prints them):
 switching 88 to 353 s (118 s at tt, 353 s at ss_cold), drop 24 s, wake 82 to 94 s,
 standby 55 s, power 300 s, trim 294 to 473 s a sample. The switching bench at ss_cold,
 the power bench and the trim bench are over the plan's targets of 3, 3 and 2.5 minutes.
+The trim bench now runs one ngspice session a sample: 82 to 112 s at tt when both codes
+stay at 8 and 131 to 182 s when the session resumes at new codes, and up to 296 s at
+ff_cold, with two samples running at a time and other runs on the machine (`cpu_s`, user
+and system time of ngspice). A tt sample took 88 s with the codes at 8 on a quieter
+machine, so the figure depends strongly on the load, and the 2.5 minute target is met
+only on a quiet machine.
 
 Dead time, droop and guard margin are reported, not limited. The plan's budgets for them
 (0 to 100 ps, 33%, 30 ps) are not met in this cut; `doc/failures/guard-path-delay.md` and
