@@ -170,7 +170,8 @@ cw_filtered filtered vss 5f
 * 6 uA. Both sides use the same unit, so the ratio holds over corners and the head
 * resistance cancels. The 4 um switch adds about 0.3 % to the top. The XOR reads close
 * to the ideal pulse area, so the lock is at about 690 ps of reference minus sliced PA
-* delay, rise and fall added, which puts the centre near 140 at tt.
+* delay, rise and fall added, which puts the centre near 110 at tt, 32 to 64 at ss_cold
+* and 205 at ff_cold.
 xdivider_switch divider_top test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdivider_top1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_top2 divider_1 divider_out vss sky130_fd_pr__res_high_po w=0.35 l=150

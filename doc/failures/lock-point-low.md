@@ -11,6 +11,7 @@ area. At centre 0 the reference is 170 ps (rising PA edge) and 90 ps (falling ed
 than a mid-code cell as the XOR sees it at tt, with the guard releasing before the make.
 A centre unit moves the reference about 1.3 ps at ff and 3 ps at ss_cold, while the lock
 stays at a fixed delay, so the lock centre is highest at ff and lowest at ss. The divider
-gives 1/29 of vdrv, a lock at about 690 ps of rise plus fall delay, which puts the
-centre between about 55 (ss_cold) and 200 (ff_cold), with room for 3 sigma of comparator
-offset (about 20 units) at either end.
+gives 1/29 of vdrv, a lock at about 690 ps of rise plus fall delay. Over the samples run
+the centre landed at 105 to 114 at tt, 32 to 64 at ss_cold and 203 to 205 at ff_cold,
+which leaves room for 3 sigma of comparator offset (about 11 units at ss and 24 at ff) at
+either end, though not much more.

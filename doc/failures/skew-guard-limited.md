@@ -12,5 +12,6 @@ already agreed.
 The guard now releases before the make (see the note on the guard path) and the detector
 reads the PA pins. What the trim cannot correct is the spread of the 12 transitions'
 skews about the mean of the 0 to 3 and 3 to 0 skews, which the trim bench prints as
-spread_ps. At seed 1 it reads 9.1 ps at tt, 13.5 ps at ss_cold and 7.1 ps at ff_cold,
-against the plan's 4 ps, and it bounds the skew after trim from below.
+spread_ps. Over the 14 samples run it reads 3.2 to 12.0 ps (12.0 ps at tt sample 6, 10.6
+ps at ss_cold sample 1), against the plan's 4 ps, and it bounds the skew after trim from
+below.
