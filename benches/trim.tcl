@@ -23,6 +23,7 @@ namespace eval trim {
     # floating.
     variable settings {{0 32} {8 96} {15 224}}
     variable selections {{a b} {a b} {a}}
+
     # The toggle flop and the cells' registers start from the operating point, which can
     # leave a latch half set; at ss_cold the toggle has held one state for two clocks
     # after it, so the first window starts on the third edge.
