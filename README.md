@@ -50,8 +50,8 @@ table unless another run is named.
 | 10-90% transition, 1.8 to 0.6 V | 2.0 ns | 0.553 ns | ss_cold | met |
 | Switch drop at 36 mA, 1.8 V level | 70 mV | 59.7 mV | ss_hot | met |
 | Cross-conduction charge per transition | 1 pC | 0.247 pC | ff_hot (0.170 at tt) | met |
-| Branch skew after trim, six samples | 15 ps | 3.6 to 13.8 ps at tt (six samples); 2.3 to 12.3 ps over the other corners (two samples each) | every corner | met where run, pending |
-| Branch skew before trim, six samples | reported | 3.6 to 13.8 ps at tt; 2.3 to 18.4 ps over the other corners | every corner | reported |
+| Branch skew after trim, six samples | 15 ps | 3.6 to 13.8 ps at tt; 4.3 to 24.3 ps at ss (3 of 12 samples over); 2.3 to 5.2 ps at ff (two samples each) | every corner | not met, pending |
+| Branch skew before trim, six samples | reported | 3.6 to 13.8 ps at tt; 4.3 to 24.3 ps at ss; 2.3 to 8.3 ps at ff | every corner | reported |
 | Wake-up to within 2% | 10 ns | 1.35 ns | ss_cold | met |
 | Power-down current, clock stopped | 30 uA | 2.96 uA (22.0 uA clocked) | ff_hot | met |
 | Driver-rail power of both cells | 12 mW | 4.77 mW | tt | met |
@@ -86,8 +86,9 @@ Cell b, running the transitions in another order, gives the same figures within 
 
 The skew rows above come from the trim bench on the switching cell whose guard releases
 before the make, run as `signoff sim signoff/mode_ladder.toml trim --corner tt -j 2` (six
-samples) and `signoff sim signoff/mode_ladder.toml trim --corner
-ss_hot,ff_hot,ss_cold,ff_cold --samples 2 -j 2`, schematic:
+samples), `signoff sim signoff/mode_ladder.toml trim --corner ss_cold,ss_hot -j 2` (six
+samples each) and `signoff sim signoff/mode_ladder.toml trim --corner ff_hot,ff_cold
+--samples 2 -j 2`, schematic:
 
 | Corner | Sample | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -97,10 +98,18 @@ ss_hot,ff_hot,ss_cold,ff_cold --samples 2 -j 2`, schematic:
 | tt | 4 | 8.22 ps | 8.22 ps | 6.62 ps | 8 | 8 | 105 | 95 s |
 | tt | 5 | 7.56 ps | 7.40 ps | 7.28 ps | 7 | 7 | 105 | 131 s |
 | tt | 6 | 13.80 ps | 13.80 ps | 12.02 ps | 8 | 8 | 113 | 82 s |
-| ss_hot | 1 | 16.61 ps | 9.99 ps | 9.04 ps | 8 | 9 | 54 | 198 s |
-| ss_hot | 2 | 4.30 ps | 4.30 ps | 4.49 ps | 8 | 8 | 51 | 144 s |
-| ss_cold | 1 | 18.42 ps | 12.31 ps | 10.61 ps | 8 | 9 | 64 | 243 s |
-| ss_cold | 2 | 5.81 ps | 5.81 ps | 5.01 ps | 8 | 8 | 32 | 148 s |
+| ss_hot | 1 | 16.61 ps | 9.99 ps | 9.04 ps | 8 | 9 | 54 | 209 s |
+| ss_hot | 2 | 4.30 ps | 4.30 ps | 4.49 ps | 8 | 8 | 51 | 136 s |
+| ss_hot | 3 | 10.86 ps | 10.86 ps | 9.47 ps | 8 | 8 | 50 | 127 s |
+| ss_hot | 4 | 9.41 ps | 9.41 ps | 8.56 ps | 8 | 8 | 47 | 139 s |
+| ss_hot | 5 | 12.02 ps | 11.72 ps | 9.86 ps | 9 | 9 | 53 | 197 s |
+| ss_hot | 6 | 15.51 ps | 15.51 ps | 14.86 ps | 8 | 8 | 52 | 140 s |
+| ss_cold | 1 | 18.42 ps | 12.31 ps | 10.61 ps | 8 | 9 | 64 | 244 s |
+| ss_cold | 2 | 5.81 ps | 5.81 ps | 5.01 ps | 8 | 8 | 32 | 159 s |
+| ss_cold | 3 | 15.46 ps | 22.84 ps | 13.01 ps | 8 | 9 | 64 | 243 s |
+| ss_cold | 4 | 11.00 ps | 11.00 ps | 9.47 ps | 8 | 8 | 58 | 152 s |
+| ss_cold | 5 | 10.36 ps | 10.36 ps | 11.38 ps | 8 | 8 | 36 | 147 s |
+| ss_cold | 6 | 24.29 ps | 24.29 ps | 18.85 ps | 8 | 8 | 66 | 152 s |
 | ff_hot | 1 | 7.90 ps | 5.12 ps | 4.05 ps | 8 | 9 | 181 | 232 s |
 | ff_hot | 2 | 2.26 ps | 2.26 ps | 3.18 ps | 8 | 8 | 183 | 155 s |
 | ff_cold | 1 | 8.34 ps | 5.24 ps | 3.73 ps | 7 | 8 | 205 | 296 s |
@@ -108,7 +117,11 @@ ss_hot,ff_hot,ss_cold,ff_cold --samples 2 -j 2`, schematic:
 
 spread_ps is the largest distance of one transition's skew from the mean of the 0 to 3
 and 3 to 0 skews, before trim; the detector cannot see it, so it bounds the skew after
-trim from below. One code moves the rising PA edge 9.0 ps and the falling one 6.6 ps at
+trim from below. Of the three samples over 15 ps, ss_cold sample 6 (spread 18.9 ps) and
+ss_hot sample 6 (14.9 ps) are over on their spread alone with both codes at 8. In
+ss_cold sample 3 the detector saw cell b 4.2 ps earlier than its PA pin shows (the
+fitted selector paths), which with a 12.5 ps LSB rounded a -2.5 ps offset up by one
+code, and with a spread of 13 ps the worst transition went from 15.5 to 22.8 ps. One code moves the rising PA edge 9.0 ps and the falling one 6.6 ps at
 tt (`tests/test_bank.tcl`), 31% apart against the plan's 10%, which turns several codes
 of correction into a few ps between transitions.
 

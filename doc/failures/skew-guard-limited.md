@@ -12,6 +12,7 @@ already agreed.
 The guard now releases before the make (see the note on the guard path) and the detector
 reads the PA pins. What the trim cannot correct is the spread of the 12 transitions'
 skews about the mean of the 0 to 3 and 3 to 0 skews, which the trim bench prints as
-spread_ps. Over the 14 samples run it reads 3.2 to 12.0 ps (12.0 ps at tt sample 6, 10.6
-ps at ss_cold sample 1), against the plan's 4 ps, and it bounds the skew after trim from
-below.
+spread_ps. Over the 26 samples run it reads 3.2 to 18.9 ps (12.0 ps at tt sample 6,
+18.9 ps at ss_cold sample 6, 14.9 ps at ss_hot sample 6), against the plan's 4 ps, and it
+bounds the skew after trim from below: those two ss samples end at 24.3 and 15.5 ps with
+both codes at 8.

@@ -13,3 +13,10 @@ against a PMOS load that is fully on in test mode, so both its edges are fast, a
 trip follows the middle of the PA swing over the corners (1.24 V at tt, 1.13 V at
 ss_cold, 1.35 V at ff_hot). The two paths differ only in their transmission gates: 0.2
 to 1.2 ps apart over the same six seeds at ss_cold and about 0.3 ps at tt.
+
+Open: in the trim bench at ss_cold sample 3 the fitted selector paths of the two cells
+were 4.2 ps apart, and the search rounded cell b one code the wrong way (skew after trim
+22.8 ps). The detector deck, with identical PA edges on both pins, shows at most 1.2 ps
+for the transmission gates, so the rest comes from the cells' own PA edges as the slicer
+sees them, for example a slower fall on one cell, which moves the slicer's delay but not
+the 50% crossing. It has not been traced further.
