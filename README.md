@@ -11,9 +11,9 @@ driver feeds each switch gate. Make and break leave the decoder together, the ma
 slower, and an off-sense guard in the last driver stage holds any make until every other
 switch gate is sensed off. A 4-bit trim bank on the penultimate node of every driver moves
 all four levels of a cell by one step a code. In test mode both cells toggle between
-levels 0 and 3, an XOR compares either cell with a slowed reference leg, and a StrongARM
-comparator judges the filtered result; a successive-approximation search picks each
-cell's code.
+levels 0 and 3, an XOR compares either cell's PA pin, sliced near the middle of its
+swing, with a slowed reference leg, and a StrongARM comparator judges the filtered
+result; a successive-approximation search picks each cell's code.
 
 This is the first cut: every block is transistors on the kit's devices and every figure
 below is from the schematic (no layout yet).
@@ -28,10 +28,11 @@ below is from the schematic (no layout yet).
  (cell b the  │ register, test    │ enables │ first stages │  │ tails, guard, banks,  │    50 ohm ∥ 5 pF
   same)       │ toggle mux, en    │         └──────────────┘  │ switch arrays         │
               └───────────────────┘                           └──────────┬────────────┘
-                        ▲ toggle            trim_a[3:0] ────────────────►│ p18 trim node
-                        │                                                v
- phase_detector: toggle flop, reference leg (decoder, front and p18 tail copy, centre bank)
-                 tap gates with select ─► XOR ─► res_high_po RC ─► PMOS StrongARM ◄─ divider
+                        ▲ toggle            trim_a[3:0] ────────────────►│ all five banks
+                        │
+ phase_detector: toggle flop, reference leg (decoder, front, p18 and n06 tails, small
+                 output stage, slicer, centre bank); pa_a or pa_b through a select gate
+                 ─► one slicer ─► XOR ─► res_high_po RC ─► PMOS StrongARM ◄─ divider
                                                                         │ cmp
  trim search (rtl/trim_search.sv): sel, strobe, centre[7:0], bank_a[3:0], bank_b[3:0]
 ```
@@ -49,8 +50,8 @@ table unless another run is named.
 | 10-90% transition, 1.8 to 0.6 V | 2.0 ns | 0.553 ns | ss_cold | met |
 | Switch drop at 36 mA, 1.8 V level | 70 mV | 59.7 mV | ss_hot | met |
 | Cross-conduction charge per transition | 1 pC | 0.247 pC | ff_hot (0.170 at tt) | met |
-| Branch skew after trim, six samples | 15 ps | 9.0 to 18.9 ps at tt; up to 26.3 ps at ss_hot | every corner | not met, pending |
-| Branch skew before trim, six samples | reported | 8.2 to 14.8 ps at tt; up to 26.0 ps at ss_hot | every corner | reported |
+| Branch skew after trim, six samples | 15 ps | 3.6 to 13.8 ps at tt; 4.3 to 24.3 ps at ss (3 of 12 samples over); 2.3 to 5.2 ps at ff (two samples each) | every corner | not met, pending |
+| Branch skew before trim, six samples | reported | 3.6 to 13.8 ps at tt; 4.3 to 24.3 ps at ss; 2.3 to 8.3 ps at ff | every corner | reported |
 | Wake-up to within 2% | 10 ns | 1.35 ns | ss_cold | met |
 | Power-down current, clock stopped | 30 uA | 2.96 uA (22.0 uA clocked) | ff_hot | met |
 | Driver-rail power of both cells | 12 mW | 4.77 mW | tt | met |
@@ -83,9 +84,46 @@ Switching bench at tt, both cells, per transition (the CI run):
 Cell b, running the transitions in another order, gives the same figures within 2 ps,
 2% and 0.002 pC.
 
-Trim bench at tt, sample 1 (the CI run): both codes stay at 8, the centre lands at 61 of
-255, and the comparator offset is fitted at 2.75 mV. The bank steps 6.1 ps a code on the
-rising trim edge and 5.7 ps on the falling one (`tests/test_bank.tcl`).
+The skew rows above come from the trim bench on the switching cell whose guard releases
+before the make, run as `signoff sim signoff/mode_ladder.toml trim --corner tt -j 2` (six
+samples), `signoff sim signoff/mode_ladder.toml trim --corner ss_cold,ss_hot -j 2` (six
+samples each) and `signoff sim signoff/mode_ladder.toml trim --corner ff_hot,ff_cold
+--samples 2 -j 2`, schematic:
+
+| Corner | Sample | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 11.72 ps | 7.20 ps | 5.51 ps | 8 | 9 | 114 | 182 s |
+| tt | 2 | 3.60 ps | 3.60 ps | 4.44 ps | 8 | 8 | 110 | 94 s |
+| tt | 3 | 9.23 ps | 9.23 ps | 6.96 ps | 8 | 8 | 107 | 112 s |
+| tt | 4 | 8.22 ps | 8.22 ps | 6.62 ps | 8 | 8 | 105 | 95 s |
+| tt | 5 | 7.56 ps | 7.40 ps | 7.28 ps | 7 | 7 | 105 | 131 s |
+| tt | 6 | 13.80 ps | 13.80 ps | 12.02 ps | 8 | 8 | 113 | 82 s |
+| ss_hot | 1 | 16.61 ps | 9.99 ps | 9.04 ps | 8 | 9 | 54 | 209 s |
+| ss_hot | 2 | 4.30 ps | 4.30 ps | 4.49 ps | 8 | 8 | 51 | 136 s |
+| ss_hot | 3 | 10.86 ps | 10.86 ps | 9.47 ps | 8 | 8 | 50 | 127 s |
+| ss_hot | 4 | 9.41 ps | 9.41 ps | 8.56 ps | 8 | 8 | 47 | 139 s |
+| ss_hot | 5 | 12.02 ps | 11.72 ps | 9.86 ps | 9 | 9 | 53 | 197 s |
+| ss_hot | 6 | 15.51 ps | 15.51 ps | 14.86 ps | 8 | 8 | 52 | 140 s |
+| ss_cold | 1 | 18.42 ps | 12.31 ps | 10.61 ps | 8 | 9 | 64 | 244 s |
+| ss_cold | 2 | 5.81 ps | 5.81 ps | 5.01 ps | 8 | 8 | 32 | 159 s |
+| ss_cold | 3 | 15.46 ps | 22.84 ps | 13.01 ps | 8 | 9 | 64 | 243 s |
+| ss_cold | 4 | 11.00 ps | 11.00 ps | 9.47 ps | 8 | 8 | 58 | 152 s |
+| ss_cold | 5 | 10.36 ps | 10.36 ps | 11.38 ps | 8 | 8 | 36 | 147 s |
+| ss_cold | 6 | 24.29 ps | 24.29 ps | 18.85 ps | 8 | 8 | 66 | 152 s |
+| ff_hot | 1 | 7.90 ps | 5.12 ps | 4.05 ps | 8 | 9 | 181 | 232 s |
+| ff_hot | 2 | 2.26 ps | 2.26 ps | 3.18 ps | 8 | 8 | 183 | 155 s |
+| ff_cold | 1 | 8.34 ps | 5.24 ps | 3.73 ps | 7 | 8 | 205 | 296 s |
+| ff_cold | 2 | 2.89 ps | 2.89 ps | 3.32 ps | 8 | 8 | 203 | 210 s |
+
+spread_ps is the largest distance of one transition's skew from the mean of the 0 to 3
+and 3 to 0 skews, before trim; the detector cannot see it, so it bounds the skew after
+trim from below. Of the three samples over 15 ps, ss_cold sample 6 (spread 18.9 ps) and
+ss_hot sample 6 (14.9 ps) are over on their spread alone with both codes at 8. In
+ss_cold sample 3 the detector saw cell b 4.2 ps earlier than its PA pin shows (the
+fitted selector paths), which with a 12.5 ps LSB rounded a -2.5 ps offset up by one
+code, and with a spread of 13 ps the worst transition went from 15.5 to 22.8 ps. One code moves the rising PA edge 9.0 ps and the falling one 6.6 ps at
+tt (`tests/test_bank.tcl`), 31% apart against the plan's 10%, which turns several codes
+of correction into a few ps between transitions.
 
 The tg10 switch is 1000 um of pfet_01v8 at l=0.18 and 8000 um of nfet_01v8_lvt at l=0.15.
 Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the pfet
@@ -97,6 +135,12 @@ Bench CPU times in the CI run (ngspice analysis time, as `.ci/run` prints them):
 switching 88 to 353 s (118 s at tt, 353 s at ss_cold), drop 24 s, wake 82 to 94 s,
 standby 55 s, power 300 s, trim 294 to 473 s a sample. The switching bench at ss_cold,
 the power bench and the trim bench are over the plan's targets of 3, 3 and 2.5 minutes.
+The trim bench now runs one ngspice session a sample: 82 to 112 s at tt when both codes
+stay at 8 and 131 to 182 s when the session resumes at new codes, and up to 296 s at
+ff_cold, with two samples running at a time and other runs on the machine (`cpu_s`, user
+and system time of ngspice). A tt sample took 88 s with the codes at 8 on a quieter
+machine, so the figure depends strongly on the load, and the 2.5 minute target is met
+only on a quiet machine.
 
 Dead time, droop and guard margin are reported, not limited. The plan's budgets for them
 (0 to 100 ps, 33%, 30 ps) are not met in this cut; `doc/failures/guard-path-delay.md` and
@@ -133,12 +177,19 @@ reports as the clocked current.
 ## Production trim
 
 With the trim codes static the macro runs as above. To trim, raise test and start the
-search. The search core first searches the 8-bit centre code of the reference with cell a
-held at code 8, then cell a, then re-centres the reference on cell a in quarter steps and
-moves it half a step later, then searches cell b. Every decision waits 512 clocks for the
-filter and keeps the majority of three strobes. A search takes 11 397 clocks (114 us). The
-codes found are then held on the trim pins. A code at 0 or 15, or a centre at either end,
-means the lock point was out of range, and the part fails trim.
+search. The search core first searches the centre code of the reference in whole LSB
+steps with cell a held at code 8, then cell a, then re-centres the reference on cell a
+to a quarter of a centre unit (a sixteenth of an LSB) by dithering the centre's last bit,
+moves it 2 1/8 units later, and searches cell b, which then rounds to the code nearest
+cell a. Every decision waits 512 clocks for the filter. The coarse pass and cell a keep
+the majority of three strobes, the re-centre and cell b the majority of 127, one every
+second clock. A search takes 15 905 clocks (159 us). The codes found are then held on the
+trim pins. A code at 0 or 15, or a centre at either end, means the lock point was out of
+range, and the part fails trim.
+
+In test mode the detector draws about 140 uA (slicers and divider). With test low the
+select gates, slicer and divider are off, the comparator is held in reset and `cmp` is
+low.
 
 ## Running it
 
