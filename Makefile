@@ -3,17 +3,24 @@
 CONFIG := signoff/mode_ladder.toml
 CORNER ?= tt
 
-.PHONY: all build rtl test switching bench signoff clean
+.PHONY: all build rtl layout test switching bench signoff clean
 
 all: build test
 
-build: rtl
+build: rtl layout
 
 # the search core and its model bench, compiled as the trim bench does
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/search.vvp model/search_tb.sv model/detector_model.sv rtl/trim_search.sv
 	verilator --lint-only -Wall rtl/trim_search.sv
+
+# the drawn switch core; a script error leaves no GDS behind
+layout:
+	rm -f build/gds/switch_core.gds
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_core.tcl </dev/null >build/gds/switch_core.log 2>&1
+	test -s build/gds/switch_core.gds
 
 test:
 	tclsh tests/run.tcl

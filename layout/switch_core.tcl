@@ -1,0 +1,566 @@
+# mode-ladder switch core, drawn for Magic in batch (make layout)
+
+# switch arrays: 5 um units in rows, drains on pa
+set arrays {
+    p18 {kind pfet l 0.18 units 580 rows 4 rail v18 gate g18 well vdrv}
+    p14 {kind pfet l 0.18 units 720 rows 5 rail v14 gate g14 well vdrv}
+    p10 {kind pfet l 0.18 units 200 rows 2 rail v10 gate g10p well vdrv}
+    n10 {kind nlvt l 0.15 units 1600 rows 10 rail v10 gate g10n well vss}
+    n06 {kind nfet l 0.15 units 120 rows 1 rail v06 gate g06 well vss}
+}
+
+# driver tails: penultimate stage (pm, nm units of 4 um), last stage and guard leg in um
+set tails {
+    p18 {type p in f18 trim tr18 gate g18 rel rel18 pm 16 nm 5 wlp 300 wln 240 wlg 320}
+    p14 {type p in f14 trim tr14 gate g14 rel rel14 pm 18 nm 6 wlp 360 wln 300 wlg 400}
+    p10 {type p in f10p trim tr10p gate g10p rel rel10 pm 8 nm 3 wlp 120 wln 100 wlg 140}
+    n10 {type n in f10n trim tr10n gate g10n rel rel10_b pm 44 nm 14 wln 500 wlp 800 wlg 1000}
+    n06 {type n in f06 trim tr06 gate g06 rel rel06_b pm 4 nm 2 wln 40 wlp 100 wlg 120}
+}
+
+# trim banks: MIM unit side and switch width
+set banks {
+    p18 {side 5.6 sw 6.2}
+    p14 {side 5.94 sw 7}
+    p10 {side 3.96 sw 3.1}
+    n10 {side 9.28 sw 17}
+    n06 {side 2.8 sw 1.55}
+}
+
+# off-sense guard, one block per device: name kind w l fingers gate a b
+set guard_p {
+    i10n_p pfet 4 0.18 10 g10n off10n vdrv
+    i06_p pfet 4 0.18 10 g06 off06 vdrv
+    a18_pa pfet 3 0.18 1 g14 n18 vdrv
+    a18_pb pfet 3 0.18 1 g10p n18 vdrv
+    a18_pc pfet 3 0.18 1 off10n n18 vdrv
+    a18_pd pfet 3 0.18 1 off06 n18 vdrv
+    a14_pa pfet 3 0.18 1 g18 n14 vdrv
+    a14_pb pfet 3 0.18 1 g10p n14 vdrv
+    a14_pc pfet 3 0.18 1 off10n n14 vdrv
+    a14_pd pfet 3 0.18 1 off06 n14 vdrv
+    a10_pa pfet 3 0.18 1 g18 n10 vdrv
+    a10_pb pfet 3 0.18 1 g14 n10 vdrv
+    a10_pc pfet 3 0.18 1 off06 n10 vdrv
+    a06_pa pfet 3 0.18 1 g18 n06 vdrv
+    a06_pb pfet 3 0.18 1 g14 n06 vdrv
+    a06_pc pfet 3 0.18 1 g10p n06 vdrv
+    a06_pd pfet 3 0.18 1 off10n n06 vdrv
+    b18_p pfet 4 0.18 24 n18 rel18 vdrv
+    b14_p pfet 4 0.18 24 n14 rel14 vdrv
+    b10_p pfet 4 0.18 24 n10 rel10 vdrv
+    b06_p pfet 4 0.18 24 n06 rel06 vdrv
+    c10_p pfet 4 0.18 2 rel10 rel10_b vdrv
+    c06_p pfet 2 0.18 1 rel06 rel06_b vdrv
+}
+set guard_n {
+    i10n_n nfet 2 0.15 1 g10n off10n vss
+    i06_n nfet 2 0.15 1 g06 off06 vss
+    a18_na nfet 4 0.15 8 g14 n18 a18_s1
+    a18_nb nfet 4 0.15 8 g10p a18_s1 a18_s2
+    a18_nc nfet 4 0.15 8 off10n a18_s2 a18_s3
+    a18_nd nfet 4 0.15 8 off06 a18_s3 vss
+    a14_na nfet 4 0.15 8 g18 n14 a14_s1
+    a14_nb nfet 4 0.15 8 g10p a14_s1 a14_s2
+    a14_nc nfet 4 0.15 8 off10n a14_s2 a14_s3
+    a14_nd nfet 4 0.15 8 off06 a14_s3 vss
+    a10_na nfet 4 0.15 6 g18 n10 a10_s1
+    a10_nb nfet 4 0.15 6 g14 a10_s1 a10_s2
+    a10_nc nfet 4 0.15 6 off06 a10_s2 vss
+    a06_na nfet 4 0.15 8 g18 n06 a06_s1
+    a06_nb nfet 4 0.15 8 g14 a06_s1 a06_s2
+    a06_nc nfet 4 0.15 8 g10p a06_s2 a06_s3
+    a06_nd nfet 4 0.15 8 off10n a06_s3 vss
+    b18_n nfet 2 0.15 1 n18 rel18 vss
+    b14_n nfet 2 0.15 1 n14 rel14 vss
+    b10_n nfet 2 0.15 1 n10 rel10 vss
+    b06_n nfet 2 0.15 1 n06 rel06 vss
+    c10_n nfet 4 0.15 16 rel10 rel10_b vss
+    c06_n nfet 4 0.15 4 rel06 rel06_b vss
+}
+
+# nets on the vertical lane, left to right, with their widths
+set lane {vdrv 2.0 vss 2.0 b3 0.6 b2 0.6 b1 0.6 b0 0.6 g18 0.6 g14 0.6 g10p 0.6 g10n 0.6 g06 0.6
+    rel18 0.6 rel14 0.6 rel10 0.6 rel10_b 0.6 rel06_b 0.6 off10n 0.6 off06 0.6
+    n18 0.6 n14 0.6 n10 0.6 n06 0.6 rel06 0.6}
+
+# channel tracks: wide nets and the ones that reach the array edge come first
+set wide {vdrv 3 vss 3 g18 3 g14 3 g10p 2 g10n 4 g06 2}
+set channel_height {guard_n 31 guard_p 31 n06 16 n10 16 p10 16 p14 16 p18 16}
+set max_fingers 40
+
+set top switch_core
+set pitch 0.48
+
+# ---------------------------------------------------------------- helpers
+
+proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc label_at {net layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+}
+
+# one generated device cell per kind, size and finger count
+proc devcell {kind w l nf} {
+    global made top
+    set name [string map {. p} "${kind}_w${w}_l${l}_f${nf}"]
+    if {![info exists made($name)]} {
+        load $name -silent
+        box values 0 0 0 0
+        set gen [dict get {pfet sky130_fd_pr__pfet_01v8 nfet sky130_fd_pr__nfet_01v8
+            nlvt sky130_fd_pr__nfet_01v8_lvt} $kind]
+        sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] [list w $w l $l nf $nf guard 0]]
+        set made($name) 1
+        load $top
+    }
+    return $name
+}
+
+proc mimcell {side} {
+    global made top
+    set name [string map {. p} "mim_$side"]
+    if {![info exists made($name)]} {
+        load $name -silent
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [list w $side l $side]]
+        set made($name) 1
+        load $top
+    }
+    return $name
+}
+
+proc place {name x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $name child 0 0
+}
+
+# Rows of one multi-finger device. Even diffusion columns are net a (lower m2 bar), odd
+# ones net b (upper bar). Gate strips meet a spine on the left, taps a spine left of it.
+# In power mode the bars are doubled on m3 and m4; otherwise m3 straps join the rows.
+proc block {kind w l nf rows x0 y0 mode} {
+    global pitch
+    set h [expr {$w + 2.1}]
+    set dw [expr {$nf * $pitch + 0.29}]
+    set x1 [expr {$x0 + $dw}]
+    set y1 [expr {$y0 + $rows * $h}]
+    set pairs [expr {max(1, int(($dw + 0.2) / 2.0))}]
+    set xr [expr {$mode eq "power" ? $x1 : max($x1, $x0 + 2.0 * $pairs)}]
+    set cell [devcell $kind $w $l $nf]
+    set centres {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set yc [expr {$y0 + ($r + 0.5) * $h}]
+        lappend centres $yc
+        place $cell [expr {$x0 + $dw / 2.0}] $yc
+        set top [expr {$yc + $w / 2.0}]
+        set bot [expr {$yc - $w / 2.0}]
+
+        # gate strips over the alternating poly contacts
+        foreach {g1 g2} [list [expr {$top + 0.16}] [expr {$top + 0.66}] [expr {$bot - 0.66}] [expr {$bot - 0.16}]] {
+            rect m1 [expr {$x0 - 0.9}] $g1 [expr {$x1 - 0.2}] $g2
+            rect m2 [expr {$x0 - 0.9}] $g1 [expr {$x1 - 0.2}] $g2
+            rect via1 [expr {$x0 - 0.85}] [expr {$g1 + 0.05}] [expr {$x1 - 0.25}] [expr {$g2 - 0.05}]
+        }
+
+        # source and drain bars, kept clear of the gate strips by the wide-metal space
+        set btop [expr {$top - 0.12}]
+        set bbot [expr {$bot + 0.12}]
+        rect m2 $x0 [expr {$yc + 0.2}] $xr $btop
+        rect m2 $x0 $bbot $xr [expr {$yc - 0.2}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [expr {$x0 + 0.145 + $k * $pitch}]
+            if {$k % 2} {
+                set v1 [expr {$yc + 0.26}]; set v2 [expr {$btop - 0.06}]
+            } else {
+                set v1 [expr {$bbot + 0.06}]; set v2 [expr {$yc - 0.26}]
+            }
+            rect m1 [expr {$cx - 0.13}] [expr {$v1 - 0.03}] [expr {$cx + 0.13}] [expr {$v2 + 0.03}]
+            rect via1 [expr {$cx - 0.13}] $v1 [expr {$cx + 0.13}] $v2
+        }
+        if {$mode eq "power"} {
+            set b0 [expr {$x0 + 0.3}]
+            rect m3 $b0 [expr {$yc + 0.2}] $x1 $btop
+            rect m3 $b0 $bbot $x1 [expr {$yc - 0.2}]
+            rect via2 [expr {$b0 + 0.05}] [expr {$yc + 0.25}] [expr {$x1 - 0.05}] [expr {$btop - 0.05}]
+            rect via2 [expr {$b0 + 0.05}] [expr {$bbot + 0.05}] [expr {$x1 - 0.05}] [expr {$yc - 0.25}]
+            rect m4 $b0 [expr {$yc + 0.2}] $x1 [expr {$top + 0.75}]
+            rect m4 $b0 [expr {$bot - 0.75}] $x1 [expr {$yc - 0.2}]
+            rect via3 [expr {$b0 + 0.06}] [expr {$yc + 0.26}] [expr {$x1 - 0.06}] [expr {$btop - 0.06}]
+            rect via3 [expr {$b0 + 0.06}] [expr {$bbot + 0.06}] [expr {$x1 - 0.06}] [expr {$yc - 0.26}]
+        } else {
+            for {set i 0} {$i < $pairs} {incr i} {
+                set xa [expr {$x0 + 0.2 + 2.0 * $i}]
+                set xb [expr {$xa + 1.0}]
+                rect via2 [expr {$xa + 0.05}] [expr {$bbot + 0.05}] [expr {$xa + 0.55}] [expr {$yc - 0.25}]
+                rect via2 [expr {$xb + 0.05}] [expr {$yc + 0.25}] [expr {$xb + 0.55}] [expr {$btop - 0.05}]
+            }
+        }
+    }
+
+    # taps on every row boundary, reached through local interconnect under the gate spine
+    if {$kind eq "pfet"} {
+        set diff nsd; set cont nsc
+        rect nwell [expr {$x0 - 2.2}] [expr {$y0 - 0.8}] [expr {$xr + 2.2}] [expr {$y1 + 0.8}]
+    } else {
+        set diff psd; set cont psc
+    }
+    for {set r 0} {$r <= $rows} {incr r} {
+        set yb [expr {$y0 + $r * $h}]
+        rect $diff $x0 [expr {$yb - 0.25}] $x1 [expr {$yb + 0.25}]
+        rect li [expr {$x0 - 1.85}] [expr {$yb - 0.165}] $x1 [expr {$yb + 0.165}]
+        rect $cont [expr {$x0 + 0.1}] [expr {$yb - 0.085}] [expr {$x1 - 0.1}] [expr {$yb + 0.085}]
+        rect m1 $x0 [expr {$yb - 0.2}] $x1 [expr {$yb + 0.2}]
+        rect mcon [expr {$x0 + 0.2}] [expr {$yb - 0.085}] [expr {$x1 - 0.2}] [expr {$yb + 0.085}]
+        rect mcon [expr {$x0 - 1.75}] [expr {$yb - 0.085}] [expr {$x0 - 1.35}] [expr {$yb + 0.085}]
+    }
+    set ty0 [expr {$y0 - 0.2}]
+    set ty1 [expr {$y1 + 0.2}]
+    rect m1 [expr {$x0 - 1.85}] $ty0 [expr {$x0 - 1.25}] $ty1
+    rect m2 [expr {$x0 - 1.85}] $ty0 [expr {$x0 - 1.25}] $ty1
+    rect via1 [expr {$x0 - 1.8}] [expr {$ty0 + 0.05}] [expr {$x0 - 1.3}] [expr {$ty1 - 0.05}]
+
+    # gate spine
+    set gy0 [expr {[lindex $centres 0] - $w / 2.0 - 0.66}]
+    set gy1 [expr {[lindex $centres end] + $w / 2.0 + 0.66}]
+    rect m1 [expr {$x0 - 0.9}] $gy0 [expr {$x0 - 0.3}] $gy1
+    rect m2 [expr {$x0 - 0.9}] $gy0 [expr {$x0 - 0.3}] $gy1
+    rect via1 [expr {$x0 - 0.85}] [expr {$gy0 + 0.05}] [expr {$x0 - 0.35}] [expr {$gy1 - 0.05}]
+
+    # m3 over both spines
+    rect via2 [expr {$x0 - 1.8}] [expr {$ty0 + 0.12}] [expr {$x0 - 1.3}] [expr {$ty1 - 0.12}]
+    rect via2 [expr {$x0 - 0.85}] [expr {$gy0 + 0.12}] [expr {$x0 - 0.35}] [expr {$gy1 - 0.12}]
+    set a {}; set b {}
+    if {$mode ne "power"} {
+        for {set i 0} {$i < $pairs} {incr i} {
+            set xa [expr {$x0 + 0.2 + 2.0 * $i}]
+            lappend a [list $xa [expr {$xa + 0.6}]]
+            lappend b [list [expr {$xa + 1.0}] [expr {$xa + 1.6}]]
+        }
+    }
+    return [dict create x0 $x0 x1 $x1 xr $xr y0 $y0 y1 $y1 ty0 $ty0 ty1 $ty1 gy0 $gy0 gy1 $gy1 \
+        tap [list [expr {$x0 - 1.85}] [expr {$x0 - 1.25}]] \
+        gate [list [expr {$x0 - 0.9}] [expr {$x0 - 0.3}]] a $a b $b rowy $centres]
+}
+
+# widths a block needs left and right of its diffusion
+proc block_extent {kind nf} {
+    global pitch
+    set dw [expr {$nf * $pitch + 0.29}]
+    set pairs [expr {max(1, int(($dw + 0.2) / 2.0))}]
+    set right [expr {max($dw, 2.0 * $pairs)}]
+    if {$kind eq "pfet"} { return [list 2.2 [expr {$right + 1.6}]] }
+    return [list 1.9 $right]
+}
+
+# fewest equal rows that keep a row within max_fingers
+proc split_rows {nf} {
+    global max_fingers
+    for {set r 1} {$r <= $nf} {incr r} {
+        if {$nf % $r == 0 && $nf / $r <= $max_fingers} { return $r }
+    }
+    return $nf
+}
+
+# ---------------------------------------------------------------- band and channel
+
+# Place a band of blocks left to right from x; each block's gate, a, b and tap straps
+# go down into the channel below as stubs. Returns the right edge.
+proc band {specs x ybase} {
+    global stubs
+    set previous ""
+    foreach spec $specs {
+        lassign $spec kind w l nf gate a b well
+        set rows [split_rows $nf]
+        set per [expr {$nf / $rows}]
+        lassign [block_extent $kind $per] left right
+        set gap [expr {$previous eq "" ? 0.5 : ($previous eq $kind ? 0.6 : 3.0)}]
+        set x0 [expr {$x + $gap + $left}]
+        set d [block $kind $w $l $per $rows $x0 $ybase signal]
+        set top [expr {[dict get $d y1] + 0.2}]
+        lappend stubs [list $gate {*}[dict get $d gate] $top]
+        lappend stubs [list $well {*}[dict get $d tap] $top]
+        foreach s [dict get $d a] { lappend stubs [list $a {*}$s $top] }
+        foreach s [dict get $d b] { lappend stubs [list $b {*}$s $top] }
+        set x [expr {$x0 + $right}]
+        set previous $kind
+    }
+    return $x
+}
+
+# Assign each net of the channel a track from the bottom up and draw tracks, stubs and
+# vias. Lines are vertical m3 that run through the channel (lane, array edge).
+proc channel {cy0 cy1 local} {
+    global stubs lane_lines wide line_y
+    set lines [concat $lane_lines $local]
+    set nets {}
+    foreach s $stubs { set n [lindex $s 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
+    set order {}
+    foreach n [dict keys $wide] { if {[lsearch $nets $n] >= 0} { lappend order $n } }
+    foreach n $nets { if {[lsearch $order $n] < 0} { lappend order $n } }
+    set used {}
+    foreach n $order {
+        set span {}
+        foreach s $stubs { if {[lindex $s 0] eq $n} { lappend span [lindex $s 1] [lindex $s 2] } }
+        foreach l $lines { if {[lindex $l 0] eq $n} { lappend span [lindex $l 1] [lindex $l 2] } }
+        set xa [tcl::mathfunc::min {*}$span]
+        set xb [tcl::mathfunc::max {*}$span]
+        set size [expr {[dict exists $wide $n] ? [dict get $wide $n] : 1}]
+        for {set t 0} {1} {incr t} {
+            set free 1
+            foreach u $used {
+                lassign $u ut usize ua ub
+                if {$t < $ut + $usize && $ut < $t + $size && $xa < $ub + 1.0 && $ua < $xb + 1.0} { set free 0 }
+            }
+            if {$free} break
+        }
+        lappend used [list $t $size $xa $xb]
+        set ty [expr {$cy0 + 0.5 + $t * 1.0}]
+        set ty2 [expr {$ty + $size - 0.4}]
+        if {$ty2 > $cy1 - 0.5} { error "channel at $cy0 is full at net $n" }
+        rect m4 $xa $ty $xb $ty2
+        foreach s $stubs {
+            lassign $s sn s1 s2 stop
+            if {$sn ne $n} continue
+            rect m3 $s1 $ty $s2 $stop
+            rect via3 [expr {$s1 + 0.1}] [expr {$ty + 0.1}] [expr {$s2 - 0.1}] [expr {$ty2 - 0.1}]
+        }
+        foreach l $lines {
+            lassign $l ln l1 l2 key
+            if {$ln ne $n} continue
+            rect via3 [expr {$l1 + 0.1}] [expr {$ty + 0.1}] [expr {$l2 - 0.1}] [expr {$ty2 - 0.1}]
+            lappend line_y($key) $ty $ty2
+        }
+        dict set ::tracks $n [list $xa $ty $xb $ty2]
+    }
+    set stubs {}
+}
+
+# widths of a band before it is drawn
+proc band_width {specs} {
+    set x 0.0
+    set previous ""
+    foreach spec $specs {
+        lassign $spec kind w l nf
+        lassign [block_extent $kind [expr {$nf / [split_rows $nf]}]] left right
+        set x [expr {$x + ($previous eq "" ? 0.5 : ($previous eq $kind ? 0.6 : 3.0)) + $left + $right}]
+        set previous $kind
+    }
+    return $x
+}
+
+proc tail_specs {name} {
+    global tails
+    dict with tails $name {}
+    set mid ${name}_mid
+    set pp [list pfet 4 0.18 $pm $in $trim vdrv vdrv]
+    set pn [list nfet 4 0.15 $nm $in $trim vss vss]
+    if {$type eq "p"} {
+        return [list $pp [list pfet 5 0.18 [expr {$wlp / 5}] $trim $gate vdrv vdrv] $pn \
+            [list nfet 5 0.15 [expr {$wln / 5}] $trim $gate $mid vss] \
+            [list nfet 5 0.15 [expr {$wlg / 5}] $rel $mid vss vss]]
+    }
+    return [list $pp [list pfet 5 0.18 [expr {$wlp / 5}] $trim $gate $mid vdrv] \
+        [list pfet 5 0.18 [expr {$wlg / 5}] $rel $mid vdrv vdrv] $pn \
+        [list nfet 5 0.15 [expr {$wln / 5}] $trim $gate vss vss]]
+}
+
+proc bank_switches {name} {
+    global banks
+    set sw [dict get $banks $name sw]
+    set specs {}
+    foreach k {0 1 2 3} { lappend specs [list nfet $sw 0.15 [expr {1 << $k}] b$k ${name}_x$k vss vss] }
+    return $specs
+}
+
+# unit order of a bank, top row first; d is a dummy
+set bank_rows {{d 3 2 3 2 3 d} {d 1 3 0 3 1 d} {d 3 2 3 2 3 d}}
+
+proc bank_size {side} {
+    set hw [expr {($side + 1.86) / 2.0}]
+    return [list $hw [expr {$side + 0.4}] [expr {2.0 * $hw + 0.6}] [expr {$side + 0.4 + 4.2}]]
+}
+
+# Common-centroid grid of MIM units with dummy columns at the edges. Bottom plates drop
+# to bit lines in the gap under their row; top plates join on m4 columns and a bar above.
+proc bank {name x ybase} {
+    global banks bank_rows stubs
+    set side [dict get $banks $name side]
+    set trim [dict get $::tails $name trim]
+    lassign [bank_size $side] hw uh px py
+    set cell [mimcell $side]
+    set vx [expr {$x + 7 * $px + 0.5}]
+    set verts [list $trim ${name}_x3 ${name}_x2 ${name}_x1 ${name}_x0 vss]
+    set topy {}
+    for {set r 0} {$r < 3} {incr r} {
+        set yc [expr {$ybase + 4.2 + (2 - $r) * $py + $uh / 2.0}]
+        set gb [expr {$yc - $uh / 2.0 - 4.2}]
+        set row [lindex $bank_rows $r]
+        set nets {}
+        foreach u $row {
+            set n [expr {$u eq "d" ? "vss" : "${name}_x$u"}]
+            if {[lsearch $nets $n] < 0} { lappend nets $n }
+        }
+        foreach n $nets {
+            set j [lsearch $nets $n]
+            set ly($n) [expr {$gb + 0.5 + $j * 0.9}]
+            set v [lsearch $verts $n]
+            set lx [expr {$vx + $v * 1.0}]
+            rect m2 $x $ly($n) [expr {$lx + 0.6}] [expr {$ly($n) + 0.5}]
+            rect via2 [expr {$lx + 0.05}] [expr {$ly($n) + 0.05}] [expr {$lx + 0.55}] [expr {$ly($n) + 0.45}]
+            dict lappend topy $n [expr {$ly($n) + 0.6}]
+        }
+        for {set c 0} {$c < 7} {incr c} {
+            set u [lindex $row $c]
+            set xc [expr {$x + $hw + $c * $px}]
+            place $cell $xc $yc
+            set n [expr {$u eq "d" ? "vss" : "${name}_x$u"}]
+            rect m3 [expr {$xc - 0.3}] [expr {$ly($n) - 0.1}] [expr {$xc + 0.3}] [expr {$yc - $uh / 2.0 + 0.2}]
+            rect via2 [expr {$xc - 0.25}] [expr {$ly($n) + 0.05}] [expr {$xc + 0.25}] [expr {$ly($n) + 0.45}]
+            if {$u eq "d"} {
+                rect m4 [expr {$xc - $hw + 0.395}] [expr {$yc - $side / 2.0 + 0.195}] \
+                    [expr {$xc + $hw - 0.02}] [expr {$yc + $side / 2.0 - 0.195}]
+            }
+        }
+        if {$r == 0} { set gridtop [expr {$yc + $uh / 2.0}] }
+        if {$r == 2} { set gridbot [expr {$yc - $side / 2.0 + 0.195}] }
+    }
+
+    # top plates
+    set bar0 [expr {$gridtop + 0.6}]
+    set bar1 [expr {$bar0 + 1.2}]
+    for {set c 1} {$c < 6} {incr c} {
+        set xl [expr {$x + $c * $px + 0.395}]
+        rect m4 $xl $gridbot [expr {$xl + $side - 0.39}] $bar1
+    }
+    rect m4 [expr {$x + $px + 0.395}] $bar0 [expr {$vx + 0.6}] $bar1
+    rect via3 [expr {$vx + 0.1}] [expr {$bar0 + 0.1}] [expr {$vx + 0.5}] [expr {$bar1 - 0.1}]
+    lappend stubs [list $trim $vx [expr {$vx + 0.6}] $bar1]
+    foreach n [lrange $verts 1 end] {
+        set v [lsearch $verts $n]
+        set lx [expr {$vx + $v * 1.0}]
+        lappend stubs [list $n $lx [expr {$lx + 0.6}] [tcl::mathfunc::max {*}[dict get $topy $n]]]
+    }
+    set right [band [bank_switches $name] [expr {$vx + 6.0}] $ybase]
+    return [list $right [expr {$bar1 + 0.5}]]
+}
+
+proc bank_width {name} {
+    global banks
+    lassign [bank_size [dict get $banks $name side]] hw uh px py
+    return [expr {7 * $px + 6.5 + [band_width [bank_switches $name]]}]
+}
+
+# ---------------------------------------------------------------- floorplan
+
+load $top -silent
+set stubs {}
+set lane_lines {}
+set straps {}
+set tracks {}
+
+set bank_end 0.0
+foreach name [dict keys $banks] { set bank_end [expr {max($bank_end, [bank_width $name])}] }
+set x [expr {$bank_end + 2.0}]
+foreach {net width} $lane {
+    lappend lane_lines [list $net $x [expr {$x + $width}] lane_$net]
+    set line_y(lane_$net) {}
+    set x [expr {$x + $width + 0.6}]
+}
+set tail_x [expr {$x + 1.0}]
+set array_x 0.0
+foreach name [dict keys $tails] {
+    set array_x [expr {max($array_x, $tail_x + [band_width [tail_specs $name]])}]
+}
+set array_x [expr {$array_x + 4.0}]
+
+# guard, nmos then pmos, each over its own channel
+set y 0.0
+foreach part {guard_n guard_p} {
+    set specs {}
+    foreach {name kind w l nf gate a b} [set $part] {
+        lappend specs [list $kind $w $l $nf $gate $a $b [expr {$kind eq "pfet" ? "vdrv" : "vss"}]]
+    }
+    set band_y [expr {$y + [dict get $channel_height $part] + 1.0}]
+    band $specs $tail_x $band_y
+    set band_top 0.0
+    foreach s $stubs { set band_top [expr {max($band_top, [lindex $s 3])}] }
+    channel $y [expr {$band_y - 1.0}] {}
+    set y [expr {$band_top + 2.5}]
+}
+
+# one section for each level: bank, tail, and the switch array at the right
+foreach name {n06 n10 p10 p14 p18} {
+    set band_y [expr {$y + [dict get $channel_height $name] + 1.0}]
+    lassign [bank $name 0.0 $band_y] bank_right bank_top
+    band [tail_specs $name] $tail_x $band_y
+    set band_top $bank_top
+    foreach s $stubs { set band_top [expr {max($band_top, [lindex $s 3])}] }
+
+    dict with arrays $name {}
+    set nf [expr {$units / $rows}]
+    set d [block $kind 5 $l $nf $rows $array_x [expr {$y + 1.0}] power]
+    set local [list [list $gate {*}[dict get $d gate] gate_$name] [list $well {*}[dict get $d tap] tap_$name]]
+    set edge(gate_$name) [dict get $d gate]
+    set edge(tap_$name) [dict get $d tap]
+    set line_y(gate_$name) [list [dict get $d gy0] [dict get $d gy1]]
+    set line_y(tap_$name) [list [dict get $d ty0] [dict get $d ty1]]
+
+    # m5 straps, drains on the lower bars and the rail on the upper ones
+    set x1 [dict get $d x1]
+    for {set s [expr {$array_x + 0.5}]} {$s + 5.6 <= $x1} {set s [expr {$s + 7.2}]} {
+        foreach {net xs upper} [list pa $s 0 $rail [expr {$s + 3.6}] 1] {
+            foreach yc [dict get $d rowy] {
+                if {$upper} {
+                    set b0 [expr {$yc + 0.25}]; set b1 [expr {$yc + 3.2}]
+                } else {
+                    set b0 [expr {$yc - 3.2}]; set b1 [expr {$yc - 0.25}]
+                }
+                rect via4 [expr {$xs + 0.2}] [expr {$b0 + 0.05}] [expr {$xs + 1.8}] [expr {$b1 - 0.05}]
+                dict lappend straps "$net $xs" $b0 $b1
+            }
+        }
+    }
+    channel $y [expr {$band_y - 1.0}] $local
+    set y [expr {max($band_top, [dict get $d y1] + 0.8) + 2.5}]
+}
+
+# vertical lines of the lane and the array edges
+foreach l $lane_lines { lassign $l net x1 x2 key; set edge($key) [list $x1 $x2] }
+foreach key [array names line_y] {
+    if {[llength $line_y($key)] == 0} continue
+    lassign $edge($key) x1 x2
+    set ys $line_y($key)
+    rect m3 $x1 [expr {[tcl::mathfunc::min {*}$ys] - 0.1}] $x2 [expr {[tcl::mathfunc::max {*}$ys] + 0.1}]
+}
+
+# m5 straps over the arrays; a rail shared by two arrays runs across the gap
+dict for {key ys} $straps {
+    lassign $key net xs
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    rect m5 $xs [expr {$y0 - 0.2}] [expr {$xs + 2.0}] [expr {$y1 + 0.2}]
+    set pin($net) [list $xs $y0 [expr {$xs + 2.0}] $y1]
+}
+
+# pins and probed nets
+foreach net {pa v18 v14 v10 v06} { label_at $net metal5 {*}$pin($net) }
+foreach net {vdrv vss b3 b2 b1 b0 rel18 rel14 rel10 rel10_b rel06_b} {
+    lassign $edge(lane_$net) x1 x2
+    set ys $line_y(lane_$net)
+    label_at $net metal3 $x1 [tcl::mathfunc::min {*}$ys] $x2 [tcl::mathfunc::max {*}$ys]
+}
+foreach net {f18 f14 f10p f10n f06 g18 g14 g10p g10n g06 tr18 tr14 tr10p tr10n tr06} {
+    label_at $net metal4 {*}[dict get $tracks $net]
+}
+
+select top cell
+puts "switch_core [box values]"
+file mkdir build/gds
+gds write build/gds/$top.gds
+quit -noprompt
