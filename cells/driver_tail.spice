@@ -16,7 +16,6 @@ xln gate trim mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlg mid rel vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wlg/5} mult={wlg/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwtrim trim vss 15f
 .ends tail_p
 
 * NMOS switch gate: make pulls the gate high through the guard
@@ -32,7 +31,6 @@ xlp gate trim mid vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m={wlp/5} mult={wlp/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlg mid rel_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m={wlg/5} mult={wlg/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwtrim trim vss 15f
 .ends tail_n
 
 * off-sense guard: a make is let through once every other switch gate is sensed off
@@ -52,7 +50,6 @@ xb10 rel10 n10 vdrv vss guard_rise
 xb06 rel06 n06 vdrv vss guard_rise
 xc10 rel10_b rel10 vdrv vss guard_fall_big
 xc06 rel06_b rel06 vdrv vss guard_fall
-cwrel10 rel10_b vss 20f
 .ends off_guard
 
 * strong pull-up trips near 1.2 V, so a falling NMOS gate is sensed early

@@ -174,6 +174,9 @@ xload gate vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 m=1 mult=1
 * the cell's bank at its mid code, then the centre bank
 xbank trim vdrv vss vss vss vss trim_bank side=5.6 sw=6.2
 xcentre trim c7 c6 c5 c4 c3 c2 c1 c0 vss centre_bank
+
+* wire loads of the tail's trim node and the bank strap, as estimated before the core was drawn
+cwtrim trim vss 25f
 .ends reference_leg
 
 * 8-bit centre bank in quarter units of the cell's trim LSB

@@ -25,12 +25,4 @@ xn10 pa g10n v10 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1600 mult=1600
 * n06: 600 um, 3.8 ohm at ss_hot (2.3 kohm um), 46 mV at 12 mA
 xn06 pa g06 v06 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 mult=120
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* wire loads: gate straps and the output bus
-cw18 g18 vss 150f
-cw14 g14 vss 180f
-cw10p g10p vss 60f
-cw10n g10n vss 250f
-cw06 g06 vss 40f
-cwpa pa vss 400f
 .ends switch_arrays

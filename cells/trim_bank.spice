@@ -13,7 +13,4 @@ xs2 x2 b2 vss vss sky130_fd_pr__nfet_01v8 w={sw} l=0.15 m=4 mult=4
 xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=8 mult=8
 xs3 x3 b3 vss vss sky130_fd_pr__nfet_01v8 w={sw} l=0.15 m=8 mult=8
 + ad={0.29*sw} as={0.29*sw} pd={2*sw+0.58} ps={2*sw+0.58}
-
-* wire load of the bank strap
-cwnode node vss 10f
 .ends trim_bank
