@@ -21,6 +21,9 @@ layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_core.tcl </dev/null >build/gds/switch_core.log 2>&1
 	test -s build/gds/switch_core.gds
+	mkdir -p build/extracted
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl </dev/null >build/extracted/switch_core_flat.log 2>&1
+	tclsh layout/merge_units.tcl build/extracted/switch_core_flat.spice cells/switch_core.spice build/extracted/switch_core_merged.spice
 
 test:
 	tclsh tests/run.tcl

@@ -478,6 +478,11 @@ foreach name [dict keys $tails] {
     set array_x [expr {max($array_x, $tail_x + [band_width [tail_specs $name]])}]
 }
 set array_x [expr {$array_x + 4.0}]
+set array_right 0.0
+dict for {name a} $arrays {
+    set nf [expr {[dict get $a units] / [dict get $a rows]}]
+    set array_right [expr {max($array_right, $array_x + $nf * $pitch + 0.29)}]
+}
 
 # guard, nmos then pmos, each over its own channel
 set y 0.0
@@ -526,6 +531,19 @@ foreach name {n06 n10 p10 p14 p18} {
             }
         }
     }
+
+    # rail bar on the right edge, joined to the upper bars of every row
+    set rows_y [dict get $d rowy]
+    set r0 [expr {[lindex $rows_y 0] + 0.2}]
+    set r1 [expr {[lindex $rows_y end] + 3.25}]
+    set xe $array_right
+    foreach yc $rows_y { rect m4 $x1 [expr {$yc + 0.2}] [expr {$xe + 1.8}] [expr {$yc + 3.25}] }
+    rect m4 [expr {$xe + 1.6}] $r0 [expr {$xe + 5.0}] $r1
+    rect via4 [expr {$xe + 1.8}] [expr {$r0 + 0.1}] [expr {$xe + 4.8}] [expr {$r1 - 0.1}]
+    rect m5 [expr {$xe + 1.5}] [expr {$r0 - 0.1}] [expr {$xe + 5.1}] [expr {$r1 + 0.1}]
+    set pin($rail) [list [expr {$xe + 1.5}] $r0 [expr {$xe + 5.1}] $r1]
+    set array_box($name) [list [dict get $d y0] [dict get $d y1]]
+
     channel $y [expr {$band_y - 1.0}] $local
     set y [expr {max($band_top, [dict get $d y1] + 0.8) + 2.5}]
 }
@@ -545,8 +563,14 @@ dict for {key ys} $straps {
     set y0 [tcl::mathfunc::min {*}$ys]
     set y1 [tcl::mathfunc::max {*}$ys]
     rect m5 $xs [expr {$y0 - 0.2}] [expr {$xs + 2.0}] [expr {$y1 + 0.2}]
-    set pin($net) [list $xs $y0 [expr {$xs + 2.0}] $y1]
 }
+
+# PA bar between the p18 and p14 arrays, where the two largest currents meet
+set right $array_right
+set pa0 [expr {[lindex $array_box(p14) 1] + 1.8}]
+set pa1 [expr {[lindex $array_box(p18) 0] + 0.2}]
+rect m5 $array_x $pa0 [expr {$right + 5.1}] $pa1
+set pin(pa) [list $array_x $pa0 [expr {$right + 5.1}] $pa1]
 
 # pins and probed nets
 foreach net {pa v18 v14 v10 v06} { label_at $net metal5 {*}$pin($net) }
