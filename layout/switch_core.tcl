@@ -161,11 +161,14 @@ proc block {kind w l nf rows x0 y0 mode} {
         set top [expr {$yc + $w / 2.0}]
         set bot [expr {$yc - $w / 2.0}]
 
-        # gate strips over the alternating poly contacts
+        # gate strips over the alternating poly contacts; the arrays keep theirs on m1 alone,
+        # because a second layer next to the bars adds more Miller charge than it saves in delay
         foreach {g1 g2} [list [expr {$top + 0.16}] [expr {$top + 0.66}] [expr {$bot - 0.66}] [expr {$bot - 0.16}]] {
             rect m1 [expr {$x0 - 0.9}] $g1 [expr {$x1 - 0.2}] $g2
-            rect m2 [expr {$x0 - 0.9}] $g1 [expr {$x1 - 0.2}] $g2
-            rect via1 [expr {$x0 - 0.85}] [expr {$g1 + 0.05}] [expr {$x1 - 0.25}] [expr {$g2 - 0.05}]
+            if {$mode ne "power"} {
+                rect m2 [expr {$x0 - 0.9}] $g1 [expr {$x1 - 0.2}] $g2
+                rect via1 [expr {$x0 - 0.85}] [expr {$g1 + 0.05}] [expr {$x1 - 0.25}] [expr {$g2 - 0.05}]
+            }
         }
 
         # source and drain bars, kept clear of the gate strips by the wide-metal space
@@ -189,8 +192,8 @@ proc block {kind w l nf rows x0 y0 mode} {
             rect m3 $b0 $bbot $x1 [expr {$yc - 0.2}]
             rect via2 [expr {$b0 + 0.05}] [expr {$yc + 0.25}] [expr {$x1 - 0.05}] [expr {$btop - 0.05}]
             rect via2 [expr {$b0 + 0.05}] [expr {$bbot + 0.05}] [expr {$x1 - 0.05}] [expr {$yc - 0.25}]
-            rect m4 $b0 [expr {$yc + 0.2}] $x1 [expr {$top + 0.75}]
-            rect m4 $b0 [expr {$bot - 0.75}] $x1 [expr {$yc - 0.2}]
+            rect m4 $b0 [expr {$yc + 0.2}] $x1 $btop
+            rect m4 $b0 $bbot $x1 [expr {$yc - 0.2}]
             rect via3 [expr {$b0 + 0.06}] [expr {$yc + 0.26}] [expr {$x1 - 0.06}] [expr {$btop - 0.06}]
             rect via3 [expr {$b0 + 0.06}] [expr {$bbot + 0.06}] [expr {$x1 - 0.06}] [expr {$yc - 0.26}]
         } else {
@@ -522,9 +525,9 @@ foreach name {n06 n10 p10 p14 p18} {
         foreach {net xs upper} [list pa $s 0 $rail [expr {$s + 3.6}] 1] {
             foreach yc [dict get $d rowy] {
                 if {$upper} {
-                    set b0 [expr {$yc + 0.25}]; set b1 [expr {$yc + 3.2}]
+                    set b0 [expr {$yc + 0.25}]; set b1 [expr {$yc + 2.33}]
                 } else {
-                    set b0 [expr {$yc - 3.2}]; set b1 [expr {$yc - 0.25}]
+                    set b0 [expr {$yc - 2.33}]; set b1 [expr {$yc - 0.25}]
                 }
                 rect via4 [expr {$xs + 0.2}] [expr {$b0 + 0.05}] [expr {$xs + 1.8}] [expr {$b1 - 0.05}]
                 dict lappend straps "$net $xs" $b0 $b1
