@@ -386,11 +386,13 @@ set bank_rows {{d 3 2 3 2 3 d} {d 1 3 0 3 1 d} {d 3 2 3 2 3 d}}
 
 proc bank_size {side} {
     set hw [expr {($side + 1.86) / 2.0}]
-    return [list $hw [expr {$side + 0.4}] [expr {2.0 * $hw + 0.6}] [expr {$side + 0.4 + 4.2}]]
+    return [list $hw [expr {$side + 0.4}] [expr {2.0 * $hw + 1.3}] [expr {$side + 0.4 + 5.0}]]
 }
 
 # Common-centroid grid of MIM units with dummy columns at the edges. Bottom plates drop
 # to bit lines in the gap under their row; top plates join on m4 columns and a bar above.
+# Units stand 1.3 um apart and the lines 1.3 um above the next row, because Magic's rules
+# keep a MIM 1.34 um from any metal3 that is not its own plate.
 proc bank {name x ybase} {
     global banks bank_rows stubs
     set side [dict get $banks $name side]
@@ -401,8 +403,8 @@ proc bank {name x ybase} {
     set verts [list $trim ${name}_x3 ${name}_x2 ${name}_x1 ${name}_x0 vss]
     set topy {}
     for {set r 0} {$r < 3} {incr r} {
-        set yc [expr {$ybase + 4.2 + (2 - $r) * $py + $uh / 2.0}]
-        set gb [expr {$yc - $uh / 2.0 - 4.2}]
+        set yc [expr {$ybase + 5.0 + (2 - $r) * $py + $uh / 2.0}]
+        set gb [expr {$yc - $uh / 2.0 - 5.0}]
         set row [lindex $bank_rows $r]
         set nets {}
         foreach u $row {
@@ -411,7 +413,7 @@ proc bank {name x ybase} {
         }
         foreach n $nets {
             set j [lsearch $nets $n]
-            set ly($n) [expr {$gb + 0.5 + $j * 0.9}]
+            set ly($n) [expr {$gb + 1.3 + $j * 0.8}]
             set v [lsearch $verts $n]
             set lx [expr {$vx + $v * 1.0}]
             rect m2 $x $ly($n) [expr {$lx + 0.6}] [expr {$ly($n) + 0.5}]
