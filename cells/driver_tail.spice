@@ -16,7 +16,6 @@ xln gate trim mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlg mid rel vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wlg/5} mult={wlg/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwtrim trim vss 15f
 .ends tail_p
 
 * NMOS switch gate: the guard sits in the penultimate stage, under the NMOS that pulls
@@ -33,7 +32,6 @@ xln gate trim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlp gate trim vdrv vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m={wlp/5} mult={wlp/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwtrim trim vss 15f
 .ends tail_n
 
 * off-sense guard: a make is let through once every other switch is sensed off at the

@@ -221,6 +221,10 @@ cw06 gate06 vss 40f
 xbank18 trim18 vdrv vss vss vss vss trim_bank side=5.6 sw=6.2
 xbank06 trim06 vdrv vss vss vss vss trim_bank side=2.8 sw=1.55
 
+* wire loads of the tails' trim nodes and the bank straps, as estimated before the core was drawn
+cwtrim18 trim18 vss 25f
+cwtrim06 trim06 vss 25f
+
 * small copy of the output stage, at the PA's ratio of switch width to load, so the
 * replica rises on the p18 make and falls on the n06 make like the PA pin
 xreplica_p replica gate18 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=4 mult=4
