@@ -11,78 +11,56 @@ set arrays {
 
 # driver tails: penultimate stage (pm, nm units of 4 um), last stage and guard leg in um
 set tails {
-    p18 {type p in f18 trim tr18 gate g18 rel rel18 pm 16 nm 5 wlp 300 wln 240 wlg 320}
-    p14 {type p in f14 trim tr14 gate g14 rel rel14 pm 18 nm 6 wlp 360 wln 300 wlg 400}
-    p10 {type p in f10p trim tr10p gate g10p rel rel10 pm 8 nm 3 wlp 120 wln 100 wlg 140}
-    n10 {type n in f10n trim tr10n gate g10n rel rel10_b pm 44 nm 14 wln 500 wlp 800 wlg 1000}
-    n06 {type n in f06 trim tr06 gate g06 rel rel06_b pm 4 nm 2 wln 40 wlp 100 wlg 120}
+    p18 {type p in f18 trim tr18 gate g18 rel rel18 pm 30 nm 10 wlp 500 wln 160 wlg 220}
+    p14 {type p in f14 trim tr14 gate g14 rel rel14 pm 36 nm 12 wlp 400 wln 260 wlg 340}
+    p10 {type p in f10p trim tr10p gate g10p rel rel10 pm 8 nm 3 wlp 35 wln 100 wlg 140}
+    n10 {type n in f10n trim tr10n gate g10n rel rel10 pm 42 nm 24 wln 170 wlp 700 wlg 288}
+    n06 {type n in f06 trim tr06 gate g06 rel rel06 pm 4 nm 2 wln 25 wlp 100 wlg 24}
 }
 
 # trim banks: MIM unit side and switch width
 set banks {
-    p18 {side 5.6 sw 6.2}
-    p14 {side 5.94 sw 7}
+    p18 {side 7.67 sw 9.5}
+    p14 {side 8.4 sw 11}
     p10 {side 3.96 sw 3.1}
-    n10 {side 9.28 sw 17}
-    n06 {side 2.8 sw 1.55}
+    n10 {side 10.5 sw 22}
+    n06 {side 2.44 sw 1.55}
 }
 
-# off-sense guard, one block per device: name kind w l fingers gate a b
-set guard_p {
-    i10n_p pfet 4 0.18 10 g10n off10n vdrv
-    i06_p pfet 4 0.18 10 g06 off06 vdrv
-    a18_pa pfet 3 0.18 1 g14 n18 vdrv
-    a18_pb pfet 3 0.18 1 g10p n18 vdrv
-    a18_pc pfet 3 0.18 1 off10n n18 vdrv
-    a18_pd pfet 3 0.18 1 off06 n18 vdrv
-    a14_pa pfet 3 0.18 1 g18 n14 vdrv
-    a14_pb pfet 3 0.18 1 g10p n14 vdrv
-    a14_pc pfet 3 0.18 1 off10n n14 vdrv
-    a14_pd pfet 3 0.18 1 off06 n14 vdrv
-    a10_pa pfet 3 0.18 1 g18 n10 vdrv
-    a10_pb pfet 3 0.18 1 g14 n10 vdrv
-    a10_pc pfet 3 0.18 1 off06 n10 vdrv
-    a06_pa pfet 3 0.18 1 g18 n06 vdrv
-    a06_pb pfet 3 0.18 1 g14 n06 vdrv
-    a06_pc pfet 3 0.18 1 g10p n06 vdrv
-    a06_pd pfet 3 0.18 1 off10n n06 vdrv
-    b18_p pfet 4 0.18 24 n18 rel18 vdrv
-    b14_p pfet 4 0.18 24 n14 rel14 vdrv
-    b10_p pfet 4 0.18 24 n10 rel10 vdrv
-    b06_p pfet 4 0.18 24 n06 rel06 vdrv
-    c10_p pfet 4 0.18 2 rel10 rel10_b vdrv
-    c06_p pfet 2 0.18 1 rel06 rel06_b vdrv
+# off-sense guard: sense inverters, NAND pull-ups and pull-downs, release drivers
+set sense_p 14
+set release_p {rel18 18 rel14 20 rel10 16 rel06 2}
+set nand_n 6
+set nand_inputs {
+    18 {f14 f10p o10 o06}
+    14 {f18 f10p o10 o06}
+    10 {f18 f14 o06}
+    06 {f18 f14 f10p o10}
 }
-set guard_n {
-    i10n_n nfet 2 0.15 1 g10n off10n vss
-    i06_n nfet 2 0.15 1 g06 off06 vss
-    a18_na nfet 4 0.15 8 g14 n18 a18_s1
-    a18_nb nfet 4 0.15 8 g10p a18_s1 a18_s2
-    a18_nc nfet 4 0.15 8 off10n a18_s2 a18_s3
-    a18_nd nfet 4 0.15 8 off06 a18_s3 vss
-    a14_na nfet 4 0.15 8 g18 n14 a14_s1
-    a14_nb nfet 4 0.15 8 g10p a14_s1 a14_s2
-    a14_nc nfet 4 0.15 8 off10n a14_s2 a14_s3
-    a14_nd nfet 4 0.15 8 off06 a14_s3 vss
-    a10_na nfet 4 0.15 6 g18 n10 a10_s1
-    a10_nb nfet 4 0.15 6 g14 a10_s1 a10_s2
-    a10_nc nfet 4 0.15 6 off06 a10_s2 vss
-    a06_na nfet 4 0.15 8 g18 n06 a06_s1
-    a06_nb nfet 4 0.15 8 g14 a06_s1 a06_s2
-    a06_nc nfet 4 0.15 8 g10p a06_s2 a06_s3
-    a06_nd nfet 4 0.15 8 off10n a06_s3 vss
-    b18_n nfet 2 0.15 1 n18 rel18 vss
-    b14_n nfet 2 0.15 1 n14 rel14 vss
-    b10_n nfet 2 0.15 1 n10 rel10 vss
-    b06_n nfet 2 0.15 1 n06 rel06 vss
-    c10_n nfet 4 0.15 16 rel10 rel10_b vss
-    c06_n nfet 4 0.15 4 rel06 rel06_b vss
+
+# one block per device: name kind w l fingers gate a b
+set guard_p [list s10_p pfet 4 0.18 $sense_p f10n o10 vdrv s06_p pfet 4 0.18 $sense_p f06 o06 vdrv]
+set guard_n [list s10_n nfet 2 0.15 1 f10n o10 vss s06_n nfet 2 0.15 1 f06 o06 vss]
+dict for {level inputs} $nand_inputs {
+    set node n$level
+    set k 0
+    foreach input $inputs {
+        lappend guard_p a${level}_p$k pfet 2 0.18 1 $input n$level vdrv
+        set next [expr {$k == [llength $inputs] - 1 ? "vss" : "a${level}_s$k"}]
+        lappend guard_n a${level}_n$k nfet 4 0.15 $nand_n $input $node $next
+        set node $next
+        incr k
+    }
+}
+dict for {rel p} $release_p {
+    set level [string range $rel 3 end]
+    lappend guard_p b${level}_p pfet 4 0.18 $p n$level $rel vdrv
+    lappend guard_n b${level}_n nfet 2 0.15 1 n$level $rel vss
 }
 
 # nets on the vertical lane, left to right, with their widths
-set lane {vdrv 2.0 vss 2.0 b3 0.6 b2 0.6 b1 0.6 b0 0.6 g18 0.6 g14 0.6 g10p 0.6 g10n 0.6 g06 0.6
-    rel18 0.6 rel14 0.6 rel10 0.6 rel10_b 0.6 rel06_b 0.6 off10n 0.6 off06 0.6
-    n18 0.6 n14 0.6 n10 0.6 n06 0.6 rel06 0.6}
+set lane {vdrv 2.0 vss 2.0 b3 0.6 b2 0.6 b1 0.6 b0 0.6 f18 0.6 f14 0.6 f10p 0.6 f10n 0.6 f06 0.6
+    rel18 0.6 rel14 0.6 rel10 0.6 rel06 0.6 o10 0.6 o06 0.6 n18 0.6 n14 0.6 n10 0.6 n06 0.6}
 
 # channel tracks: wide nets and the ones that reach the array edge come first
 set wide {vdrv 3 vss 3 g18 3 g14 3 g10p 2 g10n 4 g06 2}
@@ -357,20 +335,28 @@ proc band_width {specs} {
     return $x
 }
 
+# whole units of a width, or a script error
+proc units {width size} {
+    set n [expr {round($width / double($size))}]
+    if {abs($n * $size - $width) > 1e-6} { error "$width um is not a whole number of $size um units" }
+    return $n
+}
+
 proc tail_specs {name} {
     global tails
     dict with tails $name {}
     set mid ${name}_mid
     set pp [list pfet 4 0.18 $pm $in $trim vdrv vdrv]
-    set pn [list nfet 4 0.15 $nm $in $trim vss vss]
     if {$type eq "p"} {
-        return [list $pp [list pfet 5 0.18 [expr {$wlp / 5}] $trim $gate vdrv vdrv] $pn \
-            [list nfet 5 0.15 [expr {$wln / 5}] $trim $gate $mid vss] \
-            [list nfet 5 0.15 [expr {$wlg / 5}] $rel $mid vss vss]]
+        return [list $pp [list pfet 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
+            [list nfet 4 0.15 $nm $in $trim vss vss] \
+            [list nfet 5 0.15 [units $wln 5] $trim $gate $mid vss] \
+            [list nfet 5 0.15 [units $wlg 5] $rel $mid vss vss]]
     }
-    return [list $pp [list pfet 5 0.18 [expr {$wlp / 5}] $trim $gate $mid vdrv] \
-        [list pfet 5 0.18 [expr {$wlg / 5}] $rel $mid vdrv vdrv] $pn \
-        [list nfet 5 0.15 [expr {$wln / 5}] $trim $gate vss vss]]
+    return [list $pp [list pfet 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
+        [list nfet 4 0.15 $nm $in $trim $mid vss] \
+        [list nfet 4 0.15 [units $wlg 4] $rel $mid vss vss] \
+        [list nfet 5 0.15 [units $wln 5] $trim $gate vss vss]]
 }
 
 proc bank_switches {name} {
@@ -579,12 +565,12 @@ set pin(pa) [list $array_x $pa0 [expr {$right + 5.1}] $pa1]
 
 # pins and probed nets
 foreach net {pa v18 v14 v10 v06} { label_at $net metal5 {*}$pin($net) }
-foreach net {vdrv vss b3 b2 b1 b0 rel18 rel14 rel10 rel10_b rel06_b} {
+foreach net {vdrv vss b3 b2 b1 b0 f18 f14 f10p f10n f06 rel18 rel14 rel10 rel06} {
     lassign $edge(lane_$net) x1 x2
     set ys $line_y(lane_$net)
     label_at $net metal3 $x1 [tcl::mathfunc::min {*}$ys] $x2 [tcl::mathfunc::max {*}$ys]
 }
-foreach net {f18 f14 f10p f10n f06 g18 g14 g10p g10n g06 tr18 tr14 tr10p tr10n tr06} {
+foreach net {g18 g14 g10p g10n g06 tr18 tr14 tr10p tr10n tr06} {
     label_at $net metal4 {*}[dict get $tracks $net]
 }
 
