@@ -1,13 +1,14 @@
 # mode-ladder switch core, drawn for Magic in batch (make layout)
 
-# switch arrays: 5 um units in rows, drains on pa
+# switch arrays: 5 um units in rows, drains on pa; rows fed from both ends
 set arrays {
-    p18 {kind pfet l 0.18 units 580 rows 4 rail v18 gate g18 well vdrv}
-    p14 {kind pfet l 0.18 units 720 rows 5 rail v14 gate g14 well vdrv}
+    p18 {kind pfet l 0.18 units 580 rows 5 rail v18 gate g18 well vdrv}
+    p14 {kind pfet l 0.18 units 720 rows 6 rail v14 gate g14 well vdrv}
     p10 {kind pfet l 0.18 units 200 rows 2 rail v10 gate g10p well vdrv}
-    n10 {kind nlvt l 0.15 units 1600 rows 10 rail v10 gate g10n well vss}
+    n10 {kind nlvt l 0.15 units 1600 rows 16 rail v10 gate g10n well vss}
     n06 {kind nfet l 0.15 units 120 rows 1 rail v06 gate g06 well vss}
 }
+set power_gap 2.6
 
 # driver tails: penultimate stage (pm, nm units of 4 um), last stage and guard leg in um
 set tails {
@@ -64,8 +65,11 @@ set lane {vdrv 2.0 vss 2.0 b3 0.6 b2 0.6 b1 0.6 b0 0.6 f18 0.6 f14 0.6 f10p 0.6 
 
 # channel tracks: wide nets and the ones that reach the array edge come first
 set wide {vdrv 3 vss 3 g18 3 g14 3 g10p 2 g10n 4 g06 2}
-set channel_height {guard_n 31 guard_p 31 n06 16 n10 16 p10 16 p14 16 p18 16}
-set max_fingers 40
+set sections {n06 p10 n10 p14 p18}
+set guard_section n10
+set channel_height {n06 12 p10 12 n10 14 p14 14 p18 14}
+set guard_channel {18.6 14.6 11.6}
+set max_fingers 30
 
 set top switch_core
 set pitch 0.48
@@ -121,10 +125,11 @@ proc place {name x y} {
 
 # Rows of one multi-finger device. Even diffusion columns are net a (lower m2 bar), odd
 # ones net b (upper bar). Gate strips meet a spine on the left, taps a spine left of it.
-# In power mode the bars are doubled on m3 and m4; otherwise m3 straps join the rows.
+# In power mode the bars are doubled on m3 and m4, the gate strips meet a second spine on
+# the right, and the taps stay on local interconnect; otherwise m3 straps join the rows.
 proc block {kind w l nf rows x0 y0 mode} {
-    global pitch
-    set h [expr {$w + 2.1}]
+    global pitch power_gap
+    set h [expr {$w + ($mode eq "power" ? $power_gap : 2.1)}]
     set dw [expr {$nf * $pitch + 0.29}]
     set x1 [expr {$x0 + $dw}]
     set y1 [expr {$y0 + $rows * $h}]
@@ -141,8 +146,9 @@ proc block {kind w l nf rows x0 y0 mode} {
 
         # gate strips over the alternating poly contacts; the arrays keep theirs on m1 alone,
         # because a second layer next to the bars adds more Miller charge than it saves in delay
+        set gx1 [expr {$mode eq "power" ? $x1 + 0.9 : $x1 - 0.2}]
         foreach {g1 g2} [list [expr {$top + 0.16}] [expr {$top + 0.66}] [expr {$bot - 0.66}] [expr {$bot - 0.16}]] {
-            rect m1 [expr {$x0 - 0.9}] $g1 [expr {$x1 - 0.2}] $g2
+            rect m1 [expr {$x0 - 0.9}] $g1 $gx1 $g2
             if {$mode ne "power"} {
                 rect m2 [expr {$x0 - 0.9}] $g1 [expr {$x1 - 0.2}] $g2
                 rect via1 [expr {$x0 - 0.85}] [expr {$g1 + 0.05}] [expr {$x1 - 0.25}] [expr {$g2 - 0.05}]
@@ -196,8 +202,10 @@ proc block {kind w l nf rows x0 y0 mode} {
         rect $diff $x0 [expr {$yb - 0.25}] $x1 [expr {$yb + 0.25}]
         rect li [expr {$x0 - 1.85}] [expr {$yb - 0.165}] $x1 [expr {$yb + 0.165}]
         rect $cont [expr {$x0 + 0.1}] [expr {$yb - 0.085}] [expr {$x1 - 0.1}] [expr {$yb + 0.085}]
-        rect m1 $x0 [expr {$yb - 0.2}] $x1 [expr {$yb + 0.2}]
-        rect mcon [expr {$x0 + 0.2}] [expr {$yb - 0.085}] [expr {$x1 - 0.2}] [expr {$yb + 0.085}]
+        if {$mode ne "power"} {
+            rect m1 $x0 [expr {$yb - 0.2}] $x1 [expr {$yb + 0.2}]
+            rect mcon [expr {$x0 + 0.2}] [expr {$yb - 0.085}] [expr {$x1 - 0.2}] [expr {$yb + 0.085}]
+        }
         rect mcon [expr {$x0 - 1.75}] [expr {$yb - 0.085}] [expr {$x0 - 1.35}] [expr {$yb + 0.085}]
     }
     set ty0 [expr {$y0 - 0.2}]
@@ -212,6 +220,12 @@ proc block {kind w l nf rows x0 y0 mode} {
     rect m1 [expr {$x0 - 0.9}] $gy0 [expr {$x0 - 0.3}] $gy1
     rect m2 [expr {$x0 - 0.9}] $gy0 [expr {$x0 - 0.3}] $gy1
     rect via1 [expr {$x0 - 0.85}] [expr {$gy0 + 0.05}] [expr {$x0 - 0.35}] [expr {$gy1 - 0.05}]
+    if {$mode eq "power"} {
+        rect m1 [expr {$x1 + 0.3}] $gy0 [expr {$x1 + 0.9}] $gy1
+        rect m2 [expr {$x1 + 0.3}] $gy0 [expr {$x1 + 0.9}] $gy1
+        rect via1 [expr {$x1 + 0.35}] [expr {$gy0 + 0.05}] [expr {$x1 + 0.85}] [expr {$gy1 - 0.05}]
+        rect via2 [expr {$x1 + 0.35}] [expr {$gy0 + 0.12}] [expr {$x1 + 0.85}] [expr {$gy1 - 0.12}]
+    }
 
     # m3 over both spines
     rect via2 [expr {$x0 - 1.8}] [expr {$ty0 + 0.12}] [expr {$x0 - 1.3}] [expr {$ty1 - 0.12}]
@@ -226,7 +240,8 @@ proc block {kind w l nf rows x0 y0 mode} {
     }
     return [dict create x0 $x0 x1 $x1 xr $xr y0 $y0 y1 $y1 ty0 $ty0 ty1 $ty1 gy0 $gy0 gy1 $gy1 \
         tap [list [expr {$x0 - 1.85}] [expr {$x0 - 1.25}]] \
-        gate [list [expr {$x0 - 0.9}] [expr {$x0 - 0.3}]] a $a b $b rowy $centres]
+        gate [list [expr {$x0 - 0.9}] [expr {$x0 - 0.3}]] gate_right [list [expr {$x1 + 0.3}] [expr {$x1 + 0.9}]] \
+        a $a b $b rowy $centres]
 }
 
 # widths a block needs left and right of its diffusion
@@ -318,7 +333,9 @@ proc channel {cy0 cy1 local} {
             lappend line_y($key) $ty $ty2
         }
         dict set ::tracks $n [list $xa $ty $xb $ty2]
+        set top_track [expr {max([info exists top_track] ? $top_track : 0, $ty2 - $cy0)}]
     }
+    puts "channel at $cy0: [format %.1f $top_track] of [format %.1f [expr {$cy1 - $cy0}]] um"
     set stubs {}
 }
 
@@ -454,7 +471,9 @@ set stubs {}
 set lane_lines {}
 set straps {}
 set tracks {}
+set pins {}
 
+# columns: banks, lane, tails and guard, arrays
 set bank_end 0.0
 foreach name [dict keys $banks] { set bank_end [expr {max($bank_end, [bank_width $name])}] }
 set x [expr {$bank_end + 2.0}]
@@ -464,34 +483,48 @@ foreach {net width} $lane {
     set x [expr {$x + $width + 0.6}]
 }
 set tail_x [expr {$x + 1.0}]
-set array_x 0.0
+set tail_end 0.0
 foreach name [dict keys $tails] {
-    set array_x [expr {max($array_x, $tail_x + [band_width [tail_specs $name]])}]
+    set tail_end [expr {max($tail_end, [band_width [tail_specs $name]])}]
 }
-set array_x [expr {$array_x + 4.0}]
+set array_x [expr {$tail_x + $tail_end + 4.0}]
 set array_right 0.0
 dict for {name a} $arrays {
     set nf [expr {[dict get $a units] / [dict get $a rows]}]
-    set array_right [expr {max($array_right, $array_x + $nf * $pitch + 0.29)}]
+    set array_right [expr {max($array_right, $array_x + $nf * $pitch + 0.29 + 0.9)}]
 }
 
-# guard, nmos then pmos, each over its own channel
-set y 0.0
-foreach part {guard_n guard_p} {
-    set specs {}
-    foreach {name kind w l nf gate a b} [set $part] {
-        lappend specs [list $kind $w $l $nf $gate $a $b [expr {$kind eq "pfet" ? "vdrv" : "vss"}]]
+# Guard bands in the bank column over the n10 bank, where the n10 array leaves room; each
+# NAND stack stays in one band, because its inner nodes have no lane line.
+proc guard_groups {part} {
+    set groups {}
+    set previous ""
+    foreach {name kind w l nf gate a b} $part {
+        set group [string range $name 0 [expr {[string first _ $name] - 1}]]
+        set spec [list $kind $w $l $nf $gate $a $b [expr {$kind eq "pfet" ? "vdrv" : "vss"}]]
+        if {$group ne $previous} { lappend groups {} }
+        lset groups end [concat [lindex $groups end] [list $spec]]
+        set previous $group
     }
-    set band_y [expr {$y + [dict get $channel_height $part] + 1.0}]
-    band $specs $tail_x $band_y
-    set band_top 0.0
-    foreach s $stubs { set band_top [expr {max($band_top, [lindex $s 3])}] }
-    channel $y [expr {$band_y - 1.0}] {}
-    set y [expr {$band_top + 2.5}]
+    return $groups
+}
+set guard_bands {}
+foreach part {guard_n guard_p} {
+    set current {}
+    foreach group [guard_groups [set $part]] {
+        if {$current ne "" && [band_width [concat $current $group]] > $bank_end - 1.0} {
+            lappend guard_bands $current
+            set current {}
+        }
+        set current [concat $current $group]
+    }
+    lappend guard_bands $current
 }
 
-# one section for each level: bank, tail, and the switch array at the right
-foreach name {n06 n10 p10 p14 p18} {
+# one section for each level, from the bottom: bank, tail, and the array at the right
+# over the section's channel; the guard sits in the tail column of its own section
+set y 0.0
+foreach name $sections {
     set band_y [expr {$y + [dict get $channel_height $name] + 1.0}]
     lassign [bank $name 0.0 $band_y] bank_right bank_top
     band [tail_specs $name] $tail_x $band_y
@@ -499,12 +532,16 @@ foreach name {n06 n10 p10 p14 p18} {
     foreach s $stubs { set band_top [expr {max($band_top, [lindex $s 3])}] }
 
     dict with arrays $name {}
-    set nf [expr {$units / $rows}]
-    set d [block $kind 5 $l $nf $rows $array_x [expr {$y + 1.0}] power]
-    set local [list [list $gate {*}[dict get $d gate] gate_$name] [list $well {*}[dict get $d tap] tap_$name]]
+    set nf [units $units $rows]
+    set d [block $kind 5 $l $nf $rows $array_x $band_y power]
+    set local [list [list $gate {*}[dict get $d gate] gate_$name] \
+        [list $gate {*}[dict get $d gate_right] gate_right_$name] \
+        [list $well {*}[dict get $d tap] tap_$name]]
     set edge(gate_$name) [dict get $d gate]
+    set edge(gate_right_$name) [dict get $d gate_right]
     set edge(tap_$name) [dict get $d tap]
     set line_y(gate_$name) [list [dict get $d gy0] [dict get $d gy1]]
+    set line_y(gate_right_$name) [list [dict get $d gy0] [dict get $d gy1]]
     set line_y(tap_$name) [list [dict get $d ty0] [dict get $d ty1]]
 
     # m5 straps, drains on the lower bars and the rail on the upper ones
@@ -532,14 +569,27 @@ foreach name {n06 n10 p10 p14 p18} {
     rect m4 [expr {$xe + 1.6}] $r0 [expr {$xe + 5.0}] $r1
     rect via4 [expr {$xe + 1.8}] [expr {$r0 + 0.1}] [expr {$xe + 4.8}] [expr {$r1 - 0.1}]
     rect m5 [expr {$xe + 1.5}] [expr {$r0 - 0.1}] [expr {$xe + 5.1}] [expr {$r1 + 0.1}]
-    set pin($rail) [list [expr {$xe + 1.5}] $r0 [expr {$xe + 5.1}] $r1]
+    dict lappend pins $rail [list [expr {$xe + 1.5}] $r0 [expr {$xe + 5.1}] $r1]
     set array_box($name) [list [dict get $d y0] [dict get $d y1]]
 
     channel $y [expr {$band_y - 1.0}] $local
-    set y [expr {max($band_top, [dict get $d y1] + 0.8) + 2.5}]
+    set y [expr {$band_top + 2.5}]
+
+    if {$name eq $guard_section} {
+        foreach specs $guard_bands height $guard_channel {
+            set band_y [expr {$y + $height + 1.0}]
+            band $specs 0.0 $band_y
+            set band_top 0.0
+            foreach s $stubs { set band_top [expr {max($band_top, [lindex $s 3])}] }
+            channel $y [expr {$band_y - 1.0}] {}
+            set y [expr {$band_top + 2.5}]
+        }
+    }
+    set y [expr {max($y, [dict get $d y1] + 3.3)}]
 }
 
-# vertical lines of the lane and the array edges
+# vertical lines of the lane and the array edges; pins run down to the bottom edge
+foreach net {vdrv vss b3 b2 b1 b0 f18 f14 f10p f10n f06} { lappend line_y(lane_$net) 0.0 }
 foreach l $lane_lines { lassign $l net x1 x2 key; set edge($key) [list $x1 $x2] }
 foreach key [array names line_y] {
     if {[llength $line_y($key)] == 0} continue
@@ -561,11 +611,15 @@ set right $array_right
 set pa0 [expr {[lindex $array_box(p14) 1] + 1.8}]
 set pa1 [expr {[lindex $array_box(p18) 0] + 0.2}]
 rect m5 $array_x $pa0 [expr {$right + 5.1}] $pa1
-set pin(pa) [list $array_x $pa0 [expr {$right + 5.1}] $pa1]
+dict lappend pins pa [list $array_x $pa0 [expr {$right + 5.1}] $pa1]
 
 # pins and probed nets
-foreach net {pa v18 v14 v10 v06} { label_at $net metal5 {*}$pin($net) }
-foreach net {vdrv vss b3 b2 b1 b0 f18 f14 f10p f10n f06 rel18 rel14 rel10 rel06} {
+dict for {net boxes} $pins { foreach b $boxes { label_at $net metal5 {*}$b } }
+foreach net {vdrv vss b3 b2 b1 b0 f18 f14 f10p f10n f06} {
+    lassign $edge(lane_$net) x1 x2
+    label_at $net metal3 $x1 -0.1 $x2 1.0
+}
+foreach net {rel18 rel14 rel10 rel06} {
     lassign $edge(lane_$net) x1 x2
     set ys $line_y(lane_$net)
     label_at $net metal3 $x1 [tcl::mathfunc::min {*}$ys] $x2 [tcl::mathfunc::max {*}$ys]
