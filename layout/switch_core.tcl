@@ -9,6 +9,7 @@ set arrays {
     n06 {kind nfet l 0.15 units 120 rows 1 rail v06 gate g06 well vss}
 }
 set power_gap 2.6
+set bar_inset 0.4
 
 # driver tails: penultimate stage (pm, nm units of 4 um), last stage and guard leg in um
 set tails {
@@ -68,8 +69,9 @@ set wide {vdrv 3 vss 3 g18 3 g14 3 g10p 2 g10n 4 g06 2}
 set sections {n06 p10 n10 p14 p18}
 set guard_section n10
 set channel_height {n06 12 p10 12 n10 14 p14 14 p18 14}
-set guard_channel {18.6 14.6 11.6}
+set guard_channel {16.6 7.6 13.6 15.6}
 set max_fingers 30
+set strap_pitch 4.0
 
 set top switch_core
 set pitch 0.48
@@ -128,13 +130,14 @@ proc place {name x y} {
 # In power mode the bars are doubled on m3 and m4, the gate strips meet a second spine on
 # the right, and the taps stay on local interconnect; otherwise m3 straps join the rows.
 proc block {kind w l nf rows x0 y0 mode} {
-    global pitch power_gap
+    global pitch power_gap strap_pitch bar_inset
     set h [expr {$w + ($mode eq "power" ? $power_gap : 2.1)}]
     set dw [expr {$nf * $pitch + 0.29}]
     set x1 [expr {$x0 + $dw}]
     set y1 [expr {$y0 + $rows * $h}]
-    set pairs [expr {max(1, int(($dw + 0.2) / 2.0))}]
-    set xr [expr {$mode eq "power" ? $x1 : max($x1, $x0 + 2.0 * $pairs)}]
+    set pairs [expr {max(1, int(($dw + 0.2) / $strap_pitch))}]
+    set xr [expr {$mode eq "power" ? $x1 : max($x1, $x0 + $strap_pitch * $pairs)}]
+    set inset [expr {$mode eq "power" ? $bar_inset : 0.12}]
     set cell [devcell $kind $w $l $nf]
     set centres {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -144,20 +147,16 @@ proc block {kind w l nf rows x0 y0 mode} {
         set top [expr {$yc + $w / 2.0}]
         set bot [expr {$yc - $w / 2.0}]
 
-        # gate strips over the alternating poly contacts; the arrays keep theirs on m1 alone,
-        # because a second layer next to the bars adds more Miller charge than it saves in delay
+        # gate strips over the alternating poly contacts, on m1 alone, because a second layer
+        # next to the bars adds more Miller charge than it saves in delay
         set gx1 [expr {$mode eq "power" ? $x1 + 0.9 : $x1 - 0.2}]
         foreach {g1 g2} [list [expr {$top + 0.16}] [expr {$top + 0.66}] [expr {$bot - 0.66}] [expr {$bot - 0.16}]] {
             rect m1 [expr {$x0 - 0.9}] $g1 $gx1 $g2
-            if {$mode ne "power"} {
-                rect m2 [expr {$x0 - 0.9}] $g1 [expr {$x1 - 0.2}] $g2
-                rect via1 [expr {$x0 - 0.85}] [expr {$g1 + 0.05}] [expr {$x1 - 0.25}] [expr {$g2 - 0.05}]
-            }
         }
 
         # source and drain bars, kept clear of the gate strips by the wide-metal space
-        set btop [expr {$top - 0.12}]
-        set bbot [expr {$bot + 0.12}]
+        set btop [expr {$top - $inset}]
+        set bbot [expr {$bot + $inset}]
         rect m2 $x0 [expr {$yc + 0.2}] $xr $btop
         rect m2 $x0 $bbot $xr [expr {$yc - 0.2}]
         for {set k 0} {$k <= $nf} {incr k} {
@@ -182,8 +181,8 @@ proc block {kind w l nf rows x0 y0 mode} {
             rect via3 [expr {$b0 + 0.06}] [expr {$bbot + 0.06}] [expr {$x1 - 0.06}] [expr {$yc - 0.26}]
         } else {
             for {set i 0} {$i < $pairs} {incr i} {
-                set xa [expr {$x0 + 0.2 + 2.0 * $i}]
-                set xb [expr {$xa + 1.0}]
+                set xa [expr {$x0 + 0.2 + $strap_pitch * $i}]
+                set xb [expr {$xa + $strap_pitch / 2.0}]
                 rect via2 [expr {$xa + 0.05}] [expr {$bbot + 0.05}] [expr {$xa + 0.55}] [expr {$yc - 0.25}]
                 rect via2 [expr {$xb + 0.05}] [expr {$yc + 0.25}] [expr {$xb + 0.55}] [expr {$btop - 0.05}]
             }
@@ -233,9 +232,10 @@ proc block {kind w l nf rows x0 y0 mode} {
     set a {}; set b {}
     if {$mode ne "power"} {
         for {set i 0} {$i < $pairs} {incr i} {
-            set xa [expr {$x0 + 0.2 + 2.0 * $i}]
+            set xa [expr {$x0 + 0.2 + $strap_pitch * $i}]
+            set xb [expr {$xa + $strap_pitch / 2.0}]
             lappend a [list $xa [expr {$xa + 0.6}]]
-            lappend b [list [expr {$xa + 1.0}] [expr {$xa + 1.6}]]
+            lappend b [list $xb [expr {$xb + 0.6}]]
         }
     }
     return [dict create x0 $x0 x1 $x1 xr $xr y0 $y0 y1 $y1 ty0 $ty0 ty1 $ty1 gy0 $gy0 gy1 $gy1 \
@@ -246,10 +246,10 @@ proc block {kind w l nf rows x0 y0 mode} {
 
 # widths a block needs left and right of its diffusion
 proc block_extent {kind nf} {
-    global pitch
+    global pitch strap_pitch
     set dw [expr {$nf * $pitch + 0.29}]
-    set pairs [expr {max(1, int(($dw + 0.2) / 2.0))}]
-    set right [expr {max($dw, 2.0 * $pairs)}]
+    set pairs [expr {max(1, int(($dw + 0.2) / $strap_pitch))}]
+    set right [expr {max($dw, $strap_pitch * $pairs)}]
     if {$kind eq "pfet"} { return [list 2.2 [expr {$right + 1.6}]] }
     return [list 1.9 $right]
 }
@@ -550,9 +550,9 @@ foreach name $sections {
         foreach {net xs upper} [list pa $s 0 $rail [expr {$s + 3.6}] 1] {
             foreach yc [dict get $d rowy] {
                 if {$upper} {
-                    set b0 [expr {$yc + 0.25}]; set b1 [expr {$yc + 2.33}]
+                    set b0 [expr {$yc + 0.25}]; set b1 [expr {$yc + 2.45 - $bar_inset}]
                 } else {
-                    set b0 [expr {$yc - 2.33}]; set b1 [expr {$yc - 0.25}]
+                    set b0 [expr {$yc - 2.45 + $bar_inset}]; set b1 [expr {$yc - 0.25}]
                 }
                 rect via4 [expr {$xs + 0.2}] [expr {$b0 + 0.05}] [expr {$xs + 1.8}] [expr {$b1 - 0.05}]
                 dict lappend straps "$net $xs" $b0 $b1
