@@ -16,6 +16,9 @@ xln gate trim mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlg mid rel vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wlg/5} mult={wlg/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* hold the switch off while the guard holds its make, so the gate never floats
+xlh gate rel vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwtrim trim vss 15f
 .ends tail_p
 
@@ -28,6 +31,7 @@ xpn trim in mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpg mid rel vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={wlg/4} mult={wlg/4}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+xph trim rel vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xln gate trim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58

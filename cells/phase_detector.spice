@@ -218,8 +218,8 @@ cw18 gate18 vss 150f
 cw06 gate06 vss 40f
 
 * the cell's banks at their mid code
-xbank18 trim18 vdrv vss vss vss vss trim_bank side=5.6 sw=6.2
-xbank06 trim06 vdrv vss vss vss vss trim_bank side=2.8 sw=1.55
+xbank18 trim18 vdrv vss vss vss vss vdrv vdrv vdrv vdrv vss trim_bank side=4.6 wn=3.1 wp=6.2
+xbank06 trim06 vdrv vss vss vss vss vdrv vdrv vdrv vdrv vss trim_bank side=2.7 wn=0.78 wp=1.55
 
 * small copy of the output stage, at the PA's ratio of switch width to load, so the
 * replica rises on the p18 make and falls on the n06 make like the PA pin

@@ -19,11 +19,15 @@ xguard f18 f14 f10p f10n f06 rel18 rel14 rel10 rel06 vdrv vss off_guard
 
 * one code on every trim node, so all four levels move together; units scale with the
 * stage that drives each make edge, and the NMOS units with the guard in series
-xb18 tr18 b3 b2 b1 b0 vss trim_bank side=7.67 sw=9.5
-xb14 tr14 b3 b2 b1 b0 vss trim_bank side=8.4 sw=11
-xb10p tr10p b3 b2 b1 b0 vss trim_bank side=3.96 sw=3.1
-xb10n tr10n b3 b2 b1 b0 vss trim_bank side=10.5 sw=22
-xb06 tr06 b3 b2 b1 b0 vss trim_bank side=2.44 sw=1.55
+xi3 b3_b b3 vdrv vss bank_invert
+xi2 b2_b b2 vdrv vss bank_invert
+xi1 b1_b b1 vdrv vss bank_invert
+xi0 b0_b b0 vdrv vss bank_invert
+xb18 tr18 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=6.3 wn=4.75 wp=9.5
+xb14 tr14 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=6.9 wn=5.5 wp=11
+xb10p tr10p b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=3.25 wn=1.55 wp=3.1
+xb10n tr10n b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=10 wn=11 wp=22
+xb06 tr06 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.33 wn=0.78 wp=1.55
 
 xsw v18 v14 v10 v06 pa g18 g14 g10p g10n g06 vdrv vss switch_arrays
 .ends switch_core
