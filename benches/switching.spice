@@ -66,6 +66,14 @@ ilb10 vdrv tlb10 1.5u
 ilb06 vdrv tlb06 1.5u
 inb06 vdrv tnb06 1.5u
 
+* Starting guesses for the replica nodes and a 1 Tohm shunt on every node: without them
+* the operating point can fail at the cold corners and fall back to a slow transient start.
+.options rshunt=1e12
+.nodeset v(tpa18)={vdd-0.75} v(tpa14)={v14-0.75} v(tpa10)={v10-0.75}
+.nodeset v(tla10)={v10+0.5} v(tla06)={v06+0.5} v(tna06)={v06+0.7}
+.nodeset v(tpb18)={vdd-0.75} v(tpb14)={v14-0.75} v(tpb10)={v10-0.75}
+.nodeset v(tlb10)={v10+0.5} v(tlb06)={v06+0.5} v(tnb06)={v06+0.7}
+
 * level words and clock through kit buffers on their own supply
 vlog vlogic 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
