@@ -11,23 +11,28 @@ set arrays {
 set power_gap 2.6
 set bar_inset 0.4
 
-# driver tails: penultimate stage (pm, nm units of 4 um), last stage and guard leg in um
-set tails {
-    p18 {type p in f18 trim tr18 gate g18 rel rel18 pm 30 nm 10 wlp 500 wln 160 wlg 220}
-    p14 {type p in f14 trim tr14 gate g14 rel rel14 pm 36 nm 12 wlp 400 wln 260 wlg 340}
-    p10 {type p in f10p trim tr10p gate g10p rel rel10 pm 8 nm 3 wlp 35 wln 100 wlg 140}
-    n10 {type n in f10n trim tr10n gate g10n rel rel10 pm 42 nm 24 wln 170 wlp 700 wlg 288}
-    n06 {type n in f06 trim tr06 gate g06 rel rel06 pm 4 nm 2 wln 25 wlp 100 wlg 24}
+# Tails and banks take their sizes from the core schematic, so a resized tail or bank unit
+# is drawn as simulated. Levels are named by their array.
+set levels {18 p18 14 p14 10p p10 10n n10 06 n06}
+set tails {}
+set banks {}
+set f [open cells/switch_core.spice]
+while {[gets $f line] >= 0} {
+    set words [regexp -all -inline {\S+} $line]
+    set inst [lindex $words 0]
+    if {[regexp {^xt(\S+)$} $inst -> key] && [dict exists $levels $key]} {
+        lassign $words - in trim gate rel
+        set spec [dict create type [string index [lindex $words 7] end] in $in trim $trim gate $gate rel $rel]
+        foreach p [lrange $words 8 end] { lassign [split $p =] k v; dict set spec $k $v }
+        dict set tails [dict get $levels $key] $spec
+    } elseif {[regexp {^xb(\S+)$} $inst -> key] && [dict exists $levels $key]} {
+        set spec {}
+        foreach p [lrange $words 13 end] { lassign [split $p =] k v; dict set spec $k $v }
+        dict set banks [dict get $levels $key] $spec
+    }
 }
-
-# trim banks: MIM unit side and switch width
-set banks {
-    p18 {side 7.67 sw 9.5}
-    p14 {side 8.4 sw 11}
-    p10 {side 3.96 sw 3.1}
-    n10 {side 10.5 sw 22}
-    n06 {side 2.44 sw 1.55}
-}
+close $f
+if {[dict size $tails] != 5 || [dict size $banks] != 5} { error "core schematic: [dict size $tails] tails, [dict size $banks] banks" }
 
 # off-sense guard: sense inverters, NAND pull-ups and pull-downs, release drivers
 set sense_p 14
@@ -54,22 +59,28 @@ dict for {level inputs} $nand_inputs {
         incr k
     }
 }
+foreach k {3 2 1 0} {
+    lappend guard_p i${k}_p pfet 1 0.18 1 b$k b${k}_b vdrv
+    lappend guard_n i${k}_n nfet 0.5 0.15 1 b$k b${k}_b vss
+}
 dict for {rel p} $release_p {
     set level [string range $rel 3 end]
     lappend guard_p b${level}_p pfet 4 0.18 $p n$level $rel vdrv
     lappend guard_n b${level}_n nfet 2 0.15 1 n$level $rel vss
 }
 
-# nets on the vertical lane, left to right, with their widths
-set lane {vdrv 2.0 vss 2.0 b3 0.6 b2 0.6 b1 0.6 b0 0.6 f18 0.6 f14 0.6 f10p 0.6 f10n 0.6 f06 0.6
-    rel18 0.6 rel14 0.6 rel10 0.6 rel06 0.6 o10 0.6 o06 0.6 n18 0.6 n14 0.6 n10 0.6 n06 0.6}
+# Nets on the vertical lane, left to right, with their widths. The trim code lines and the
+# rails stand between the fronts and the releases, because those switch together.
+set lane {vdrv 2.0 rel06 0.6 vss 2.0 o10 0.6 o06 0.6 n18 0.6 n14 0.6 n10 0.6 n06 0.6
+    b0_b 0.6 f18 0.6 b1_b 0.6 f14 0.6 b2_b 0.6 f10p 0.6 b3_b 0.6 f10n 0.6 b0 0.6 f06 0.6
+    b1 0.6 rel18 0.6 b2 0.6 rel14 0.6 b3 0.6 rel10 0.6}
 
 # channel tracks: wide nets and the ones that reach the array edge come first
 set wide {vdrv 3 vss 3 g18 3 g14 3 g10p 2 g10n 4 g06 2}
 set sections {n06 p10 n10 p14 p18}
 set guard_section n10
-set channel_height {n06 12 p10 12 n10 14 p14 14 p18 14}
-set guard_channel {16.6 7.6 13.6 15.6}
+set channel_height {n06 18 p10 17 n10 17 p14 17 p18 18}
+set guard_channel {24 10 14 24}
 set max_fingers 30
 set strap_pitch 4.0
 
@@ -131,7 +142,8 @@ proc place {name x y} {
 # the right, and the taps stay on local interconnect; otherwise m3 straps join the rows.
 proc block {kind w l nf rows x0 y0 mode} {
     global pitch power_gap strap_pitch bar_inset
-    set h [expr {$w + ($mode eq "power" ? $power_gap : 2.1)}]
+    set narrow [expr {$w < 1.4}]
+    set h [expr {$w + ($mode eq "power" ? $power_gap : ($narrow ? 2.9 : 2.1))}]
     set dw [expr {$nf * $pitch + 0.29}]
     set x1 [expr {$x0 + $dw}]
     set y1 [expr {$y0 + $rows * $h}]
@@ -152,6 +164,32 @@ proc block {kind w l nf rows x0 y0 mode} {
         set gx1 [expr {$mode eq "power" ? $x1 + 0.9 : $x1 - 0.2}]
         foreach {g1 g2} [list [expr {$top + 0.16}] [expr {$top + 0.66}] [expr {$bot - 0.66}] [expr {$bot - 0.16}]] {
             rect m1 [expr {$x0 - 0.9}] $g1 $gx1 $g2
+        }
+
+        # A narrow device has no room for bars inside its diffusion: its bars run outside
+        # the gate strips and every column reaches its own bar on metal2.
+        if {$narrow} {
+            set lo [list [expr {$bot - 1.3}] [expr {$bot - 0.9}]]
+            set hi [list [expr {$top + 0.9}] [expr {$top + 1.3}]]
+            rect m2 $x0 {*}[lindex $lo 0] $xr {*}[lindex $lo 1]
+            rect m2 $x0 {*}[lindex $hi 0] $xr {*}[lindex $hi 1]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set cx [expr {$x0 + 0.145 + $k * $pitch}]
+                rect m1 [expr {$cx - 0.13}] [expr {$yc - 0.2}] [expr {$cx + 0.13}] [expr {$yc + 0.2}]
+                rect via1 [expr {$cx - 0.13}] [expr {$yc - 0.13}] [expr {$cx + 0.13}] [expr {$yc + 0.13}]
+                if {$k % 2} {
+                    rect m2 [expr {$cx - 0.16}] [expr {$yc - 0.16}] [expr {$cx + 0.16}] [lindex $hi 1]
+                } else {
+                    rect m2 [expr {$cx - 0.16}] [lindex $lo 0] [expr {$cx + 0.16}] [expr {$yc + 0.16}]
+                }
+            }
+            for {set i 0} {$i < $pairs} {incr i} {
+                set xa [expr {$x0 + 0.2 + $strap_pitch * $i}]
+                set xb [expr {$xa + $strap_pitch / 2.0}]
+                rect via2 [expr {$xa + 0.05}] [expr {[lindex $lo 0] + 0.05}] [expr {$xa + 0.55}] [expr {[lindex $lo 1] - 0.05}]
+                rect via2 [expr {$xb + 0.05}] [expr {[lindex $hi 0] + 0.05}] [expr {$xb + 0.55}] [expr {[lindex $hi 1] - 0.05}]
+            }
+            continue
         }
 
         # source and drain bars, kept clear of the gate strips by the wide-metal space
@@ -365,103 +403,135 @@ proc tail_specs {name} {
     set mid ${name}_mid
     set pp [list pfet 4 0.18 $pm $in $trim vdrv vdrv]
     if {$type eq "p"} {
-        return [list $pp [list pfet 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
+        return [list [list pfet 0.42 0.18 1 $rel $gate vdrv vdrv] $pp \
+            [list pfet 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
             [list nfet 4 0.15 $nm $in $trim vss vss] \
             [list nfet 5 0.15 [units $wln 5] $trim $gate $mid vss] \
             [list nfet 5 0.15 [units $wlg 5] $rel $mid vss vss]]
     }
-    return [list $pp [list pfet 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
+    return [list [list pfet 0.42 0.18 1 $rel $trim vdrv vdrv] $pp \
+        [list pfet 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
         [list nfet 4 0.15 $nm $in $trim $mid vss] \
         [list nfet 4 0.15 [units $wlg 4] $rel $mid vss vss] \
         [list nfet 5 0.15 [units $wln 5] $trim $gate vss vss]]
 }
 
+# Transmission gates of a bank, the node on the odd columns. Each bit's units share one
+# multi-finger device of each kind.
 proc bank_switches {name} {
     global banks
-    set sw [dict get $banks $name sw]
+    set trim [dict get $::tails $name trim]
     set specs {}
-    foreach k {0 1 2 3} { lappend specs [list nfet $sw 0.15 [expr {1 << $k}] b$k ${name}_x$k vss vss] }
+    foreach kind {nfet pfet} {
+        foreach k {0 1 2 3} {
+            if {$kind eq "nfet"} {
+                lappend specs [list nfet [dict get $banks $name wn] 0.15 [expr {1 << $k}] b$k ${name}_x$k $trim vss]
+            } else {
+                lappend specs [list pfet [dict get $banks $name wp] 0.18 [expr {1 << $k}] b${k}_b ${name}_x$k $trim vdrv]
+            }
+        }
+    }
     return $specs
 }
 
 # unit order of a bank, top row first; d is a dummy
 set bank_rows {{d 3 2 3 2 3 d} {d 1 3 0 3 1 d} {d 3 2 3 2 3 d}}
 
-proc bank_size {side} {
-    set hw [expr {($side + 1.86) / 2.0}]
-    return [list $hw [expr {$side + 0.4}] [expr {2.0 * $hw + 1.3}] [expr {$side + 0.4 + 5.0}]]
+# Common-centroid grid of MIM units on one metal3 sheet (vss) for every row, so the units
+# stand at the 1.2 um bottom-plate space. Each top plate drops on metal4 to its bit line
+# (metal2) in the gap under its row; the lines sit 1.34 um from every MIM, which Magic
+# asks of metal3 that is not a plate, because the vias land on a metal3 pad.
+proc bank_lines {row} {
+    set nets {}
+    foreach u $row { if {$u ne "d" && [lsearch $nets $u] < 0} { lappend nets $u } }
+    return $nets
 }
 
-# Common-centroid grid of MIM units with dummy columns at the edges. Bottom plates drop
-# to bit lines in the gap under their row; top plates join on m4 columns and a bar above.
-# Units stand 1.3 um apart and the lines 1.3 um above the next row, because Magic's rules
-# keep a MIM 1.34 um from any metal3 that is not its own plate.
+# rows from the top: capacitor top, capacitor bottom and lowest line of each
+proc bank_rows_y {side top} {
+    global bank_rows
+    set y $top
+    set out {}
+    foreach row $bank_rows {
+        set ct [expr {$y - ($out eq "" ? 0.5 : 1.34)}]
+        set cb [expr {$ct - $side}]
+        set y [expr {$cb - 1.34 - 0.8 * [llength [bank_lines $row]] + 0.3}]
+        lappend out [list $ct $cb $y]
+    }
+    return $out
+}
+
+proc bank_height {side} {
+    return [expr {-[lindex [bank_rows_y $side 0.0] end 2] + 0.5}]
+}
+
 proc bank {name x ybase} {
     global banks bank_rows stubs
     set side [dict get $banks $name side]
-    set trim [dict get $::tails $name trim]
-    lassign [bank_size $side] hw uh px py
-    set cell [mimcell $side]
-    set vx [expr {$x + 7 * $px + 0.5}]
-    set verts [list $trim ${name}_x3 ${name}_x2 ${name}_x1 ${name}_x0 vss]
-    set topy {}
-    for {set r 0} {$r < 3} {incr r} {
-        set yc [expr {$ybase + 5.0 + (2 - $r) * $py + $uh / 2.0}]
-        set gb [expr {$yc - $uh / 2.0 - 5.0}]
-        set row [lindex $bank_rows $r]
-        set nets {}
-        foreach u $row {
-            set n [expr {$u eq "d" ? "vss" : "${name}_x$u"}]
-            if {[lsearch $nets $n] < 0} { lappend nets $n }
+    set px [expr {$side + 1.2}]
+    set vx [expr {$x + 7 * $px + 1.8}]
+    set verts [list vss ${name}_x3 ${name}_x2 ${name}_x1 ${name}_x0]
+    set ends {}
+
+    set top [expr {$ybase + [bank_height $side]}]
+    foreach row $bank_rows rowy [bank_rows_y $side $top] {
+        lassign $rowy ct cb
+        set nets [bank_lines $row]
+        rect m3 $x [expr {$cb - 0.2}] [expr {$vx + 0.6}] [expr {$ct + 0.2}]
+
+        foreach u $nets {
+            set j [lsearch $nets $u]
+            set ly1 [expr {$cb - 1.34 - $j * 0.8}]
+            set ly0 [expr {$ly1 - 0.5}]
+            set ly($u) $ly0
+            set lx [expr {$vx + [lsearch $verts ${name}_x$u] * 1.0}]
+            set first [lsearch $row $u]
+            rect m2 [expr {$x + 1.2 + $first * $px + $side / 2.0 - 0.3}] $ly0 [expr {$lx + 0.6}] $ly1
+            rect m3 $lx $ly0 [expr {$lx + 0.6}] $ly1
+            rect via2 [expr {$lx + 0.05}] [expr {$ly0 + 0.05}] [expr {$lx + 0.55}] [expr {$ly1 - 0.05}]
+            dict lappend ends ${name}_x$u $ly1
         }
-        foreach n $nets {
-            set j [lsearch $nets $n]
-            set ly($n) [expr {$gb + 1.3 + $j * 0.8}]
-            set v [lsearch $verts $n]
-            set lx [expr {$vx + $v * 1.0}]
-            rect m2 $x $ly($n) [expr {$lx + 0.6}] [expr {$ly($n) + 0.5}]
-            rect via2 [expr {$lx + 0.05}] [expr {$ly($n) + 0.05}] [expr {$lx + 0.55}] [expr {$ly($n) + 0.45}]
-            dict lappend topy $n [expr {$ly($n) + 0.6}]
-        }
+
         for {set c 0} {$c < 7} {incr c} {
             set u [lindex $row $c]
-            set xc [expr {$x + $hw + $c * $px}]
-            place $cell $xc $yc
-            set n [expr {$u eq "d" ? "vss" : "${name}_x$u"}]
-            rect m3 [expr {$xc - 0.3}] [expr {$ly($n) - 0.1}] [expr {$xc + 0.3}] [expr {$yc - $uh / 2.0 + 0.2}]
-            rect via2 [expr {$xc - 0.25}] [expr {$ly($n) + 0.05}] [expr {$xc + 0.25}] [expr {$ly($n) + 0.45}]
+            set cx0 [expr {$x + 1.2 + $c * $px}]
+            set cx1 [expr {$cx0 + $side}]
+            rect mimcap $cx0 $cb $cx1 $ct
+            rect mimcc [expr {$cx0 + 0.2}] [expr {$cb + 0.2}] [expr {$cx1 - 0.2}] [expr {$ct - 0.2}]
+            rect m4 [expr {$cx0 + 0.195}] [expr {$cb + 0.195}] [expr {$cx1 - 0.195}] [expr {$ct - 0.195}]
             if {$u eq "d"} {
-                rect m4 [expr {$xc - $hw + 0.395}] [expr {$yc - $side / 2.0 + 0.195}] \
-                    [expr {$xc + $hw - 0.02}] [expr {$yc + $side / 2.0 - 0.195}]
+                # dummies: top plate tied to the sheet beside the unit
+                if {$c == 0} {
+                    rect m4 [expr {$x + 0.2}] [expr {$cb + 0.195}] [expr {$cx0 + 0.5}] [expr {$ct - 0.195}]
+                    rect via3 [expr {$x + 0.3}] [expr {$cb + 0.3}] [expr {$x + 0.8}] [expr {$ct - 0.3}]
+                } else {
+                    rect m4 [expr {$cx1 - 0.5}] [expr {$cb + 0.195}] [expr {$vx + 0.5}] [expr {$ct - 0.195}]
+                    rect via3 [expr {$vx - 0.4}] [expr {$cb + 0.3}] [expr {$vx + 0.1}] [expr {$ct - 0.3}]
+                }
+                continue
             }
+            set xc [expr {($cx0 + $cx1) / 2.0}]
+            rect m4 [expr {$xc - 0.3}] $ly($u) [expr {$xc + 0.3}] [expr {$cb + 0.5}]
+            rect m3 [expr {$xc - 0.3}] $ly($u) [expr {$xc + 0.3}] [expr {$ly($u) + 0.5}]
+            rect via3 [expr {$xc - 0.25}] [expr {$ly($u) + 0.05}] [expr {$xc + 0.25}] [expr {$ly($u) + 0.45}]
+            rect via2 [expr {$xc - 0.25}] [expr {$ly($u) + 0.05}] [expr {$xc + 0.25}] [expr {$ly($u) + 0.45}]
         }
-        if {$r == 0} { set gridtop [expr {$yc + $uh / 2.0}] }
-        if {$r == 2} { set gridbot [expr {$yc - $side / 2.0 + 0.195}] }
     }
 
-    # top plates
-    set bar0 [expr {$gridtop + 0.6}]
-    set bar1 [expr {$bar0 + 1.2}]
-    for {set c 1} {$c < 6} {incr c} {
-        set xl [expr {$x + $c * $px + 0.395}]
-        rect m4 $xl $gridbot [expr {$xl + $side - 0.39}] $bar1
-    }
-    rect m4 [expr {$x + $px + 0.395}] $bar0 [expr {$vx + 0.6}] $bar1
-    rect via3 [expr {$vx + 0.1}] [expr {$bar0 + 0.1}] [expr {$vx + 0.5}] [expr {$bar1 - 0.1}]
-    lappend stubs [list $trim $vx [expr {$vx + 0.6}] $bar1]
+    # sheet rows joined on the vss line; every line drops to the channel
+    lappend stubs [list vss $vx [expr {$vx + 0.6}] [expr {$top - 0.3}]]
     foreach n [lrange $verts 1 end] {
-        set v [lsearch $verts $n]
-        set lx [expr {$vx + $v * 1.0}]
-        lappend stubs [list $n $lx [expr {$lx + 0.6}] [tcl::mathfunc::max {*}[dict get $topy $n]]]
+        set lx [expr {$vx + [lsearch $verts $n] * 1.0}]
+        lappend stubs [list $n $lx [expr {$lx + 0.6}] [tcl::mathfunc::max {*}[dict get $ends $n]]]
     }
-    set right [band [bank_switches $name] [expr {$vx + 6.0}] $ybase]
-    return [list $right [expr {$bar1 + 0.5}]]
+    set right [band [bank_switches $name] [expr {$vx + 5.0}] $ybase]
+    return [list $right $top]
 }
 
 proc bank_width {name} {
     global banks
-    lassign [bank_size [dict get $banks $name side]] hw uh px py
-    return [expr {7 * $px + 6.5 + [band_width [bank_switches $name]]}]
+    set px [expr {[dict get $banks $name side] + 1.2}]
+    return [expr {7 * $px + 6.8 + [band_width [bank_switches $name]]}]
 }
 
 # ---------------------------------------------------------------- floorplan
