@@ -80,7 +80,7 @@ set wide {vdrv 3 vss 3 g18 3 g14 3 g10p 2 g10n 4 g06 2}
 set sections {n06 p10 n10 p14 p18}
 set guard_section n10
 set channel_height {n06 18 p10 17 n10 17 p14 17 p18 18}
-set guard_channel {24 10 14 24}
+set guard_channel {27 17 18}
 set max_fingers 30
 set strap_pitch 4.0
 
@@ -102,15 +102,22 @@ proc label_at {net layer x1 y1 x2 y2} {
 }
 
 # one generated device cell per kind, size and finger count
+# With a cover under 100 the generator puts first metal on the lower part of every even
+# (drain) column and the upper part of every odd one, where each meets its bar, so the two
+# nets of a device face each other on local interconnect only.
+set cover 100
+
 proc devcell {kind w l nf} {
-    global made top
-    set name [string map {. p} "${kind}_w${w}_l${l}_f${nf}"]
+    global made top cover
+    set part [expr {$w < 1.4 ? 100 : $cover}]
+    set name [string map {. p} "${kind}_w${w}_l${l}_f${nf}_c$part"]
     if {![info exists made($name)]} {
         load $name -silent
         box values 0 0 0 0
         set gen [dict get {pfet sky130_fd_pr__pfet_01v8 nfet sky130_fd_pr__nfet_01v8
             nlvt sky130_fd_pr__nfet_01v8_lvt} $kind]
-        sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] [list w $w l $l nf $nf guard 0]]
+        sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] [list w $w l $l nf $nf guard 0 \
+            viadrn [expr {$part < 100 ? "+$part" : 100}] viasrc [expr {$part < 100 ? "-$part" : 100}]]]
         set made($name) 1
         load $top
     }
@@ -148,7 +155,7 @@ proc block {kind w l nf rows x0 y0 mode} {
     set x1 [expr {$x0 + $dw}]
     set y1 [expr {$y0 + $rows * $h}]
     set pairs [expr {max(1, int(($dw + 0.2) / $strap_pitch))}]
-    set xr [expr {$mode eq "power" ? $x1 : max($x1, $x0 + $strap_pitch * $pairs)}]
+    set xr [expr {$mode eq "power" ? $x1 : max($x1, $x0 + ($pairs == 1 ? 2.9 : $strap_pitch * $pairs))}]
     set inset [expr {$mode eq "power" ? $bar_inset : 0.12}]
     set cell [devcell $kind $w $l $nf]
     set centres {}
@@ -287,7 +294,7 @@ proc block_extent {kind nf} {
     global pitch strap_pitch
     set dw [expr {$nf * $pitch + 0.29}]
     set pairs [expr {max(1, int(($dw + 0.2) / $strap_pitch))}]
-    set right [expr {max($dw, $strap_pitch * $pairs)}]
+    set right [expr {max($dw, $pairs == 1 ? 2.9 : $strap_pitch * $pairs)}]
     if {$kind eq "pfet"} { return [list 2.2 [expr {$right + 1.6}]] }
     return [list 1.9 $right]
 }
@@ -524,7 +531,9 @@ proc bank {name x ybase} {
         set lx [expr {$vx + [lsearch $verts $n] * 1.0}]
         lappend stubs [list $n $lx [expr {$lx + 0.6}] [tcl::mathfunc::max {*}[dict get $ends $n]]]
     }
+    set ::cover 45
     set right [band [bank_switches $name] [expr {$vx + 5.0}] $ybase]
+    set ::cover 100
     return [list $right $top]
 }
 
@@ -646,7 +655,7 @@ foreach name $sections {
     set y [expr {$band_top + 2.5}]
 
     if {$name eq $guard_section} {
-        foreach specs $guard_bands height $guard_channel {
+        foreach specs $guard_bands height [lrange $guard_channel 0 [llength $guard_bands]-1] {
             set band_y [expr {$y + $height + 1.0}]
             band $specs 0.0 $band_y
             set band_top 0.0
