@@ -10,7 +10,7 @@ xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * last stage: break pull-up, make pull-down over the guard
-xlp gate trim vdrv vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m={wlp/5} mult={wlp/5}
+xlp gate trim vdrv vdrv sky130_fd_pr__pfet_01v8_hvt w=5 l=0.18 m={wlp/5} mult={wlp/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xln gate trim mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -24,9 +24,9 @@ cwtrim trim vss 15f
 
 * NMOS switch gate: the guard sits in the penultimate stage, under the NMOS that pulls
 * the trim node low to make, so its device stays small
-.subckt tail_n in trim gate rel vdrv vss pm=16 nm=6 wln=120 wlp=240 wlg=48
-xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m={pm} mult={pm}
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt tail_n in trim gate rel vdrv vss pm=16 nm=6 wln=120 wlp=240 wlg=48 wpp=4
+xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w={wpp} l=0.18 m={pm} mult={pm}
++ ad={0.29*wpp} as={0.29*wpp} pd={2*wpp+0.58} ps={2*wpp+0.58}
 xpn trim in mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpg mid rel vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={wlg/4} mult={wlg/4}
@@ -54,7 +54,7 @@ xa06 n06 f18 f14 f10p o10 vdrv vss guard_nand4
 
 xb18 rel18 n18 vdrv vss guard_rise p=18
 xb14 rel14 n14 vdrv vss guard_rise p=20
-xb10 rel10 n10 vdrv vss guard_rise p=16
+xb10 rel10 n10 vdrv vss guard_rise p=32
 xb06 rel06 n06 vdrv vss guard_rise p=2
 .ends off_guard
 

@@ -8,12 +8,12 @@
 * still in its front, and the make edges are faster than the breaks, so dead time stays
 * short although the guard path is three gates. P is near three times N in every
 * penultimate stage, so a code moves make and break edges alike.
-xt18 f18 tr18 g18 rel18 vdrv vss tail_p pm=30 nm=10 wlp=500 wln=160 wlg=220
-xt14 f14 tr14 g14 rel14 vdrv vss tail_p pm=36 nm=12 wlp=400 wln=260 wlg=340
+xt18 f18 tr18 g18 rel18 vdrv vss tail_p pm=40 nm=14 wlp=500 wln=260 wlg=360
+xt14 f14 tr14 g14 rel14 vdrv vss tail_p pm=42 nm=11 wlp=1000 wln=400 wlg=500
 xt10p f10p tr10p g10p rel10 vdrv vss tail_p pm=8 nm=3 wlp=35 wln=100 wlg=140
 * the 8000 um lvt gate takes 11.6 pC, the largest tail by far
-xt10n f10n tr10n g10n rel10 vdrv vss tail_n pm=42 nm=24 wln=170 wlp=700 wlg=288
-xt06 f06 tr06 g06 rel06 vdrv vss tail_n pm=4 nm=2 wln=25 wlp=100 wlg=24
+xt10n f10n tr10n g10n rel10 vdrv vss tail_n pm=45 nm=36 wln=210 wlp=1200 wlg=252
+xt06 f06 tr06 g06 rel06 vdrv vss tail_n pm=7 nm=2 wln=25 wlp=100 wlg=24 wpp=2
 
 xguard f18 f14 f10p f10n f06 rel18 rel14 rel10 rel06 vdrv vss off_guard
 
@@ -23,11 +23,11 @@ xi3 b3_b b3 vdrv vss bank_invert
 xi2 b2_b b2 vdrv vss bank_invert
 xi1 b1_b b1 vdrv vss bank_invert
 xi0 b0_b b0 vdrv vss bank_invert
-xb18 tr18 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=6.3 wn=4.75 wp=9.5
-xb14 tr14 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=6.9 wn=5.5 wp=11
-xb10p tr10p b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=3.25 wn=1.55 wp=3.1
-xb10n tr10n b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=10 wn=11 wp=22
-xb06 tr06 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.33 wn=0.78 wp=1.55
+xb18 tr18 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=7.85 wn=7.4 wp=14.8
+xb14 tr14 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.05 wn=7.5 wp=15
+xb10p tr10p b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=3.5 wn=1.8 wp=3.6
+xb10n tr10n b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=10.5 wn=12 wp=24
+xb06 tr06 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.16 wn=0.68 wp=1.34
 
 xsw v18 v14 v10 v06 pa g18 g14 g10p g10n g06 vdrv vss switch_arrays
 .ends switch_core
