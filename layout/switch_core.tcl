@@ -36,7 +36,13 @@ if {[dict size $tails] != 5 || [dict size $banks] != 5} { error "core schematic:
 
 # off-sense guard: sense inverters, NAND pull-ups and pull-downs, release drivers
 set sense_p 14
-set release_p {rel18 18 rel14 20 rel10 16 rel06 2}
+set release_p {}
+set f [open cells/driver_tail.spice]
+while {[gets $f line] >= 0} {
+    if {[regexp {^xb\d+\s+(rel\S+)\s.*guard_rise\s+p=(\d+)} $line -> rel p]} { dict set release_p $rel $p }
+}
+close $f
+if {[dict size $release_p] != 4} { error "guard schematic: [dict size $release_p] release drivers" }
 set nand_n 6
 set nand_inputs {
     18 {f14 f10p o10 o06}
@@ -115,7 +121,7 @@ proc devcell {kind w l nf} {
         load $name -silent
         box values 0 0 0 0
         set gen [dict get {pfet sky130_fd_pr__pfet_01v8 nfet sky130_fd_pr__nfet_01v8
-            nlvt sky130_fd_pr__nfet_01v8_lvt} $kind]
+            nlvt sky130_fd_pr__nfet_01v8_lvt phvt sky130_fd_pr__pfet_01v8_hvt} $kind]
         sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] [list w $w l $l nf $nf guard 0 \
             viadrn [expr {$part < 100 ? "+$part" : 100}] viasrc [expr {$part < 100 ? "-$part" : 100}]]]
         set made($name) 1
@@ -235,7 +241,7 @@ proc block {kind w l nf rows x0 y0 mode} {
     }
 
     # taps on every row boundary, reached through local interconnect under the gate spine
-    if {$kind eq "pfet"} {
+    if {$kind in {pfet phvt}} {
         set diff nsd; set cont nsc
         rect nwell [expr {$x0 - 2.2}] [expr {$y0 - 0.8}] [expr {$xr + 2.2}] [expr {$y1 + 0.8}]
     } else {
@@ -295,7 +301,7 @@ proc block_extent {kind nf} {
     set dw [expr {$nf * $pitch + 0.29}]
     set pairs [expr {max(1, int(($dw + 0.2) / $strap_pitch))}]
     set right [expr {max($dw, $pairs == 1 ? 2.9 : $strap_pitch * $pairs)}]
-    if {$kind eq "pfet"} { return [list 2.2 [expr {$right + 1.6}]] }
+    if {$kind in {pfet phvt}} { return [list 2.2 [expr {$right + 1.6}]] }
     return [list 1.9 $right]
 }
 
@@ -408,10 +414,10 @@ proc tail_specs {name} {
     global tails
     dict with tails $name {}
     set mid ${name}_mid
-    set pp [list pfet 4 0.18 $pm $in $trim vdrv vdrv]
+    set pp [list pfet [expr {[info exists wpp] ? $wpp : 4}] 0.18 $pm $in $trim vdrv vdrv]
     if {$type eq "p"} {
         return [list [list pfet 0.42 0.18 1 $rel $gate vdrv vdrv] $pp \
-            [list pfet 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
+            [list phvt 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
             [list nfet 4 0.15 $nm $in $trim vss vss] \
             [list nfet 5 0.15 [units $wln 5] $trim $gate $mid vss] \
             [list nfet 5 0.15 [units $wlg 5] $rel $mid vss vss]]
