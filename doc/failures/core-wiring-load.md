@@ -9,38 +9,114 @@ cross-conduction (limit 1 pC) against 0.17 pC on the schematic. The guard sat be
 arrays, so its nets ran 150 to 300 um through the lane, the array rows were fed from one
 end only, and every array tap carried an m1 strip 0.19 um from the gate strips.
 
+The second floorplan kept each level in one section (bank, lane, tail, array), placed the
+guard over the n10 bank next to the lane, set the arrays over their own channels with gate
+spines at both ends of every row, and left the array taps on local interconnect. That
+brought the gates down by a third, but the trim nodes still carried the bank's MIM top
+plates and the fringe to their bit lines (about 100 fF on tr10n alone), and rel10 ran
+next to rel06 down the lane (21 fF between them).
+
 ## Fix
 
-The second floorplan keeps each level in one section (bank, lane, tail, array), places the
-guard over the n10 bank next to the lane, sets the arrays over their own channels with gate
-spines at both ends of every row, leaves the array taps on local interconnect, and keeps
-the tail and guard gate strips on m1 alone with straps 4 um apart. The core is
-302 x 365 um (0.110 mm2). The merged extraction holds 12.5 pF of wiring.
+The third floorplan draws the transmission-gate bank. Every MIM unit of a bank stands on
+one metal3 sheet per row, which is the vss bottom plate, so the units sit at the 1.2 um
+plate space instead of 3.2 um. Each top plate drops on metal4 to its bit line in the gap
+under its row, and the bit lines reach the gates at the right of the grid. The trim node
+now touches only the odd (node side) columns of the gates and the tail. The grid keeps
+its common-centroid order with dummy columns at both ends, and the dummies' top plates
+are tied to the sheet.
 
-| Net | First core (fF) | Second core (fF) |
-|---|---|---|
-| g10n | 1428 | 1070 |
-| g14 | 891 | 590 |
-| g18 | 772 | 528 |
-| g10p | 403 | 172 |
-| g06 | 202 | 119 |
-| tr18, tr14, tr10p, tr10n, tr06 | 242, 269, 147, 505, 115 | 297, 322, 121, 431, 100 |
-| rel18, rel14, rel10, rel06 | 230, 244, 222, 124 | 122, 132, 184, 89 |
+| Row | Units, left to right |
+|---|---|
+| top | d 3 2 3 2 3 d |
+| middle | d 1 3 0 3 1 d |
+| bottom | d 3 2 3 2 3 d |
 
-With this core in both cells, `signoff sim signoff/mode_ladder.toml switching --corner
-ff_cold` gave 0.071 pC of cross-conduction (schematic 0 pC), a guard margin of -94 ps
-(schematic -1.2 ps), a dead time of -15.8 ps (schematic -15.3 ps), a rise time of 0.090 ns
-and a fall time of 0.241 ns (schematic 0.082 and 0.149 ns), and the schematic's level error
-of 51.77 mV. `signoff sim signoff/mode_ladder.toml drop --corner ss_hot` gave 59.65 mV on
-both, because the extraction holds no resistance.
+The bank gates have first metal only on the part of each column that meets its bar
+(drains on the lower 45%, sources on the upper 45%), so the node and the unit face each
+other on local interconnect only. The four code inverters sit in the guard bands. In the
+lane the trim code lines and the rails stand between the fronts and the releases, since
+those switch together, and rel06 runs between vdrv and vss. Tail, bank and release driver
+sizes are read from the schematics when the script runs.
+
+The core is 330.2 x 394.2 um (0.130 mm2), larger than the second core (302 x 365 um)
+because the retimed tails are up to twice as wide, the bank gates add four blocks to
+each bank, and the channels carry eight code nets instead of four. The merged extraction
+holds 14.5 pF of wiring.
+
+| Net | First core (fF) | Second core (fF) | Third core (fF) |
+|---|---|---|---|
+| g10n | 1428 | 1070 | 1215 |
+| g14 | 891 | 590 | 810 |
+| g18 | 772 | 528 | 572 |
+| g10p | 403 | 172 | 182 |
+| g06 | 202 | 119 | 122 |
+| tr18 | 242 | 297 | 290 |
+| tr14 | 269 | 322 | 380 |
+| tr10p | 147 | 121 | 110 |
+| tr10n | 505 | 431 | 453 |
+| tr06 | 115 | 100 | 107 |
+| rel18 | 230 | 122 | 168 |
+| rel14 | 244 | 132 | 168 |
+| rel10 | 222 | 184 | 195 |
+| rel06 | 124 | 89 | 87 |
+
+The third core's gates and trim nodes follow the retimed tails, whose last stages grew
+(p14 from 660 to 1400 um, n10 from 870 to 1410 um of gate), so its figures are not
+directly comparable with the second core's. With the tails of the second core the same
+floorplan gave 241, 254, 107, 360 and 104 fF on tr18, tr14, tr10p, tr10n and tr06. What
+is left on a trim node is mostly the tail's own: its PMOS gate strips and drain columns
+over the well (20 to 170 fF to vdrv), the Miller part between the last stage's gate strips
+and its output bars (8 to 60 fF), and the bank gates' columns with the tail's inner node
+(20 to 140 fF). rel10 and rel06 now share 1.5 fF, and no pair of release nets shares more
+than 6 fF.
+
+## Runs
+
+Each run is `signoff sim signoff/mode_ladder.toml BENCH --corner C` with the drawn core in
+both cells, and the same with `--schematic`.
+
+| Figure | tt drawn | tt schematic | ss_cold drawn | ss_cold schematic | ff_cold drawn | ff_cold schematic |
+|---|---|---|---|---|---|---|
+| level_error_mv | 60.64 | 60.64 | 89.45 | 89.45 | 51.77 | 51.77 |
+| rise_ns | 0.104 | 0.147 | 0.125 | 0.170 | 0.082 | 0.113 |
+| fall_ns | 0.350 | 0.206 | 0.475 | 0.276 | 0.244 | 0.136 |
+| cross_charge_pc | 0.208 | 0 | 0 | 0 | 0.250 | 0 |
+| guard_margin_ps | -64.0 | 44.9 | -102.3 | 45.4 | -45.5 | 43.7 |
+| dead_time_ps (up) | -25.8 | 14.6 | -32.7 | 50.2 | -11.8 | 13.8 |
+| dead_time_down_ps | 13.8 | -16.2 | 41.2 | 14.8 | 2.9 | -20.3 |
+| droop_pct | 116.9 | 81.0 | 131.2 | 83.8 | 112.5 | 77.5 |
+| spread_ps | 1.78 | 0.58 | 12.51 | 6.78 | 0.55 | 1.34 |
+| analysis time (s) | 124.6 | 98.7 | 129.5 | 125.0 | 173.4 | 181.1 |
+
+`signoff sim signoff/mode_ladder.toml drop --corner ss_hot` gives 59.65 mV on both, because
+the extraction holds no resistance. Every locked row holds with the drawn core, but the
+guard margin falls by 90 to 150 ps and the up-steps overlap by 12 to 33 ps, so the retimed
+tails need their margin back against this wiring.
+
+## Operating point
+
+The second core stopped at the operating point at tt under the start-up that signoff
+uses. No net of either merged extraction is left without a source or drain, and no MIM
+floats (dummies have both plates on vss). The failure is not the drawn core's: run with the
+present level decoder and without the bench's starting guesses, the second core's netlist
+at tt gets through source stepping, and
+at ff_cold the schematic itself fails gmin and source stepping and is only started by the
+transient operating point, as the drawn core is. The bench's starting guesses and node
+shunt don't change that at ff_cold. So the operating point of the whole switching cell is
+marginal at the cold corners. Every run above finished, at ff_cold through the transient
+operating point.
+
+## Array device style
+
+Drawing the array devices with first metal only where each column meets its bar took
+3 to 4% off the gates (g10n 1072 to 1033 fF, g14 602 to 584 fF, g18 544 to 529 fF) and
+1.4 pF off the core's total, mostly from the PA and rail nets. It is not used, because
+the rest of each column then carries the switch current on local interconnect, which the
+capacitance-only extraction can't show in the drop row.
 
 ## Open
 
-Most of the gate wiring left is inside the arrays: the device generator covers every
-source and drain column with m1 along the whole finger, which couples about 0.15 fF per
-5 um unit to each of the PA and the rail, and the poly heads and gate strips add about
-0.2 fF per unit to the substrate. The trim nodes carry the tails' own gate strips and,
-with the present bank, the fringe between the MIM top plates and their bit lines (about
-100 fF on tr18). The switching bench at tt with the drawn core stops at the operating
-point (gmin and source stepping fail) under the start-up that signoff uses, and passes
-in a plain ngspice run of the same deck, so that case is still open.
+The up-steps lose their dead time with the drawn core. The gates g10n and g14 carry
+0.8 to 1.2 pF of wiring, most of it the arrays' own gate strips and poly heads, and the
+front nets carry 150 to 210 fF along the lane from the pins at the bottom edge.
