@@ -10,6 +10,9 @@ xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * last stage: break pull-up, make pull-down over the guard
+* The break pull-up is hvt. A PMOS switch turns off earlier in its gate swing at the
+* slow corners, and the hvt device slows there by about as much, so the dead time after
+* a PMOS break grows less from ff_hot to ss_cold.
 xlp gate trim vdrv vdrv sky130_fd_pr__pfet_01v8_hvt w=5 l=0.18 m={wlp/5} mult={wlp/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xln gate trim mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}

@@ -5,9 +5,10 @@
 .subckt switch_core f18 f14 f10p f10n f06 b3 b2 b1 b0 v18 v14 v10 v06 pa vdrv vss
 
 * The guard is released from the old switch's penultimate stage while the new make is
-* still in its front, and the make edges are faster than the breaks, so dead time stays
-* short although the guard path is three gates. P is near three times N in every
-* penultimate stage, so a code moves make and break edges alike.
+* still in its front, at least 20 ps ahead of every make node at every corner, so the
+* make lags of the fronts time the makes and the guard only backs them up. The last
+* stages are sized so that the gates cross their thresholds quickly, which keeps the
+* dead time from following the thresholds over the corners.
 xt18 f18 tr18 g18 rel18 vdrv vss tail_p pm=40 nm=14 wlp=500 wln=260 wlg=360
 xt14 f14 tr14 g14 rel14 vdrv vss tail_p pm=42 nm=11 wlp=1000 wln=400 wlg=500
 xt10p f10p tr10p g10p rel10 vdrv vss tail_p pm=8 nm=3 wlp=35 wln=100 wlg=140

@@ -1,9 +1,25 @@
-# Bank steps on the falling edge
+# Bank units with floating plates
 
-The first bank test stepped the code every toggle period and found the falling trim edge
-non-monotonic (+12 ps then -3 ps around code 8). A unit switched off leaves its capacitor
-plate floating, and right after the switch opens that plate is pulled below ground on the
-next falling edge and clamped by the switch's drain diode, so the unit still loads the
-node for a few cycles. In operation the codes are static, so the test now waits 25 ns
-after each code change. It also showed a falling step of 4.7 ps against 6.1 ps rising;
-the penultimate NMOS went from 24 to 20 um, which gives 6.1 and 5.7 ps.
+The first bank put each unit's MIM capacitor on the trim node and switched its bottom
+plate to vss with an NMOS. A unit switched off left that plate floating, and after an idle
+period the first falling edges pulled it below ground onto the switch's drain diode, so
+the unit kept loading the node for a few cycles. The falling step was non-monotonic
+(+12 ps then -3 ps around code 8) until the bank test waited 25 ns after each code change.
+
+Each unit is now a transmission gate on the node side and a MIM capacitor whose bottom
+plate is on vss. The gate passes both edges in full, and an off unit leaves only the
+gate's junction and overlap on the node. Its complements come from four small inverters in
+switch_core that serve all five banks.
+
+The off-state load, from a charge ramp on the p18 bank alone at tt:
+
+| Bank state | Load on tr18 |
+|---|---|
+| every unit off | 196 fF |
+| code 8 | 1.39 pF |
+| one unit (code step) | about 150 fF |
+
+So an off bank costs about 1.3 units on the node, the same at every code. The bank test
+(`tclsh tests/run.tcl tests/test_bank.tcl`) now reads 6.09 ps a code on the rising PA
+edge and 6.42 ps on the falling one at tt, 5% apart, with every step between 5.4 and
+6.8 ps.

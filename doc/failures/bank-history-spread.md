@@ -1,16 +1,22 @@
-# Transition delays that depend on the bank's history
+# Transition delays that depend on the level history
 
 With no mismatch both cells should give the same delay for each transition, but the
-switching bench at tt reads 0->1 39 ps and 2->1 54 ps apart between the cells. The
-difference follows the history of the tg10 trim node. A bank unit that is switched off
-leaves its capacitor plate floating (see the note on bank steps), and the first falling
-make edge after a long idle time pulls that plate below ground onto its switch's drain
-diode, which loads the node until the plate has been pumped to its running level. In the
-bench the first tg10 make of each cell comes at a different place in the sequence.
+first switching bench at tt read 0->1 and 2->1 32 and 54 ps apart between the cells
+(spread_ps 51 ps). The cells run the same transitions at different places in the
+sequence, so anything that remembers earlier levels shows up as spread. Three things did:
 
-The same happens in use when a level has not been used for a while, so it is a real
-delay error and not only a bench artefact. The spread_ps figure includes it (51 ps at tt).
+- The off bank units' floating plates (see the note on bank units with floating plates).
+  With transmission-gate units spread_ps fell to 5.6 ps at tt.
+- The decoder's NAND3 stacks. Their inner nodes keep the charge of the levels before, and
+  a level left through both bits broke about 20 ps earlier than one left through one bit,
+  because two pull-ups turned on. The register is still two bits wide, so it always holds
+  a valid level, but each enable now comes from a clock-driven pick between the decode of
+  the masters (taken while the clock is high) and the decode of the slaves (while it is
+  low). Every enable moves on the clock edge through the same gates, whichever bits
+  changed. The breaks of one switch now agree within 2 ps over all its transitions at tt.
+- The guard's inner stack nodes and the floating node between the make device and the
+  guard device of each tail. They only matter where a make waits on its guard, so the make
+  lags now keep the guard released at least 20 ps ahead of every make node.
 
-Open: a bank whose off units cannot float (switch on the node side, capacitor to ground)
-is a topology change of the bank. Until then the bench could toggle every level in its
-settling symbols, so that spread_ps shows the mismatch it is meant to show.
+With no mismatch spread_ps is now 0.65 ps at tt (switching bench). At the slow corners
+one history effect remains, see the note on the guard path delay.

@@ -1,39 +1,65 @@
-# Off-sense guard too slow for the make lag
+# Dead time over the corners
 
-In the first cut the guard sensed every other switch gate near mid-rail, and the path
-from there (sense, NAND, a driver into a 320 um series device, then the last stage) took
-130 to 190 ps at tt. A make lag long enough to clear it gave 250 to 300 ps of dead time,
-so the make lag was cut and the guard set the make edges instead (guard margin -269 ps).
+Dead time is the new switch's on time minus the old switch's off time, both taken where a
+gate crosses its threshold at the actual source. The make lags of the driver fronts set
+the on times, and the off-sense guard only backs them up: it senses each switch at the
+input of its penultimate stage and releases the new make at least 40 ps ahead of every
+make node at every corner (guard margin). Because every pair of levels occurs, the breaks
+of the three lower switches are balanced against each other and each make against the
+latest of them.
 
-The guard now senses each switch at its penultimate stage, at the node that is high when
-the switch is commanded off: the front output of a PMOS switch, and the same node through
-a sense inverter for an NMOS switch. A NAND of the other switches and one driver release
-the series device, which is in the last stage of a PMOS tail and in the penultimate stage
-of an NMOS tail, where it is small. Because the sensed node leads the old switch's own
-off crossing by its penultimate and last stages (about 200 ps at tt), the make lag only
-has to cover the guard path minus that lead, and the make lags came down from 250 ps to
-about 60 ps. The breaks were then balanced against each other, since dead time is the new
-switch's on time minus the old one's off time and every pair of levels occurs.
+## Results
 
-Switching bench, both cells, no mismatch:
+Switching bench, both cells, no mismatch, `signoff sim signoff/mode_ladder.toml switching
+--corner C`:
 
-| Corner | Guard margin | Dead time, up-steps | Dead time, down-steps | Cross-conduction | Droop |
+| Corner | Up-step dead time | Guard margin | Down-step dead time | Droop | spread_ps |
 |---|---|---|---|---|---|
-| tt | 1.0 ps | -20 to 28 ps | -9 ps and up | below 0.0001 pC | 71% |
-| ss_cold | 10.9 ps | -5 to 199 ps | 34 ps and up | below 0.0001 pC | 80% |
-| ff_cold | 0.9 ps | -15 to 14 ps | -15 ps and up | below 0.0001 pC | 65% |
+| tt | 13 (2->3) to 50 ps (1->3) | 45.6 ps | -11.7 ps and up | 79.5% | 0.65 ps |
+| ss_hot | 13 (2->3) to 77 ps (1->3) | 58.5 ps | -9.4 ps and up | 90.7% | 22.5 ps |
+| ss_cold | 38 (0->2) to 78 ps (1->3) | 47.5 ps | 25.4 ps and up | 86.0% | 7.2 ps |
+| ff_hot | 1.8 (2->3) to 42 ps (0->3) | 40.7 ps | -20.7 ps and up | 74.8% | 0.91 ps |
+| ff_cold | 14 (2->3) to 48 ps (0->3) | 44.5 ps | -14.7 ps and up | 77.7% | 2.0 ps |
+| ss, 1.89 V, -20 C | 27 (2->3) to 63 ps (1->3) | 55.3 ps | -0.2 ps and up | 82.7% | 17.2 ps |
 
-The overlaps are between gate thresholds, where each switch carries about 1 mA, so they
-move no measurable charge. The droop is set by the tg10 nfet's gate falling through its
-overlap capacitance on 1->2 while the PA pin floats, more than by the dead time.
+Cross-conduction reads 0.0000 pC at every corner, level error, rise and fall are met.
 
-Open:
-- Two up-steps overlap at tt by the gate thresholds (1->3 by 20 ps, 0->2 by 7 ps), and
-  their guard margins are 1 and 6 ps, so at tt the make lags of p18 and p14 are at their
-  lower limit.
-- 0->1 at ss_cold has 199 ps of dead time and 2->3 88 ps. The lvt half of tg10 turns on only at 71% of
-  its gate swing there (1.22 V of 1.71 V with the output as source), and its make path
-  through the penultimate NMOS and the series guard is slow.
-- The 1->x breaks depend on which flop output switched: with both bits changing (1->2)
-  tg10 breaks about 25 ps earlier than with one (1->3), which takes 25 ps of the 60 ps
-  window.
+Up-steps outside 0 to 60 ps: 0->1 (77 ps at ss_cold, 61 ps at ss_hot), 1->3 (78, 77 and
+63 ps at ss_cold, ss_hot and the ss crossing), 0->3 and 1->2 at ss_hot (71 and 62 ps).
+
+## Attempts
+
+Each attempt was run on a one-cell copy of the switching bench at tt, ss_cold and ff_hot,
+which reads the dead times of the full bench within a few ps.
+
+1. Make lags and break strengths in the fronts alone, on the first-pass tails. The up-steps
+   fitted at tt (14 to 33 ps), but 2->3 went from -27 ps at ff_hot to 84 ps at ss_cold and
+   0->1 to 181 ps at ss_cold. A PMOS switch turns off early in its rising gate swing and on
+   late in its falling one where its threshold is high, so the dead times follow the
+   thresholds in proportion to the gate edge times.
+2. Faster last stages (p18 make 260 and 360 um, p14 break 1000 um, tg10 nfet make
+   1200 um) and low-threshold make-lag devices. The last stages cut the 2->3 range over
+   the corners from 111 to 52 ps. The lvt make lags went the wrong way: they slow less at
+   the slow corners than the breaks they follow, so they were dropped.
+3. hvt break pull-ups in the PMOS tails, which slow at the slow corners as the PMOS off
+   threshold moves earlier, and a stronger tg10 nfet make (penultimate stack 56 um, guard
+   driver 224 um). The hvt devices brought 2->3 inside the window at every corner. The
+   stronger tg10 make brought 0->1 at ss_cold from 92 to 66 ps but pushed 1->3 out there,
+   so the design keeps the smaller tg10 tail.
+
+## What is left
+
+- 0->1 at the slow corners. At ss_cold the tg10 pfet never reaches its threshold on 0->1
+  (its source is the 0.95 V rail) and the lvt nfet only at 71% of its gate swing, about
+  190 ps after its make node moves. A faster tg10 nfet make is limited by its guard, see
+  below.
+- 1->3 and 1->2 at ss_hot and ss_cold. The p18 and p14 makes come late against every
+  break at the slow corners, and the tg10 nfet, which turns off early in its falling gate
+  swing where the lvt threshold is high, leads the n06 break by up to 20 ps more than at
+  tt.
+- The tg10 nfet make waits on its guard in practice. Its make node falls only once the
+  252 um guard device is well on, and the measured guard margin, taken on the earlier of
+  the two tg10 make nodes, does not show it. The guard path then carries history into that
+  make: its inner stack nodes and the node between the make and guard devices leak between
+  uses at 70 C, and 0->1 differs by 20 ps between the cells at ss_hot (spread_ps 22.5 ps).
+  A tg10 nfet make lag long enough to clear its guard lengthens 0->1 at ss further.

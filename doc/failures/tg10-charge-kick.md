@@ -1,8 +1,24 @@
 # PA pin droop from the tg10 gate
 
-Transitions out of level 1 drooped the PA pin by 60 to 70% at tt even with no dead time.
-The 1.0 V switch needs about 6000 um of lvt nfet at ss_cold, and its gate swinging 1.8 V
-pulls the PA pin down through the channel and overlap capacitance while the 5 pF load
-holds it. Taking l=0.15 instead of 0.35 for that nfet (8000 um, same on-resistance at
-ss_cold, 43% less gate area) cut the droop to about 55%. The rest is the guard delay in
-the note on the guard path; the droop budget of 33% is not met yet.
+An up-step can dip the PA pin below its old level before the new switch pulls it up. The
+switching bench reports the dip as droop_pct, in % of the step, worst up-step. It comes
+almost entirely from 1->2. The tg10 lvt nfet (8000 um at l=0.15, chosen over l=0.35 for
+43% less gate area) has its gate fall 1.8 V through its overlap capacitance while the PA
+pin floats between the tg10 break and the p14 make, and the 50 ohm load discharges the
+pin for the whole dead time on top of that. 1->2 is also the smallest step (0.4 V), so the
+same dip is the largest share there.
+
+| Corner | droop_pct | 1->2 dead time |
+|---|---|---|
+| tt | 79.5% | 32 ps |
+| ss_hot | 90.7% | 62 ps |
+| ss_cold | 86.0% | 53 ps |
+| ff_hot | 74.8% | 13 ps |
+| ff_cold | 77.7% | 24 ps |
+
+The first pass read 71% at tt with 1->2 at 16 ps of dead time. The dead time that the
+window needs on 1->2 costs the difference, and the remaining figure is set by the tg10
+nfet gate's overlap charge into the 5 pF load. Cures not yet tried: a tg10 nfet break that
+finishes its swing only after p14 has made (its last pull-down split in two, the second
+half released by the p14 make), or a small kick of opposite sign from the p14 make.
+No limit applies to this figure.
