@@ -3,8 +3,8 @@
 Dead time is the new switch's on time minus the old switch's off time, both taken where a
 gate crosses its threshold at the actual source. The make lags of the driver fronts set
 the on times, and the off-sense guard only backs them up: it senses each switch at the
-input of its penultimate stage and releases the new make at least 40 ps ahead of every
-make node at every corner (guard margin). Because every pair of levels occurs, the breaks
+input of its penultimate stage and releases the new make at least 36 ps ahead of every
+make node at every corner and crossing (guard margin). Because every pair of levels occurs, the breaks
 of the three lower switches are balanced against each other and each make against the
 latest of them.
 
@@ -21,8 +21,10 @@ Switching bench, both cells, no mismatch, `signoff sim signoff/mode_ladder.toml 
 | ff_hot | 1.8 (2->3) to 42 ps (0->3) | 40.7 ps | -20.7 ps and up | 74.8% | 0.91 ps |
 | ff_cold | 14 (2->3) to 48 ps (0->3) | 44.5 ps | -14.7 ps and up | 77.7% | 2.0 ps |
 | ss, 1.89 V, -20 C | 27 (2->3) to 63 ps (1->3) | 55.3 ps | -0.2 ps and up | 82.7% | 17.2 ps |
+| ff, 1.71 V, 70 C | 11 (2->3) to 55 ps (0->3) | 36.7 ps | -11.8 ps and up | 82.1% | 0.24 ps |
 
-Cross-conduction reads 0.0000 pC at every corner, level error, rise and fall are met.
+Cross-conduction reads 0.0000 pC at every corner and crossing, and level error, rise and
+fall are met.
 
 Up-steps outside 0 to 60 ps: 0->1 (77 ps at ss_cold, 61 ps at ss_hot), 1->3 (78, 77 and
 63 ps at ss_cold, ss_hot and the ss crossing), 0->3 and 1->2 at ss_hot (71 and 62 ps).

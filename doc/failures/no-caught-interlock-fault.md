@@ -21,6 +21,7 @@ apart.
 
 The planted fault is therefore a guard slip that fails the other way: the p18 guard
 takes the n06 front output without its sense inverter (`tests/faults/guard_sense_polarity.patch`).
-It reads n06 as on whenever n06 is off, so p18 never makes. The drop bench holds level 3
-and reads 668 mV at ss_hot against the 70 mV switch drop row (59.7 mV without the
-patch), so the fault is caught by a 30 s bench.
+It reads n06 as on whenever n06 is off, so p18 never makes, and the guard's hold device
+keeps its gate high. The drop bench holds level 3 and reads 2230 mV at ss_hot against the
+70 mV switch drop row (59.65 mV without the patch), so the fault is caught by a 30 s
+bench.
