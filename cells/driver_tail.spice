@@ -22,6 +22,10 @@ xlg mid rel vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wlg/5} mult={wlg/5}
 
 * hold the switch off while the guard holds its make, so the gate never floats
 xlh gate rel vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Clear the node between the make and guard devices while the switch is off. Left
+* floating it leaks up between uses, and the next make then starts later.
+xlc mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwtrim trim vss 15f
 .ends tail_p
 
@@ -35,6 +39,13 @@ xpn trim in mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 xpg mid rel vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={wlg/4} mult={wlg/4}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xph trim rel vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Clear the node between the make and guard devices while the switch is off, as in the
+* PMOS tail. The clamp turns off one inverter delay after the make device turns on, which
+* lets a few fC past the guard.
+xpip off in vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpin off in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpc mid off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xln gate trim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
