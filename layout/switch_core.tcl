@@ -420,10 +420,14 @@ proc tail_specs {name} {
             [list phvt 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
             [list nfet 4 0.15 $nm $in $trim vss vss] \
             [list nfet 5 0.15 [units $wln 5] $trim $gate $mid vss] \
-            [list nfet 5 0.15 [units $wlg 5] $rel $mid vss vss]]
+            [list nfet 5 0.15 [units $wlg 5] $rel $mid vss vss] \
+            [list nfet 0.42 0.15 1 $in $mid vss vss]]
     }
-    return [list [list pfet 0.42 0.18 1 $rel $trim vdrv vdrv] $pp \
+    set off ${name}_off
+    return [list [list pfet 0.42 0.18 1 $in $off vdrv vdrv] [list pfet 0.42 0.18 1 $rel $trim vdrv vdrv] $pp \
         [list pfet 5 0.18 [units $wlp 5] $trim $gate vdrv vdrv] \
+        [list nfet 0.42 0.15 1 $in $off vss vss] \
+        [list nfet 0.42 0.15 1 $off $mid vss vss] \
         [list nfet 4 0.15 $nm $in $trim $mid vss] \
         [list nfet 4 0.15 [units $wlg 4] $rel $mid vss vss] \
         [list nfet 5 0.15 [units $wln 5] $trim $gate vss vss]]
