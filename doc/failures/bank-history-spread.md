@@ -14,9 +14,12 @@ sequence, so anything that remembers earlier levels shows up as spread. Three th
   the masters (taken while the clock is high) and the decode of the slaves (while it is
   low). Every enable moves on the clock edge through the same gates, whichever bits
   changed. The breaks of one switch now agree within 2 ps over all its transitions at tt.
-- The guard's inner stack nodes and the floating node between the make device and the
-  guard device of each tail. They only matter where a make waits on its guard, so the make
-  lags now keep the guard released at least 20 ps ahead of every make node.
+- The node between the make device and the guard device of each tail. With both off it
+  floated and leaked up between uses (1.17 V on the first use at ss_hot, -0.13 V right
+  after one), and the tg10 nfet make, which in practice waits on its guard, came 20 ps
+  later on a first use (spread_ps 22.5 ps at ss_hot). A 0.42 um NMOS now clears that node
+  while the switch is commanded off.
+- The guard's inner stack nodes. They matter only where a make waits on its guard, which
+  is the tg10 nfet make, and they leave 4.6 ps on 0->1 at ss_hot.
 
-With no mismatch spread_ps is now 0.65 ps at tt (switching bench). At the slow corners
-one history effect remains, see the note on the guard path delay.
+With no mismatch spread_ps is now 0.68 ps at tt and 4.55 ps at ss_hot (switching bench).

@@ -15,19 +15,20 @@ Switching bench, both cells, no mismatch, `signoff sim signoff/mode_ladder.toml 
 
 | Corner | Up-step dead time | Guard margin | Down-step dead time | Droop | spread_ps |
 |---|---|---|---|---|---|
-| tt | 13 (2->3) to 50 ps (1->3) | 45.6 ps | -11.7 ps and up | 79.5% | 0.65 ps |
-| ss_hot | 13 (2->3) to 77 ps (1->3) | 58.5 ps | -9.4 ps and up | 90.7% | 22.5 ps |
-| ss_cold | 38 (0->2) to 78 ps (1->3) | 47.5 ps | 25.4 ps and up | 86.0% | 7.2 ps |
-| ff_hot | 1.8 (2->3) to 42 ps (0->3) | 40.7 ps | -20.7 ps and up | 74.8% | 0.91 ps |
-| ff_cold | 14 (2->3) to 48 ps (0->3) | 44.5 ps | -14.7 ps and up | 77.7% | 2.0 ps |
-| ss, 1.89 V, -20 C | 27 (2->3) to 63 ps (1->3) | 55.3 ps | -0.2 ps and up | 82.7% | 17.2 ps |
-| ff, 1.71 V, 70 C | 11 (2->3) to 55 ps (0->3) | 36.7 ps | -11.8 ps and up | 82.1% | 0.24 ps |
+| tt | 15 (2->3) to 50 ps (1->3) | 45.6 ps | -10.3 ps and up | 80.1% | 0.68 ps |
+| ss_hot | 13 (2->3) to 77 ps (1->3) | 58.7 ps | -7.1 ps and up | 87.4% | 4.55 ps |
+| ss_cold | 35 (0->2) to 79 ps (1->3) | 48.2 ps | 28.3 ps and up | 85.6% | 4.05 ps |
+| ff_hot | 2.2 (2->3) to 42 ps (0->3) | 40.3 ps | -20.2 ps and up | 74.9% | 0.71 ps |
+| ff_cold | 14 (2->3) to 48 ps (0->3) | 44.0 ps | -13.6 ps and up | 78.5% | 0.19 ps |
+| ss, 1.89 V, -20 C | 28 (2->3) to 64 ps (1->3) | 55.4 ps | 0.4 ps and up | 81.3% | 2.25 ps |
+| ff, 1.71 V, 70 C | 12 (2->3) to 55 ps (0->3) | 36.7 ps | -10.2 ps and up | 82.5% | 0.51 ps |
 
 Cross-conduction reads 0.0000 pC at every corner and crossing, and level error, rise and
 fall are met.
 
-Up-steps outside 0 to 60 ps: 0->1 (77 ps at ss_cold, 61 ps at ss_hot), 1->3 (78, 77 and
-63 ps at ss_cold, ss_hot and the ss crossing), 0->3 and 1->2 at ss_hot (71 and 62 ps).
+Up-steps outside 0 to 60 ps: 0->1 at ss_cold (77 ps), 1->3 at ss_cold, ss_hot and the
+ss crossing (79, 77 and 64 ps) and 0->3 at ss_hot (66 ps). The narrowest margin to the
+lower end is 2->3 at ff_hot (2.2 ps).
 
 ## Attempts
 
@@ -51,17 +52,17 @@ which reads the dead times of the full bench within a few ps.
 
 ## What is left
 
-- 0->1 at the slow corners. At ss_cold the tg10 pfet never reaches its threshold on 0->1
+- 0->1 at ss_cold. There the tg10 pfet never reaches its threshold on 0->1
   (its source is the 0.95 V rail) and the lvt nfet only at 71% of its gate swing, about
   190 ps after its make node moves. A faster tg10 nfet make is limited by its guard, see
   below.
-- 1->3 and 1->2 at ss_hot and ss_cold. The p18 and p14 makes come late against every
+- 1->3 at the slow corners and 0->3 at ss_hot. The p18 make comes late against every
   break at the slow corners, and the tg10 nfet, which turns off early in its falling gate
   swing where the lvt threshold is high, leads the n06 break by up to 20 ps more than at
   tt.
 - The tg10 nfet make waits on its guard in practice. Its make node falls only once the
   252 um guard device is well on, and the measured guard margin, taken on the earlier of
   the two tg10 make nodes, does not show it. The guard path then carries history into that
-  make: its inner stack nodes and the node between the make and guard devices leak between
-  uses at 70 C, and 0->1 differs by 20 ps between the cells at ss_hot (spread_ps 22.5 ps).
-  A tg10 nfet make lag long enough to clear its guard lengthens 0->1 at ss further.
+  make: its inner stack nodes leak between uses at 70 C, and 0->1 differs by 4.6 ps
+  between the cells at ss_hot (see the note on the level history). A tg10 nfet make lag
+  long enough to clear its guard lengthens 0->1 at ss further.

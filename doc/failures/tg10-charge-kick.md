@@ -10,11 +10,11 @@ same dip is the largest share there.
 
 | Corner | droop_pct | 1->2 dead time |
 |---|---|---|
-| tt | 79.5% | 32 ps |
-| ss_hot | 90.7% | 62 ps |
-| ss_cold | 86.0% | 53 ps |
-| ff_hot | 74.8% | 13 ps |
-| ff_cold | 77.7% | 24 ps |
+| tt | 80.1% | 33 ps |
+| ss_hot | 87.4% | 57 ps |
+| ss_cold | 85.6% | 54 ps |
+| ff_hot | 74.9% | 14 ps |
+| ff_cold | 78.5% | 25 ps |
 
 The first pass read 71% at tt with 1->2 at 16 ps of dead time. The dead time that the
 window needs on 1->2 costs the difference, and the remaining figure is set by the tg10
