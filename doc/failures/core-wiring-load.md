@@ -39,27 +39,27 @@ lane the trim code lines and the rails stand between the fronts and the releases
 those switch together, and rel06 runs between vdrv and vss. Tail, bank and release driver
 sizes are read from the schematics when the script runs.
 
-The core is 330.2 x 394.2 um (0.130 mm2), larger than the second core (302 x 365 um)
-because the retimed tails are up to twice as wide, the bank gates add four blocks to
-each bank, and the channels carry eight code nets instead of four. The merged extraction
-holds 14.5 pF of wiring.
+The core is 343.8 x 394.2 um (0.136 mm2), larger than the second core (302 x 365 um)
+because the retimed tails are up to twice as wide and carry their clamps, the bank gates
+add four blocks to each bank, and the channels carry eight code nets instead of four. The
+merged extraction holds 14.6 pF of wiring.
 
 | Net | First core (fF) | Second core (fF) | Third core (fF) |
 |---|---|---|---|
-| g10n | 1428 | 1070 | 1215 |
-| g14 | 891 | 590 | 810 |
-| g18 | 772 | 528 | 572 |
-| g10p | 403 | 172 | 182 |
-| g06 | 202 | 119 | 122 |
+| g10n | 1428 | 1070 | 1218 |
+| g14 | 891 | 590 | 813 |
+| g18 | 772 | 528 | 575 |
+| g10p | 403 | 172 | 184 |
+| g06 | 202 | 119 | 125 |
 | tr18 | 242 | 297 | 290 |
 | tr14 | 269 | 322 | 380 |
 | tr10p | 147 | 121 | 110 |
-| tr10n | 505 | 431 | 453 |
-| tr06 | 115 | 100 | 107 |
+| tr10n | 505 | 431 | 460 |
+| tr06 | 115 | 100 | 110 |
 | rel18 | 230 | 122 | 168 |
-| rel14 | 244 | 132 | 168 |
-| rel10 | 222 | 184 | 195 |
-| rel06 | 124 | 89 | 87 |
+| rel14 | 244 | 132 | 169 |
+| rel10 | 222 | 184 | 197 |
+| rel06 | 124 | 89 | 89 |
 
 The third core's gates and trim nodes follow the retimed tails, whose last stages grew
 (p14 from 660 to 1400 um, n10 from 870 to 1410 um of gate), so its figures are not
@@ -79,33 +79,38 @@ both cells, and the same with `--schematic`.
 | Figure | tt drawn | tt schematic | ss_cold drawn | ss_cold schematic | ff_cold drawn | ff_cold schematic |
 |---|---|---|---|---|---|---|
 | level_error_mv | 60.64 | 60.64 | 89.45 | 89.45 | 51.77 | 51.77 |
-| rise_ns | 0.104 | 0.147 | 0.125 | 0.170 | 0.082 | 0.113 |
-| fall_ns | 0.350 | 0.206 | 0.475 | 0.276 | 0.244 | 0.136 |
-| cross_charge_pc | 0.208 | 0 | 0 | 0 | 0.250 | 0 |
-| guard_margin_ps | -64.0 | 44.9 | -102.3 | 45.4 | -45.5 | 43.7 |
-| dead_time_ps (up) | -25.8 | 14.6 | -32.7 | 50.2 | -11.8 | 13.8 |
-| dead_time_down_ps | 13.8 | -16.2 | 41.2 | 14.8 | 2.9 | -20.3 |
-| droop_pct | 116.9 | 81.0 | 131.2 | 83.8 | 112.5 | 77.5 |
-| spread_ps | 1.78 | 0.58 | 12.51 | 6.78 | 0.55 | 1.34 |
-| analysis time (s) | 124.6 | 98.7 | 129.5 | 125.0 | 173.4 | 181.1 |
+| rise_ns | 0.104 | 0.148 | 0.126 | 0.172 | 0.082 | 0.113 |
+| fall_ns | 0.356 | 0.206 | 0.479 | 0.278 | 0.249 | 0.136 |
+| cross_charge_pc | 0.206 | 0 | 0 | 0 | 0.248 | 0 |
+| guard_margin_ps | -70.0 | 44.8 | -107.8 | 46.8 | -49.6 | 43.2 |
+| dead_time_ps (up) | -165.0 | 16.3 | -33.6 | 50.4 | -11.6 | 15.3 |
+| dead_time_down_ps | 17.7 | -14.5 | 38.4 | 17.1 | 5.7 | -17.3 |
+| droop_pct | 119.9 | 81.4 | 133.4 | 83.8 | 115.6 | 78.3 |
+| spread_ps | 1.61 | 0.48 | 6.29 | 3.76 | 0.53 | 1.06 |
+| analysis time (s) | 162.8 | 147.6 | 124.0 | 104.6 | 204.7 | 168.6 |
 
 `signoff sim signoff/mode_ladder.toml drop --corner ss_hot` gives 59.65 mV on both, because
 the extraction holds no resistance. Every locked row holds with the drawn core, but the
-guard margin falls by 90 to 150 ps and the up-steps overlap by 12 to 33 ps, so the retimed
-tails need their margin back against this wiring.
+guard margin falls by 90 to 155 ps and the worst up-step overlaps by 12 ps at ff_cold and
+34 ps at ss_cold, so the retimed tails need their margin back against this wiring.
+
+At tt the worst up-step is cell b's 1 to 3 at 110 ns (-165 ps), where cell a's 1 to 3 at
+120 ns gives -15 ps. The two differ in what came before them (0 to 1 in cell b, 3 to 1 in
+cell a), yet cell b's passes only 0.01 pC, and that reading has not been checked against
+the waveforms. The cross-conduction at tt (0.21 pC) comes from the 2 to 3 step of both
+cells, whose dead time is -15 ps.
 
 ## Operating point
 
 The second core stopped at the operating point at tt under the start-up that signoff
 uses. No net of either merged extraction is left without a source or drain, and no MIM
-floats (dummies have both plates on vss). The failure is not the drawn core's: run with the
-present level decoder and without the bench's starting guesses, the second core's netlist
-at tt gets through source stepping, and
-at ff_cold the schematic itself fails gmin and source stepping and is only started by the
-transient operating point, as the drawn core is. The bench's starting guesses and node
-shunt don't change that at ff_cold. So the operating point of the whole switching cell is
-marginal at the cold corners. Every run above finished, at ff_cold through the transient
-operating point.
+floats (dummies have both plates on vss). The failure is not the drawn core's. Run with
+the present level decoder and without the bench's starting guesses, the second core's
+netlist at tt gets through source stepping. At ff_cold the schematic itself fails gmin
+and source stepping, with the starting guesses and the node shunt in place, and only the
+transient operating point starts it, as it does the drawn core. So the operating point of
+the whole switching cell is still marginal at the cold corners. Every run above finished,
+at ff_cold through the transient operating point.
 
 ## Array device style
 
@@ -119,4 +124,4 @@ capacitance-only extraction can't show in the drop row.
 
 The up-steps lose their dead time with the drawn core. The gates g10n and g14 carry
 0.8 to 1.2 pF of wiring, most of it the arrays' own gate strips and poly heads, and the
-front nets carry 150 to 210 fF along the lane from the pins at the bottom edge.
+front nets carry 160 to 220 fF along the lane from the pins at the bottom edge.
