@@ -20,6 +20,6 @@ The off-state load, from a charge ramp on the p18 bank alone at tt:
 | one unit (code step) | about 150 fF |
 
 So an off bank costs about 1.3 units on the node, the same at every code. The bank test
-(`tclsh tests/run.tcl tests/test_bank.tcl`) now reads 6.09 ps a code on the rising PA
+(`tclsh tests/run.tcl tests/test_bank.tcl`) now reads 6.10 ps a code on the rising PA
 edge and 6.42 ps on the falling one at tt, 5% apart, with every step between 5.4 and
 6.8 ps.
