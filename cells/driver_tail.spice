@@ -10,30 +10,46 @@ xpn trim in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * last stage: break pull-up, make pull-down over the guard
-xlp gate trim vdrv vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m={wlp/5} mult={wlp/5}
+* The break pull-up is hvt. A PMOS switch turns off earlier in its gate swing at the
+* slow corners, and the hvt device slows there by about as much, so the dead time after
+* a PMOS break grows less from ff_hot to ss_cold.
+xlp gate trim vdrv vdrv sky130_fd_pr__pfet_01v8_hvt w=5 l=0.18 m={wlp/5} mult={wlp/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xln gate trim mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlg mid rel vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wlg/5} mult={wlg/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwtrim trim vss 15f
+
+* hold the switch off while the guard holds its make, so the gate never floats
+xlh gate rel vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Clear the node between the make and guard devices while the switch is off. Left
+* floating it leaks up between uses, and the next make then starts later.
+xlc mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tail_p
 
 * NMOS switch gate: the guard sits in the penultimate stage, under the NMOS that pulls
 * the trim node low to make, so its device stays small
-.subckt tail_n in trim gate rel vdrv vss pm=16 nm=6 wln=120 wlp=240 wlg=48
-xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.18 m={pm} mult={pm}
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt tail_n in trim gate rel vdrv vss pm=16 nm=6 wln=120 wlp=240 wlg=48 wpp=4
+xpp trim in vdrv vdrv sky130_fd_pr__pfet_01v8 w={wpp} l=0.18 m={pm} mult={pm}
++ ad={0.29*wpp} as={0.29*wpp} pd={2*wpp+0.58} ps={2*wpp+0.58}
 xpn trim in mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={nm} mult={nm}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpg mid rel vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={wlg/4} mult={wlg/4}
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+xph trim rel vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Clear the node between the make and guard devices while the switch is off, as in the
+* PMOS tail. The clamp turns off one inverter delay after the make device turns on, which
+* lets a few fC past the guard.
+xpip off in vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpin off in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpc mid off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xln gate trim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={wln/5} mult={wln/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlp gate trim vdrv vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m={wlp/5} mult={wlp/5}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwtrim trim vss 15f
 .ends tail_n
 
 * off-sense guard: a make is let through once every other switch is sensed off at the
@@ -50,7 +66,7 @@ xa06 n06 f18 f14 f10p o10 vdrv vss guard_nand4
 
 xb18 rel18 n18 vdrv vss guard_rise p=18
 xb14 rel14 n14 vdrv vss guard_rise p=20
-xb10 rel10 n10 vdrv vss guard_rise p=16
+xb10 rel10 n10 vdrv vss guard_rise p=32
 xb06 rel06 n06 vdrv vss guard_rise p=2
 .ends off_guard
 
