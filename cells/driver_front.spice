@@ -1,11 +1,11 @@
 * mode-ladder driver front: the first two stages of the five gate drivers
 * s2 is scaled with the penultimate stage it drives, at a fanout near 4.
 .subckt driver_front on_b18 on_b14 on_b10 on10 on06 f18 f14 f10p f10n f06 vdrv vss
-xf18 on_b18 f18 vdrv vss front_p s2p=10 s2n=5 strong=6 weak=3.2 lweak=0.15
-xf14 on_b14 f14 vdrv vss front_p s2p=11 s2n=6 strong=2.6 weak=4.6 lweak=0.15
-xf10p on_b10 f10p vdrv vss front_p s2p=4 s2n=2 strong=2 weak=2.5 lweak=0.15
-xf10n on10 f10n vdrv vss front_n s2p=24 s2n=14 strong=22 weak=12 lweak=0.15
-xf06 on06 f06 vdrv vss front_n s2p=3 s2n=2 strong=4 weak=6 lweak=0.15
+xf18 on_b18 f18 vdrv vss front_p s2p=16 s2n=12 strong=9 weak=4.7 lweak=0.15
+xf14 on_b14 f14 vdrv vss front_p s2p=16 s2n=12 strong=4 weak=6.9 lweak=0.15
+xf10p on_b10 f10p vdrv vss front_p s2p=10 s2n=4 strong=4 weak=10 lweak=0.15
+xf10n on10 f10n vdrv vss front_n s2p=30 s2n=20 strong=40 weak=28 lweak=0.15
+xf06 on06 f06 vdrv vss front_n s2p=6 s2n=6 strong=8 weak=8 lweak=0.15
 .ends driver_front
 
 * PMOS switch: on_b falls to make, so the make edge rises at s1

@@ -56,28 +56,29 @@ xlp gate trim vdrv vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m={wlp/5} mult={wlp/5
 * input of its penultimate stage. That input is high when a PMOS switch is off and low
 * when an NMOS switch is off, so the NMOS inputs pass a sense inverter.
 .subckt off_guard f18 f14 f10p f10n f06 rel18 rel14 rel10 rel06 vdrv vss
-xs10 o10 f10n vdrv vss guard_rise p=14
-xs06 o06 f06 vdrv vss guard_rise p=14
+xs10 o10 f10n vdrv vss guard_rise p=28
+xs06 o06 f06 vdrv vss guard_rise p=28
 
 xa18 n18 f14 f10p o10 o06 vdrv vss guard_nand4
-xa14 n14 f18 f10p o10 o06 vdrv vss guard_nand4
-xa10 n10 f18 f14 o06 vdrv vss guard_nand3
+xa14 n14 o10 f10p o06 f18 vdrv vss guard_nand4
+xa10 n10 f14 o06 f18 vdrv vss guard_nand3
 xa06 n06 f18 f14 f10p o10 vdrv vss guard_nand4
 
-xb18 rel18 n18 vdrv vss guard_rise p=18
-xb14 rel14 n14 vdrv vss guard_rise p=20
-xb10 rel10 n10 vdrv vss guard_rise p=32
-xb06 rel06 n06 vdrv vss guard_rise p=2
+xb18 rel18 n18 vdrv vss guard_rise p=40
+xb14 rel14 n14 vdrv vss guard_rise p=56
+xb10 rel10 n10 vdrv vss guard_rise p=72
+xb06 rel06 n06 vdrv vss guard_rise p=6
 .ends off_guard
 
-* stacks six times the pull-ups: only the falling output is timed
+* only the falling output is timed, so the stacks are far wider than the pull-ups; the
+* NAND3 drives the largest release driver
 .subckt guard_nand3 y a b c vdrv vss
 xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc y c vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna y a s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc s2 c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna y a s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnc s2 c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends guard_nand3
 
 .subckt guard_nand4 y a b c d vdrv vss
@@ -85,10 +86,10 @@ xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc y c vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd y d vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna y a s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc s2 c s3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd s3 d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna y a s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=7 mult=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=7 mult=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnc s2 c s3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=7 mult=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd s3 d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=7 mult=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends guard_nand4
 
 * rising output timed: p units of 4 um PMOS over a 2 um NMOS

@@ -64,8 +64,8 @@ xo y m vdrv vss dec_buf
 .ends dec_pick
 
 .subckt dec_enable y a vdrv vss
-xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.18 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends dec_enable
 
 .subckt dec_inv y a vdrv vss
@@ -87,8 +87,8 @@ xi2 y m_b vdrv vss dec_inv
 .subckt dec_nand2 y a b vdrv vss
 xpa y a vdrv vdrv sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpb y b vdrv vdrv sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xna y a s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb s1 b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna y a s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnb s1 b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends dec_nand2
 
 .subckt dec_select y a b vdrv vss

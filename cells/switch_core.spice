@@ -10,11 +10,11 @@
 * stages are sized so that the gates cross their thresholds quickly, which keeps the
 * dead time from following the thresholds over the corners.
 xt18 f18 tr18 g18 rel18 vdrv vss tail_p pm=40 nm=14 wlp=500 wln=260 wlg=360
-xt14 f14 tr14 g14 rel14 vdrv vss tail_p pm=42 nm=11 wlp=1000 wln=400 wlg=500
-xt10p f10p tr10p g10p rel10 vdrv vss tail_p pm=8 nm=3 wlp=35 wln=100 wlg=140
+xt14 f14 tr14 g14 rel14 vdrv vss tail_p pm=42 nm=18 wlp=1200 wln=400 wlg=500
+xt10p f10p tr10p g10p rel10 vdrv vss tail_p pm=9 nm=9 wlp=200 wln=100 wlg=140
 * the 8000 um lvt gate takes 11.6 pC, the largest tail by far
 xt10n f10n tr10n g10n rel10 vdrv vss tail_n pm=45 nm=36 wln=210 wlp=1200 wlg=252
-xt06 f06 tr06 g06 rel06 vdrv vss tail_n pm=7 nm=2 wln=25 wlp=100 wlg=24 wpp=2
+xt06 f06 tr06 g06 rel06 vdrv vss tail_n pm=9 nm=2 wln=35 wlp=100 wlg=24 wpp=2
 
 xguard f18 f14 f10p f10n f06 rel18 rel14 rel10 rel06 vdrv vss off_guard
 

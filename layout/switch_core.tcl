@@ -35,19 +35,20 @@ close $f
 if {[dict size $tails] != 5 || [dict size $banks] != 5} { error "core schematic: [dict size $tails] tails, [dict size $banks] banks" }
 
 # off-sense guard: sense inverters, NAND pull-ups and pull-downs, release drivers
-set sense_p 14
 set release_p {}
 set f [open cells/driver_tail.spice]
 while {[gets $f line] >= 0} {
     if {[regexp {^xb\d+\s+(rel\S+)\s.*guard_rise\s+p=(\d+)} $line -> rel p]} { dict set release_p $rel $p }
+    if {[regexp {^xs10\s.*guard_rise\s+p=(\d+)} $line -> p]} { set sense_p $p }
+    regexp {^\.subckt (guard_nand\d)} $line -> nand
+    if {[regexp {^xna y a s1 vss sky130_fd_pr__nfet_01v8 w=(\S+) l=0.15 m=(\d+)} $line -> w n]} { dict set nand_size $nand [list $w $n] }
 }
 close $f
-if {[dict size $release_p] != 4} { error "guard schematic: [dict size $release_p] release drivers" }
-set nand_n 6
+if {[dict size $release_p] != 4 || ![info exists sense_p] || ![info exists nand_size] || [dict size $nand_size] != 2} { error "guard schematic: release drivers, sense inverter or NAND stack not found" }
 set nand_inputs {
     18 {f14 f10p o10 o06}
-    14 {f18 f10p o10 o06}
-    10 {f18 f14 o06}
+    14 {o10 f10p o06 f18}
+    10 {f14 o06 f18}
     06 {f18 f14 f10p o10}
 }
 
@@ -55,12 +56,13 @@ set nand_inputs {
 set guard_p [list s10_p pfet 4 0.18 $sense_p f10n o10 vdrv s06_p pfet 4 0.18 $sense_p f06 o06 vdrv]
 set guard_n [list s10_n nfet 2 0.15 1 f10n o10 vss s06_n nfet 2 0.15 1 f06 o06 vss]
 dict for {level inputs} $nand_inputs {
+    lassign [dict get $nand_size guard_nand[llength $inputs]] nand_w nand_n
     set node n$level
     set k 0
     foreach input $inputs {
         lappend guard_p a${level}_p$k pfet 2 0.18 1 $input n$level vdrv
         set next [expr {$k == [llength $inputs] - 1 ? "vss" : "a${level}_s$k"}]
-        lappend guard_n a${level}_n$k nfet 4 0.15 $nand_n $input $node $next
+        lappend guard_n a${level}_n$k nfet $nand_w 0.15 $nand_n $input $node $next
         set node $next
         incr k
     }
@@ -81,12 +83,18 @@ set lane {vdrv 2.0 rel06 0.6 vss 2.0 o10 0.6 o06 0.6 n18 0.6 n14 0.6 n10 0.6 n06
     b0_b 0.6 f18 0.6 b1_b 0.6 f14 0.6 b2_b 0.6 f10p 0.6 b3_b 0.6 f10n 0.6 b0 0.6 f06 0.6
     b1 0.6 rel18 0.6 b2 0.6 rel14 0.6 b3 0.6 rel10 0.6}
 
+# Lane lines stand 1.4 um apart and every narrow channel track keeps a free track above
+# it. At the 0.6 um and 0.4 um minimum spaces the fronts, the guard nets and the releases
+# each carried 60 to 90 fF of coupling, much of it to the nets that switch with them.
+set lane_space 1.4
+set track_slot 2
+
 # channel tracks: wide nets and the ones that reach the array edge come first
 set wide {vdrv 3 vss 3 g18 3 g14 3 g10p 2 g10n 4 g06 2}
 set sections {n06 p10 n10 p14 p18}
 set guard_section n10
-set channel_height {n06 18 p10 17 n10 17 p14 17 p18 18}
-set guard_channel {27 17 18}
+set channel_height {n06 28 p10 26 n10 26 p14 26 p18 26}
+set guard_channel {20 20 26 30}
 set max_fingers 30
 set strap_pitch 4.0
 
@@ -343,7 +351,7 @@ proc band {specs x ybase} {
 # Assign each net of the channel a track from the bottom up and draw tracks, stubs and
 # vias. Lines are vertical m3 that run through the channel (lane, array edge).
 proc channel {cy0 cy1 local} {
-    global stubs lane_lines wide line_y
+    global stubs lane_lines wide line_y track_slot
     set lines [concat $lane_lines $local]
     set nets {}
     foreach s $stubs { set n [lindex $s 0]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
@@ -357,7 +365,7 @@ proc channel {cy0 cy1 local} {
         foreach l $lines { if {[lindex $l 0] eq $n} { lappend span [lindex $l 1] [lindex $l 2] } }
         set xa [tcl::mathfunc::min {*}$span]
         set xb [tcl::mathfunc::max {*}$span]
-        set size [expr {[dict exists $wide $n] ? [dict get $wide $n] : 1}]
+        set size [expr {[dict exists $wide $n] ? [dict get $wide $n] : $track_slot}]
         for {set t 0} {1} {incr t} {
             set free 1
             foreach u $used {
@@ -368,7 +376,7 @@ proc channel {cy0 cy1 local} {
         }
         lappend used [list $t $size $xa $xb]
         set ty [expr {$cy0 + 0.5 + $t * 1.0}]
-        set ty2 [expr {$ty + $size - 0.4}]
+        set ty2 [expr {$ty + ([dict exists $wide $n] ? $size - 0.4 : 0.6)}]
         if {$ty2 > $cy1 - 0.5} { error "channel at $cy0 is full at net $n" }
         rect m4 $xa $ty $xb $ty2
         foreach s $stubs {
@@ -569,7 +577,7 @@ set x [expr {$bank_end + 2.0}]
 foreach {net width} $lane {
     lappend lane_lines [list $net $x [expr {$x + $width}] lane_$net]
     set line_y(lane_$net) {}
-    set x [expr {$x + $width + 0.6}]
+    set x [expr {$x + $width + $lane_space}]
 }
 set tail_x [expr {$x + 1.0}]
 set tail_end 0.0
@@ -583,32 +591,37 @@ dict for {name a} $arrays {
     set array_right [expr {max($array_right, $array_x + $nf * $pitch + 0.29 + 0.9)}]
 }
 
-# Guard bands in the bank column over the n10 bank, where the n10 array leaves room; each
-# NAND stack stays in one band, because its inner nodes have no lane line.
-proc guard_groups {part} {
-    set groups {}
-    set previous ""
-    foreach {name kind w l nf gate a b} $part {
-        set group [string range $name 0 [expr {[string first _ $name] - 1}]]
-        set spec [list $kind $w $l $nf $gate $a $b [expr {$kind eq "pfet" ? "vdrv" : "vss"}]]
-        if {$group ne $previous} { lappend groups {} }
-        lset groups end [concat [lindex $groups end] [list $spec]]
-        set previous $group
+# Guard bands in the bank column over the n10 bank, where the n10 array leaves room. Each
+# level's NAND and release driver share one band, so the NAND output and its inner stack
+# nodes stay in that band's channel and never reach the lane.
+proc guard_group {name} {
+    if {[regexp {^[ab](\d+)_} $name -> level]} { return $level }
+    return [string index $name 0]
+}
+set guard_order {}
+foreach level {18 14 10 06} { lappend guard_order $level }
+lappend guard_order s i
+set guard_groups {}
+foreach key $guard_order {
+    set specs {}
+    foreach part {guard_p guard_n} {
+        foreach {name kind w l nf gate a b} [set $part] {
+            if {[guard_group $name] ne $key} continue
+            lappend specs [list $kind $w $l $nf $gate $a $b [expr {$kind eq "pfet" ? "vdrv" : "vss"}]]
+        }
     }
-    return $groups
+    lappend guard_groups $specs
 }
 set guard_bands {}
-foreach part {guard_n guard_p} {
-    set current {}
-    foreach group [guard_groups [set $part]] {
-        if {$current ne "" && [band_width [concat $current $group]] > $bank_end - 1.0} {
-            lappend guard_bands $current
-            set current {}
-        }
-        set current [concat $current $group]
+set current {}
+foreach group $guard_groups {
+    if {$current ne "" && [band_width [concat $current $group]] > $bank_end - 1.0} {
+        lappend guard_bands $current
+        set current {}
     }
-    lappend guard_bands $current
+    set current [concat $current $group]
 }
+lappend guard_bands $current
 
 # one section for each level, from the bottom: bank, tail, and the array at the right
 # over the section's channel; the guard sits in the tail column of its own section
@@ -708,7 +721,7 @@ foreach net {vdrv vss b3 b2 b1 b0 f18 f14 f10p f10n f06} {
     lassign $edge(lane_$net) x1 x2
     label_at $net metal3 $x1 -0.1 $x2 1.0
 }
-foreach net {rel18 rel14 rel10 rel06} {
+foreach net {rel18 rel14 rel10 rel06 o10 o06 n18 n14 n10 n06} {
     lassign $edge(lane_$net) x1 x2
     set ys $line_y(lane_$net)
     label_at $net metal3 $x1 [tcl::mathfunc::min {*}$ys] $x2 [tcl::mathfunc::max {*}$ys]
@@ -718,7 +731,7 @@ foreach net {g18 g14 g10p g10n g06 tr18 tr14 tr10p tr10n tr06} {
 }
 
 select top cell
-puts "switch_core [box values]"
+puts "switch_core [box values] bank_end $bank_end tail_x $tail_x tail_end $tail_end array_x $array_x"
 file mkdir build/gds
 gds write build/gds/$top.gds
 quit -noprompt
