@@ -207,20 +207,20 @@ xfront on_b18 on_b14 on_b10 on10 on06 f18 f14 f10p f10n f06 vdrv vss driver_fron
 
 * p18 and n06 tails with their guards released, into copies of the gate charge
 xtail18 f18 trim18 gate18 vdrv vdrv vss tail_p pm=40 nm=14 wlp=500 wln=260 wlg=360
-xtail06 f06 trim06 gate06 vdrv vdrv vss tail_n pm=7 nm=2 wln=25 wlp=100 wlg=24 wpp=2
+xtail06 f06 trim06 gate06 vdrv vdrv vss tail_n pm=9 nm=2 wln=35 wlp=100 wlg=24 wpp=2
 xload18 gate18 vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 m=1 mult=1
 xload06 gate06 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=1 mult=1
 * wiring of the drawn core's g18 and g06, from its extraction
-cw18 gate18 vss 575f
-cw06 gate06 vss 120f
+cw18 gate18 vss 584f
+cw06 gate06 vss 133f
 
 * the cell's banks at their mid code
 xbank18 trim18 vdrv vss vss vss vss vdrv vdrv vdrv vdrv vss trim_bank side=7.85 wn=7.4 wp=14.8
 xbank06 trim06 vdrv vss vss vss vss vdrv vdrv vdrv vdrv vss trim_bank side=2.16 wn=0.68 wp=1.34
 
 * wiring of the drawn core's tr18 and tr06
-cwtrim18 trim18 vss 290f
-cwtrim06 trim06 vss 110f
+cwtrim18 trim18 vss 288f
+cwtrim06 trim06 vss 111f
 
 * small copy of the output stage, at the PA's ratio of switch width to load, so the
 * replica rises on the p18 make and falls on the n06 make like the PA pin
