@@ -19,9 +19,11 @@ namespace eval trim {
 
     # test mode: three settings of both codes and the centre, each held for a window
     # with cell a selected and, in the first two, one with cell b selected. Codes and
-    # centres only add units from one setting to the next, so no bank plate is left
-    # floating.
-    variable settings {{0 32} {8 96} {15 224}}
+    # centres only add units from one setting to the next, so no centre unit is left
+    # with a floating plate. The lowest centre keeps the reference later than the
+    # sliced PA pin on both edges at every corner, since the fit takes both XOR pulses
+    # as positive.
+    variable settings {{0 64} {8 96} {15 224}}
     variable selections {{a b} {a b} {a}}
 
     # The toggle flop and the cells' registers start from the operating point, which can
@@ -29,19 +31,30 @@ namespace eval trim {
     # after it, so the first window starts on the third edge.
     variable first_window 30
     variable window 20
-    variable test_end 131
+
+    # A bank unit switched on gets its PMOS half from a small inverter that drives that
+    # bit's unit in every bank, 3 ns to its midpoint and 8 ns to 10% at ss_cold, and the
+    # first falling trim-node edge 3 ns after a code change came 50 ps early. Each later
+    # setting changes codes and centre 4 ns after the last edge of the window before,
+    # skips the edge that follows and starts its first window 16 ns after the change.
+    variable change_lead 16
 
     # normal mode: tg10 makes once after test mode, then the shortest sequence that
     # holds all twelve transitions, from 2 so that p14 makes before it too. The search
-    # result is applied after the first settling symbol, and every switch makes once
-    # at the new codes before the sequence, to pump the plates of bank units just
-    # switched off to their running level.
+    # result is applied 5 ns after the first settling symbol, and the first transition
+    # measured at the new codes comes 25 ns later, when the bank units have settled.
     variable exercise {1}
     variable sequence {2 1 0 3 2 3 1 3 0 2 0 1 2}
-    variable settle {3 0 3 1}
+    variable settle {3 1}
 
     # common mode of the forced comparator inputs, a fraction of vdd near the divider's
-    variable threshold_ratio [expr {1.0 / 29}]
+    variable threshold_ratio [expr {1.0 / 45}]
+
+    # Largest time step. Between edges the circuit is quiet, and 200 ps in place of
+    # 50 ps takes a quarter off the skew runs; the twelve skews at ss_cold sample 3
+    # moved by 0.9 ps at most and the worst of them by 0.3 ps, about the spread that a
+    # change to the test windows alone gives at 50 ps.
+    variable max_step 200p
 
     variable cpu 0.0
 }
@@ -83,22 +96,25 @@ proc trim::plan {} {
     variable selections
     variable first_window
     variable window
-    variable test_end
     variable exercise
     variable sequence
     variable settle
+    variable change_lead
 
     set windows {}
     set start $first_window
+    set change 0
     foreach setting $settings cells $selections {
+        if {$start > $first_window} {
+            set change [expr {$start - 6}]
+            set start [expr {$change + $change_lead}]
+        }
         foreach cell $cells {
-            lappend windows [list $cell $start [expr {$start + $window}] {*}$setting]
+            lappend windows [list $cell $start [expr {$start + $window}] $change {*}$setting]
             set start [expr {$start + $window}]
         }
     }
-    if {$start > $test_end} {
-        error "test windows end at $start ns, after test mode"
-    }
+    set test_end [expr {$start + 1}]
 
     # The first word after test mode is loaded on the first clock edge after it. The
     # session stops and ends 5 ns after the last edge of a sequence, when the outputs
@@ -121,6 +137,18 @@ proc trim::words {plan} {
     set levels [lrepeat [expr {[dict get $plan first_word] / 10 - 1}] 0]
     lappend levels {*}$exercise {*}$sequence {*}$settle {*}$sequence 0
     return [words_pwl a 5 10 $levels]
+}
+
+# Comparator strobe, one pulse 3 ns into each step of the forced comparator inputs and
+# none after them, so the comparator does not regenerate through the test windows
+proc trim::strobe {} {
+    variable steps
+    set points "0 0"
+    for {set k 1} {$k <= [llength $steps]} {incr k} {
+        set rise [expr {10 * $k + 3}]
+        append points " ${rise}n 0 $rise.05n {vdd} [expr {$rise + 4.95}]n {vdd} [expr {$rise + 5}]n 0"
+    }
+    return "vstb stbs 0 pwl($points)"
 }
 
 # Piecewise-linear bit of a value that steps at the given times, ns
@@ -178,8 +206,8 @@ c06b v06_b 0 200p
 * clock, strobe and level words through kit buffers
 vlog vlogic 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
-vstb stbs 0 pulse(0 {vdd} 13n 50p 50p 4.9n 10n)}
-    lappend lines [words $plan]
+}
+    lappend lines [strobe] [words $plan]
     if {$offset ne ""} {
         foreach cell {a b} {
             set start [expr {10000 + ($cell eq [lindex $offset 0] ? [lindex $offset 1] : 0)}]
@@ -201,15 +229,17 @@ ven en 0 {vdd}}
     set test_end [dict get $plan first_word]
     set fall [expr {$test_end - 9}]
     lappend lines "vtest test 0 pwl(0 {vdd} ${fall}n {vdd} [expr {$fall + 0.1}]n 0)"
+    lassign [lindex [dict get $plan windows] 0] - - - - code centre
     set select {0 0}
-    set codes {0 0}
-    set centres {0 0}
+    set codes [list 0 $code]
+    set centres [list 0 $centre]
     foreach window [dict get $plan windows] {
-        lassign $window cell start end code centre
-        set change [expr {$start - 3}]
-        lappend select $change [expr {$cell eq "b"}]
-        lappend codes $change $code
-        lappend centres $change $centre
+        lassign $window cell start end change code centre
+        lappend select [expr {$start - 3}] [expr {$cell eq "b"}]
+        if {$change > 0} {
+            lappend codes $change $code
+            lappend centres $change $centre
+        }
     }
     lappend codes [expr {$test_end - 8}] 8
     lappend lines "vsel sel 0 [steps_pwl $select 0]"
@@ -247,7 +277,8 @@ cla pa_a 0 5p
 rlb pa_b 0 50
 clb pa_b 0 5p
 }
-    lappend lines ".tran 50p [dict get $plan end]n" ".end"
+    variable max_step
+    lappend lines ".tran 50p [dict get $plan end]n 0 $max_step" ".end"
     return [join $lines \n]
 }
 
@@ -282,6 +313,15 @@ proc trim::command {channel text} {
     return $reply
 }
 
+# Analysis time of the session so far, s
+proc trim::analysis_seconds {channel} {
+    set reply [command $channel "rusage time"]
+    if {![regexp {analysis time \(seconds\) = ([0-9.eE+-]+)} $reply -> seconds]} {
+        error "no analysis time from ngspice: $reply"
+    }
+    return $seconds
+}
+
 proc trim::finish {channel} {
     variable cpu
     puts $channel quit
@@ -295,11 +335,12 @@ proc trim::finish {channel} {
 }
 
 proc trim::columns {} {
-    return {time clk vdrv pa_a pa_b reference xor divider a_w1 a_w0 b_w1 b_w0 cmp}
+    return {time clk vdrv pa_a pa_b reference picked xor divider a_w1 a_w0 b_w1 b_w0 cmp}
 }
 
 proc trim::write {channel file} {
     command $channel "let reference = v(xdut.xpd.xcore.reference)
+let picked = v(xdut.xpd.xcore.picked)
 let xor = v(xdut.xpd.xcore.xor_out)
 let divider = v(xdut.xpd.xcore.divider_out)
 let a_w1 = v(la1)
@@ -325,12 +366,19 @@ proc trim::average {data name start end} {
     return [expr {$sum / ($end - $start)}]
 }
 
-# Edge delays in one test window: the PA pins at the middle of their swing and the
-# reference at the XOR input
+# Edge delays in one test window: the PA pins at the middle of their settled swing, the
+# level the skew is taken at, and the reference at the XOR input. The window holds one
+# edge a clock period from start.
 proc trim::window_delays {data start end} {
+    set times [measure::column $data time]
+    set drive [measure::at $times [measure::column $data vdrv] $start]
     set result {}
     foreach cell {a b} {
-        dict set result $cell [trimfit::edge_delays $data pa_$cell $start $end [expr {2.0 / 3}]]
+        set output [measure::column $data pa_$cell]
+        set first [measure::settled $times $output [expr {$start + 10e-9}]]
+        set second [measure::settled $times $output [expr {$start + 20e-9}]]
+        set fraction [expr {($first + $second) / (2.0 * $drive)}]
+        dict set result $cell [trimfit::edge_delays $data pa_$cell $start $end $fraction]
     }
     dict set result ref [trimfit::edge_delays $data reference $start $end]
     return $result
@@ -348,7 +396,7 @@ proc trim::characterise {data plan vdd seed} {
     # delays against code and centre, averaged over both windows of a setting
     set xor_points {}
     foreach window [dict get $plan windows] {
-        lassign $window cell start end code centre
+        lassign $window cell start end - code centre
         set delays [window_delays $data [expr {$start * 1e-9}] [expr {$end * 1e-9 - 1e-9}]]
         foreach node {a b ref} {
             foreach edge {rise fall} {
@@ -411,9 +459,14 @@ proc trim::run {} {
 
     # test mode and the skew at mid codes
     set channel [start $deck]
+    set split {}
     if {[catch {
+        command $channel "stop when time = [dict get $plan first_word]n"
         command $channel "stop when time = [dict get $plan stop]n"
         command $channel run
+        lappend split [analysis_seconds $channel]
+        command $channel resume
+        lappend split [analysis_seconds $channel]
         set data [write $channel before.dat]
     } message]} {
         catch {finish $channel}
@@ -451,6 +504,7 @@ proc trim::run {} {
                 }
             }
             command $channel resume
+            lappend split [analysis_seconds $channel]
             set data [write $channel after.dat]
         } message]} {
             catch {finish $channel}
@@ -489,6 +543,12 @@ proc trim::run {} {
     puts "centre = $centre"
     puts "clipped = [dict get $found clipped]"
     puts "cpu_s = [format %.1f $cpu]"
+    set parts [list "test mode [format %.1f [lindex $split 0]] s" \
+                   "skew at mid codes [format %.1f [expr {[lindex $split 1] - [lindex $split 0]}]] s"]
+    if {[llength $split] > 2} {
+        lappend parts "skew at the codes found [format %.1f [expr {[lindex $split 2] - [lindex $split 1]}]] s"
+    }
+    puts "analysis time: [join $parts {, }], set-up and the rest [format %.1f [expr {$cpu - [lindex $split end]}]] s"
     if {[dict get $found clipped]} {
         error "the search clipped: code_a $code_a, code_b $code_b, centre $centre"
     }

@@ -166,16 +166,17 @@ xfilter_c filtered vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cw_filtered filtered vss 5f
 
 * threshold divider, on in test mode only
-* Two 150 kOhm units in series over 14 in parallel give 1/29 = 0.0345 of vdrv at about
+* Two 150 kOhm units in series over 22 in parallel give 1/45 = 0.0222 of vdrv at about
 * 6 uA. Both sides use the same unit, so the ratio holds over corners and the head
 * resistance cancels. The 4 um switch adds about 0.3 % to the top. The XOR reads close
-* to the ideal pulse area, so the lock is at about 690 ps of reference minus sliced PA
-* delay, rise and fall added, which puts the centre near 110 at tt, 32 to 64 at ss_cold
-* and 205 at ff_cold.
+* to the ideal pulse area, so the lock is at about 444 ps of reference minus sliced PA
+* delay, rise and fall added. A centre unit moves that sum by 6 ps at ss_cold and under
+* 2 ps at ff_cold, so the lock centre is near 60 at ss_cold, 110 at tt and 210 at
+* ff_cold; a lock at 690 ps put ff_cold past 255.
 xdivider_switch divider_top test_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdivider_top1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_top2 divider_1 divider_out vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=14 mult=14
+xdivider_bottom divider_out vss vss sky130_fd_pr__res_high_po w=0.35 l=150 m=22 mult=22
 
 * threshold filter, a copy of the cell filter
 xthreshold1 divider_out threshold_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29

@@ -152,7 +152,7 @@ check::case detector_xor_gain {
     check::true {$gain > 0.5 && $gain < 1.5} "xor gain $gain against the formula"
 }
 
-# cell b 700 ps early on both edges, well above the 1/29 threshold
+# cell b 700 ps early on both edges, well above the 1/45 threshold
 check::case detector_cmp_early {
     set early [toggle_run cmp_early_b 1 300e-12 250e-12 700e-12 700e-12]
     set level [figure $early cmp_level]
@@ -255,7 +255,7 @@ print off_low_current cmp_off_low
     puts "detector_threshold_mv = [format %.3f [expr {$ratio*$::vdd*1e3}]]"
     puts "detector_test_on_current_ua = [format %.3f [expr {$on*1e6}]]"
     puts "detector_test_off_current_na = [format %.4f [expr {$off*1e9}]]"
-    check::near "threshold ratio" $ratio [expr {1.0/29}] [expr {0.01/29}]
+    check::near "threshold ratio" $ratio [expr {1.0/45}] [expr {0.01/45}]
     # logic and slicer leakage only, against about 6 uA for the divider alone
     check::true {$off < 100e-9} "current with test low is [expr {$off*1e9}] nA, expected leakage only (under 100 nA)"
     check::true {$on > 3e-6} "supply current in test mode is [expr {$on*1e6}] uA, the divider should draw about 6 uA"
