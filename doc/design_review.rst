@@ -115,14 +115,17 @@ Second review
      - serious
      - The trim bench runs the XOR average through both selector paths near the lock
        point and the comparator's decisions around the threshold on transistors with the
-       sample's mismatch, and fits the model to them.
+       sample's mismatch, and fits the model to them. Each window starts 16 ns after its
+       code change and reads the PA pins at the middle of their settled swing (see the
+       note on the slicer mismatch).
      - Trim bench. The filter time constant is not fitted.
    * - R2-4
      - The 4-bit centre bank could not reach lock at ff with 3 sigma offset.
      - serious
      - The centre bank has 8 bits of quarter steps (64 LSB), with no fixed units, and the
-       trim bench fails when clipped is raised. The threshold divider is 1/29 of vdrv
-       (see the note on the lock point).
+       trim bench fails when clipped is raised. The threshold divider is 1/45 of vdrv
+       since the reference leg took the final tails and the drawn wiring (see the note
+       on the lock point).
      - Trim bench at every corner.
    * - R2-5
      - Two separate truncations at a 10 ps step use up the skew budget at ss.
@@ -175,8 +178,11 @@ Review of the first cut, time alignment
    * - FC-9
      - The trim bench took 300 to 470 s of CPU in four ngspice sessions a sample.
      - moderate
-     - One session in pipe mode that stops for the search and resumes at the codes found
-       (see the note on the trim bench run time).
+     - One session in pipe mode that stops for the search and resumes at the codes found.
+       On the drawn core the bench prints where its analysis time goes; strobes only
+       during the offset steps, two settling symbols and a 200 ps step limit cut it by
+       about a fifth, which is still short of 2.5 minutes (see the note on the trim bench
+       run time).
      - ``cpu_s`` of the trim bench.
    * - RP-1
      - The skew budget left out the part of each transition's skew that the 0 to 3

@@ -15,3 +15,10 @@ gives 1/29 of vdrv, a lock at about 690 ps of rise plus fall delay. Over the sam
 the centre landed at 105 to 114 at tt, 32 to 64 at ss_cold and 203 to 205 at ff_cold,
 which leaves room for 3 sigma of comparator offset (about 11 units at ss and 24 at ff) at
 either end, though not much more.
+
+With the reference leg on the final p18 and n06 tails and the drawn core's wiring, the
+same 1/29 divider put the centre at 173 to 177 at tt, 119 to 125 at ss_cold and past 255
+at ff_cold, where a centre unit moves each edge only about 1.2 ps. The divider is now
+1/45 of vdrv (22 bottom units), a lock at about 444 ps of rise plus fall delay. Sample 3
+at ss_cold then locks at centre 84 and sample 1 at ff_cold at 181 (drawn core, bench run
+alone); the runs in the README give the rest.

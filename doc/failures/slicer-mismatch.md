@@ -14,9 +14,35 @@ trip follows the middle of the PA swing over the corners (1.24 V at tt, 1.13 V a
 ss_cold, 1.35 V at ff_hot). The two paths differ only in their transmission gates: 0.2
 to 1.2 ps apart over the same six seeds at ss_cold and about 0.3 ps at tt.
 
-Open: in the trim bench at ss_cold sample 3 the fitted selector paths of the two cells
-were 4.2 ps apart, and the search rounded cell b one code the wrong way (skew after trim
-22.8 ps). The detector deck, with identical PA edges on both pins, shows at most 1.2 ps
-for the transmission gates, so the rest comes from the cells' own PA edges as the slicer
-sees them, for example a slower fall on one cell, which moves the slicer's delay but not
-the 50% crossing. It has not been traced further.
+In the trim bench at ss_cold sample 3 the fitted selector paths of the two cells were once
+4.2 ps apart, and the search rounded cell b one code the wrong way (skew after trim
+22.8 ps). On the drawn core the same sample gave 2.4 to 2.9 ps, while the detector deck
+shows at most 1.2 ps for the transmission gates. Most of it came from the bench's fit,
+not from the detector:
+
+- Each test window started 3 ns after its codes changed. A bank unit switched on gets the
+  PMOS half of its gate from a small inverter that serves that bit in all five banks (3 ns
+  to its midpoint at ss_cold), so on the first falling trim-node edge the unit's
+  capacitor was still short of vdrv and the PA fall came up to 50 ps early. That edge was
+  in the cell a window of each setting and not in the cell b window, so the two XOR
+  points of a setting saw different pulses, and the per-selection constants of the fit
+  took up the difference.
+- The PA delays were read at two thirds of vdrv, while the skew is taken at the middle of
+  the settled swing. At ss_cold the level drops put that middle 48 mV lower, 20 to 28 ps
+  later on the slow fall, and the gap moved with code and cell.
+- At the lowest test centre (32) the reference fell before the sliced PA pin at tt and
+  ff_cold, so one XOR pulse was negative, against the fit's model.
+
+The bench now changes codes 4 ns after a window's last edge and starts the next window
+16 ns later, reads the PA delays at the middle of each window's settled swing, and uses
+centre 64 for the lowest setting, which with the threshold at 1/45 of vdrv keeps both
+pulses positive. The fitted paths are now 0.5 ps apart at ss_cold sample 3 and 0.6 ps at
+ff_cold sample 1 (drawn core, `benches/trim.tcl` run alone at a 200 ps step limit).
+
+What is left is in the slicer. Reading its output against each PA pin's settled middle at
+ss_cold sample 3, cell b's falling path is 2.4 ps longer than cell a's and its rising path
+0.6 ps longer, while the XOR, which sees the slicer's edges and not just their crossings,
+reads 0.5 ps. The slicer takes 200 ps on the rise and 260 ps on the fall at ss_cold,
+long enough for the slow PA fall to move another 0.4 V, so a slicer several times faster
+with its trip at the settled middle would make the paths follow the 50% crossing more
+closely. That has not been tried.
