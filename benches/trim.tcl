@@ -26,10 +26,11 @@ namespace eval trim {
     variable settings {{0 64} {8 96} {15 224}}
     variable selections {{a b} {a b} {a}}
 
-    # The toggle flop and the cells' registers start from the operating point, which can
-    # leave a latch half set; at ss_cold the toggle has held one state for two clocks
-    # after it, so the first window starts on the third edge.
-    variable first_window 30
+    # The toggle flop and the registers start from the operating point, which can leave
+    # a latch half set. At ss_cold the toggle has held one state for two clocks after it,
+    # and in sample 2 the reference's fall at 30 ns came 230 ps later than the next one,
+    # so the first window starts on the fourth edge.
+    variable first_window 40
     variable window 20
 
     # A bank unit switched on gets its PMOS half from a small inverter that drives that
