@@ -33,8 +33,9 @@ limit. What was changed:
   than 0.2 ps, and the resumed run took 92 s there.
 - The comparator is strobed only during its seven offset steps instead of on every clock.
 - Two settling symbols in place of four before the skew at the codes found.
-- Test mode got 20 ns longer, because each later setting now waits 16 ns after its code
-  change (see the note on the slicer mismatch), which costs more than the strobes save.
+- Test mode got 30 ns longer, because each later setting now waits 16 ns after its code
+  change and the first window starts 10 ns later (see the note on the slicer mismatch
+  and the comment in the bench), which costs more than the strobes save.
 
 A sample now takes about 220 to 240 s with unchanged codes, against 2.5 minutes on
 average and 5 minutes at worst. The figures of every run are in the README. Test mode is
