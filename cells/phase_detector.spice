@@ -216,12 +216,12 @@ cw18 gate18 vss 584f
 cw06 gate06 vss 133f
 
 * the cell's banks at their mid code
-xbank18 trim18 vdrv vss vss vss vss vdrv vdrv vdrv vdrv vss trim_bank side=7.85 wn=7.4 wp=14.8
-xbank06 trim06 vdrv vss vss vss vss vdrv vdrv vdrv vdrv vss trim_bank side=2.16 wn=0.68 wp=1.34
+xbank18 trim18 vdrv vss vss vss vss vdrv vdrv vdrv vdrv vss trim_bank side=7.14 wn=9.93 wp=6.16
+xbank06 trim06 vdrv vss vss vss vss vdrv vdrv vdrv vdrv vss trim_bank side=2.08 wn=0.62 wp=1.14
 
 * wiring of the drawn core's tr18 and tr06
-cwtrim18 trim18 vss 288f
-cwtrim06 trim06 vss 111f
+cwtrim18 trim18 vss 268f
+cwtrim06 trim06 vss 109f
 
 * small copy of the output stage, at the PA's ratio of switch width to load, so the
 * replica rises on the p18 make and falls on the n06 make like the PA pin

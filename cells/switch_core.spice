@@ -18,17 +18,18 @@ xt06 f06 tr06 g06 rel06 vdrv vss tail_n pm=9 nm=2 wln=35 wlp=100 wlg=24 wpp=2
 
 xguard f18 f14 f10p f10n f06 rel18 rel14 rel10 rel06 vdrv vss off_guard
 
-* one code on every trim node, so all four levels move together; units scale with the
-* stage that drives each make edge, and the NMOS units with the guard in series
+* One code on every trim node. Each bank is sized from its measured share of every
+* transition's code step, its breaks included, and the switch widths set how much of the
+* unit each trim edge sees (the narrow tg10 nfet switches cut the break share).
 xi3 b3_b b3 vdrv vss bank_invert
 xi2 b2_b b2 vdrv vss bank_invert
 xi1 b1_b b1 vdrv vss bank_invert
 xi0 b0_b b0 vdrv vss bank_invert
-xb18 tr18 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=7.85 wn=7.4 wp=14.8
-xb14 tr14 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.05 wn=7.5 wp=15
-xb10p tr10p b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=3.5 wn=1.8 wp=3.6
-xb10n tr10n b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=10.5 wn=12 wp=24
-xb06 tr06 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.16 wn=0.68 wp=1.34
+xb18 tr18 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=7.14 wn=9.93 wp=6.16
+xb14 tr14 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.17 wn=5.18 wp=17.39
+xb10p tr10p b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.91 wn=2.24 wp=3.12
+xb10n tr10n b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.67 wn=5.45 wp=28.18
+xb06 tr06 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.08 wn=0.62 wp=1.14
 
 xsw v18 v14 v10 v06 pa g18 g14 g10p g10n g06 vdrv vss switch_arrays
 .ends switch_core

@@ -570,27 +570,6 @@ set straps {}
 set tracks {}
 set pins {}
 
-# columns: banks, lane, tails and guard, arrays
-set bank_end 0.0
-foreach name [dict keys $banks] { set bank_end [expr {max($bank_end, [bank_width $name])}] }
-set x [expr {$bank_end + 2.0}]
-foreach {net width} $lane {
-    lappend lane_lines [list $net $x [expr {$x + $width}] lane_$net]
-    set line_y(lane_$net) {}
-    set x [expr {$x + $width + $lane_space}]
-}
-set tail_x [expr {$x + 1.0}]
-set tail_end 0.0
-foreach name [dict keys $tails] {
-    set tail_end [expr {max($tail_end, [band_width [tail_specs $name]])}]
-}
-set array_x [expr {$tail_x + $tail_end + 4.0}]
-set array_right 0.0
-dict for {name a} $arrays {
-    set nf [expr {[dict get $a units] / [dict get $a rows]}]
-    set array_right [expr {max($array_right, $array_x + $nf * $pitch + 0.29 + 0.9)}]
-}
-
 # Guard bands in the bank column over the n10 bank, where the n10 array leaves room. Each
 # level's NAND and release driver share one band, so the NAND output and its inner stack
 # nodes stay in that band's channel and never reach the lane.
@@ -612,16 +591,48 @@ foreach key $guard_order {
     }
     lappend guard_groups $specs
 }
-set guard_bands {}
-set current {}
-foreach group $guard_groups {
-    if {$current ne "" && [band_width [concat $current $group]] > $bank_end - 1.0} {
-        lappend guard_bands $current
-        set current {}
+proc guard_pack {width} {
+    set bands {}
+    set current {}
+    foreach group $::guard_groups {
+        if {$current ne "" && [band_width [concat $current $group]] > $width - 1.0} {
+            lappend bands $current
+            set current {}
+        }
+        set current [concat $current $group]
     }
-    set current [concat $current $group]
+    lappend bands $current
+    return $bands
 }
-lappend guard_bands $current
+
+# columns: banks, lane, tails and guard, arrays
+set bank_end 0.0
+foreach name [dict keys $banks] { set bank_end [expr {max($bank_end, [bank_width $name])}] }
+
+# Widen the bank column until the guard bands fit their channels, because the banks
+# alone may leave it too narrow for them.
+set guard_bands [guard_pack $bank_end]
+while {[llength $guard_bands] > [llength $guard_channel]} {
+    set bank_end [expr {$bank_end + 0.5}]
+    set guard_bands [guard_pack $bank_end]
+}
+set x [expr {$bank_end + 2.0}]
+foreach {net width} $lane {
+    lappend lane_lines [list $net $x [expr {$x + $width}] lane_$net]
+    set line_y(lane_$net) {}
+    set x [expr {$x + $width + $lane_space}]
+}
+set tail_x [expr {$x + 1.0}]
+set tail_end 0.0
+foreach name [dict keys $tails] {
+    set tail_end [expr {max($tail_end, [band_width [tail_specs $name]])}]
+}
+set array_x [expr {$tail_x + $tail_end + 4.0}]
+set array_right 0.0
+dict for {name a} $arrays {
+    set nf [expr {[dict get $a units] / [dict get $a rows]}]
+    set array_right [expr {max($array_right, $array_x + $nf * $pitch + 0.29 + 0.9)}]
+}
 
 # one section for each level, from the bottom: bank, tail, and the array at the right
 # over the section's channel; the guard sits in the tail column of its own section
