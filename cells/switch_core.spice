@@ -28,7 +28,7 @@ xi0 b0_b b0 vdrv vss bank_invert
 xb18 tr18 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=7.14 wn=9.93 wp=6.16
 xb14 tr14 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.17 wn=5.18 wp=17.39
 xb10p tr10p b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.91 wn=2.24 wp=3.12
-xb10n tr10n b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.67 wn=5.45 wp=28.18
+xb10n tr10n b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.67 wn=5.45 wp=27
 xb06 tr06 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.08 wn=0.62 wp=1.14
 
 xsw v18 v14 v10 v06 pa g18 g14 g10p g10n g06 vdrv vss switch_arrays
