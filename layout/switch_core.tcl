@@ -40,17 +40,12 @@ set f [open cells/driver_tail.spice]
 while {[gets $f line] >= 0} {
     if {[regexp {^xb\d+\s+(rel\S+)\s.*guard_rise\s+p=(\d+)} $line -> rel p]} { dict set release_p $rel $p }
     if {[regexp {^xs10\s.*guard_rise\s+p=(\d+)} $line -> p]} { set sense_p $p }
+    if {[regexp {^xa(\d+)\s+n\d+\s+(.*\S)\s+vdrv\s+vss\s+guard_nand\d} $line -> level inputs]} { dict set nand_inputs $level $inputs }
     regexp {^\.subckt (guard_nand\d)} $line -> nand
     if {[regexp {^xna y a s1 vss sky130_fd_pr__nfet_01v8 w=(\S+) l=0.15 m=(\d+)} $line -> w n]} { dict set nand_size $nand [list $w $n] }
 }
 close $f
-if {[dict size $release_p] != 4 || ![info exists sense_p] || ![info exists nand_size] || [dict size $nand_size] != 2} { error "guard schematic: release drivers, sense inverter or NAND stack not found" }
-set nand_inputs {
-    18 {f14 f10p o10 o06}
-    14 {o10 f10p o06 f18}
-    10 {f14 o06 f18}
-    06 {f18 f14 f10p o10}
-}
+if {[dict size $release_p] != 4 || ![info exists sense_p] || ![info exists nand_size] || [dict size $nand_size] != 2 || ![info exists nand_inputs] || [dict size $nand_inputs] != 4} { error "guard schematic: release drivers, sense inverter, NAND stacks or NAND inputs not found" }
 
 # one block per device: name kind w l fingers gate a b
 set guard_p [list s10_p pfet 4 0.18 $sense_p f10n o10 vdrv s06_p pfet 4 0.18 $sense_p f06 o06 vdrv]
