@@ -80,3 +80,26 @@ The drawn core at tt now gives:
 | 5.48 | 5.78 | 6.20 | 6.50 | 6.12 | 5.62 | 5.87 | 6.33 | 5.52 | 6.52 | 5.71 | 6.26 | 5.99 |
 
 The bank test reads 5.39 ps a code on the rising PA edge and 5.49 ps on the falling one.
+
+## Corners
+
+The same deck at ss_cold and ff_hot, with the supplies and code pins at the corner's
+levels, gives the steps below (ps a code). The band still holds only at tt.
+
+| Corner | 0->1 | 1->2 | 2->3 | 3->0 | 0->2 | 2->0 | 0->3 | 3->1 | 1->3 | 3->2 | 2->1 | 1->0 | mean |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 7.21 | 8.32 | 8.62 | 8.79 | 8.51 | 6.36 | 8.09 | 8.98 | 7.90 | 9.15 | 7.04 | 8.22 | 8.10 |
+| ss_cold, first sizes | 10.41 | 8.14 | 10.23 | 9.60 | 8.94 | 6.66 | 9.29 | 11.18 | 8.33 | 9.90 | 8.01 | 13.07 | 9.48 |
+| ff_hot | 4.18 | 4.21 | 4.38 | 4.97 | 4.62 | 4.58 | 4.30 | 4.44 | 3.86 | 4.92 | 4.28 | 4.84 | 4.46 |
+| ff_hot, first sizes | 5.84 | 3.99 | 5.35 | 5.50 | 4.80 | 4.95 | 4.98 | 5.88 | 4.30 | 5.41 | 5.64 | 7.57 | 5.35 |
+
+The worst case is 2->0 at ss_cold, 21% under the mean. The n06 bank's share of 2->0
+falls from 4.01 ps a code at tt to 3.48 ps at ss_cold, while its share of 3->0 rises
+from 4.25 to 4.69 ps and the other banks' shares rise by about a third. The waveforms at
+ss_cold show why. The trim node tr06 moves by the same 11 ps over the five codes on both
+transitions, but on 2->0 the guard releases the n06 make 95 ps later than on 3->0,
+behind the slower p14 break. The n06 gate then crosses mid-swing 118 ps after the p14
+gate, so the pin falls on the n06 make alone. On 3->0 it crosses 62 ps after the p18
+gate while the p18 switch still conducts, and an edge set by two overlapping switches
+moves further for the same trim delay. No bank size fixes one without the other, so at
+ss_cold 2->0 needs the n06 make released earlier after a p14 break.
