@@ -95,11 +95,12 @@ levels, gives the steps below (ps a code). The band still holds only at tt.
 
 The worst case is 2->0 at ss_cold, 21% under the mean. The n06 bank's share of 2->0
 falls from 4.01 ps a code at tt to 3.48 ps at ss_cold, while its share of 3->0 rises
-from 4.25 to 4.69 ps and the other banks' shares rise by about a third. The waveforms at
-ss_cold show why. The trim node tr06 moves by the same 11 ps over the five codes on both
-transitions, but on 2->0 the guard releases the n06 make 95 ps later than on 3->0,
-behind the slower p14 break. The n06 gate then crosses mid-swing 118 ps after the p14
-gate, so the pin falls on the n06 make alone. On 3->0 it crosses 62 ps after the p18
-gate while the p18 switch still conducts, and an edge set by two overlapping switches
-moves further for the same trim delay. No bank size fixes one without the other, so at
-ss_cold 2->0 needs the n06 make released earlier after a p14 break.
+from 4.25 to 4.69 ps and the other banks' shares rise by about a third. In the waveforms
+at ss_cold the trim node tr06 moves by the same 11 ps over the five codes on both
+transitions, and the guard releases the n06 make 95 ps later on 2->0 than on 3->0,
+behind the slower p14 break. Both old switches are off by the time the n06 gate crosses
+mid-swing (the p18 gate is at 1.41 V then). Even so, the pin moves 44 ps on 3->0 and
+27 ps on 2->0, so the loss arises between the n06 gate and the pin, where 3->0 has the
+larger swing. We have not traced it further. No bank size can lift 2->0 at ss_cold alone,
+because the n06 bank serves 3->0 and 2->0 alike, and the p14 break share is too weak a
+lever to make up 20%.
