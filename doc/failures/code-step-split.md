@@ -30,11 +30,11 @@ code with the first bank sizes:
 
 Some points that were not expected:
 
-- 1->0 is set by the tg10 nfet break alone. The n06 make is released early and waits
-  for the tg10 nfet to let go of the pin, so the n06 bank has no share there.
-- A slower break makes an up-step earlier (tg10 n on 1->2 and 1->3, p14 on 2->3). The
-  break then ends closer to the make, so the pin floats for less time and the tg10 gate's
-  kick pulls it down for less time.
+- 1->0 moves with the tg10 nfet bank alone. The n06 bank has no share there, so the pin
+  follows the tg10 nfet's break on that transition and not the n06 make.
+- A slower break makes an up-step earlier (tg10 n on 1->2 and 1->3, p14 on 2->3). We
+  take this to be the dip of the PA pin between break and make (see the note on PA pin
+  droop from the tg10 gate), which is shorter when the break ends closer to the make.
 - 0->1 and 1->0 both hang on the tg10 nfet bank, one on its make and one on its break,
   and they are 7.83 and 9.84 ps a code. No single scale factor puts both within 10% of
   one mean.
@@ -100,7 +100,7 @@ at ss_cold the trim node tr06 moves by the same 11 ps over the five codes on bot
 transitions, and the guard releases the n06 make 95 ps later on 2->0 than on 3->0,
 behind the slower p14 break. Both old switches are off by the time the n06 gate crosses
 mid-swing (the p18 gate is at 1.41 V then). Even so, the pin moves 44 ps on 3->0 and
-27 ps on 2->0, so the loss arises between the n06 gate and the pin, where 3->0 has the
+32 ps on 2->0, so the loss arises between the n06 gate and the pin, where 3->0 has the
 larger swing. We have not traced it further. No bank size can lift 2->0 at ss_cold alone,
 because the n06 bank serves 3->0 and 2->0 alike, and the p14 break share is too weak a
 lever to make up 20%.
