@@ -8,8 +8,9 @@
 xp18 pa g18 v18 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=580 mult=580
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* p14: 3600 um, 2.7 ohm at ss_cold (9.6 kohm um), 71 mV at 26.6 mA
-xp14 pa g14 v14 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=720 mult=720
+* p14: 4200 um. The 1.4 V level sits 0.38 V below the n-well, so p14 is the weakest switch
+* per um, and it sets the level error at the slow-PMOS cold corners (100 mV with 3600 um)
+xp14 pa g14 v14 vdrv sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=840 mult=840
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tg10 pfet: 1000 um, carries most of the current only at the hot corners

@@ -3,7 +3,7 @@
 # switch arrays: 5 um units in rows, drains on pa; rows fed from both ends
 set arrays {
     p18 {kind pfet l 0.18 units 580 rows 5 rail v18 gate g18 well vdrv}
-    p14 {kind pfet l 0.18 units 720 rows 6 rail v14 gate g14 well vdrv}
+    p14 {kind pfet l 0.18 units 840 rows 7 rail v14 gate g14 well vdrv}
     p10 {kind pfet l 0.18 units 200 rows 2 rail v10 gate g10p well vdrv}
     n10 {kind nlvt l 0.15 units 1600 rows 16 rail v10 gate g10n well vss}
     n06 {kind nfet l 0.15 units 120 rows 1 rail v06 gate g06 well vss}
