@@ -51,7 +51,11 @@ xi06 on06 on_b06 vdrv vss dec_enable
 
 .subckt dec_repeat y a vdrv vss
 xi1 m a vdrv vss dec_inv
-xi2 y m vdrv vss dec_inv
+* The output drives the make edge into the pick gates, so its NMOS is three times the
+* usual width to cut its mismatch. The PMOS is kept near the old strength, which keeps
+* the break edge where the interlock was timed.
+xp y m vdrv vdrv sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn y m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends dec_repeat
 
 * y = !(ck ? a : b)
