@@ -61,7 +61,9 @@ xs06 o06 f06 vdrv vss guard_rise p=28
 
 xa18 n18 f14 f10p o10 o06 vdrv vss guard_nand4
 xa14 n14 o10 f10p o06 f18 vdrv vss guard_nand4
-xa10 n10 f14 o06 f18 vdrv vss guard_nand3
+* The tg10 release is closest on 0->1, so the n06 sense sits next to the NAND output,
+* where the stack below it is already discharged and the release has no history.
+xa10 n10 o06 f14 f18 vdrv vss guard_nand3
 xa06 n06 f18 f14 f10p o10 vdrv vss guard_nand4
 
 xb18 rel18 n18 vdrv vss guard_rise p=40
