@@ -2,7 +2,7 @@
 * s2 is scaled with the penultimate stage it drives, at a fanout near 4.
 .subckt driver_front on_b18 on_b14 on_b10 on10 on06 f18 f14 f10p f10n f06 vdrv vss
 xf18 on_b18 f18 vdrv vss front_pl s2p=16 s2n=12 strong=14 weak=31 lweak=0.5 switch=16
-xf14 on_b14 f14 vdrv vss front_p s2p=16 s2n=12 strong=4 weak=6.9 lweak=0.15
+xf14 on_b14 f14 vdrv vss front_p s2p=16 s2n=12 strong=4 weak=6.4 lweak=0.15
 xf10p on_b10 f10p vdrv vss front_p s2p=10 s2n=4 strong=4 weak=10 lweak=0.15
 xf10n on10 f10n vdrv vss front_n s2p=30 s2n=20 strong=40 weak=28 lweak=0.15
 xf06 on06 f06 vdrv vss front_n s2p=6 s2n=6 strong=8 weak=8 lweak=0.15
