@@ -120,8 +120,9 @@ Drawing the array devices with first metal only where each column meets its bar 
 the rest of each column then carries the switch current on local interconnect, which the
 capacitance-only extraction can't show in the drop row.
 
-## Open
+## Retiming
 
-The up-steps lose their dead time with the drawn core. The gates g10n and g14 carry
-0.8 to 1.2 pF of wiring, most of it the arrays' own gate strips and poly heads, and the
-front nets carry 160 to 220 fF along the lane from the pins at the bottom edge.
+The guard NANDs, sense and release drivers and the front and tail stages were then sized
+for this wiring, and with the resized trim banks every corner and crossing keeps at
+least 15 ps of guard margin and at most 0.30 pC of cross-conduction. The figures are in
+the note on dead time over the corners.

@@ -3,15 +3,43 @@
 Dead time is the new switch's on time minus the old switch's off time, both taken where a
 gate crosses its threshold at the actual source. The make lags of the driver fronts set
 the on times, and the off-sense guard only backs them up: it senses each switch at the
-input of its penultimate stage and releases the new make at least 36 ps ahead of every
-make node at every corner and crossing (guard margin). Because every pair of levels occurs, the breaks
-of the three lower switches are balanced against each other and each make against the
-latest of them.
+input of its penultimate stage and releases the new make at least 15 ps ahead of every
+make node at every corner and crossing on the drawn core (guard margin). Because every
+pair of levels occurs, the breaks of the three lower switches are balanced against each
+other and each make against the latest of them.
 
-## Results
+## Results on the drawn core
+
+Switching bench, both cells from the drawn core's merged extraction, no mismatch,
+`signoff sim signoff/mode_ladder.toml switching --corner C` (crossings with `--at`):
+
+| Corner | Up-step dead time | Guard margin | Cross-conduction | Down-step dead time | Droop | spread_ps |
+|---|---|---|---|---|---|---|
+| tt | 14.7 (2->3) to 40.4 ps (1->2) | 30.5 ps (1->2) | 0 pC | -40.7 ps and up | 84.5% | 1.05 ps |
+| ss_hot | 15.2 (2->3) to 56.1 ps (1->2) | 25.6 ps (1->2) | 0 pC | -63.7 ps and up | 88.3% | 1.13 ps |
+| ss_cold | 50.2 (0->3) to 82.6 ps (1->2) | 15.8 ps (0->1) | 0 pC | -40.4 ps and up | 98.2% | 2.15 ps |
+| ff_hot | -12.0 (2->3) to 40.1 ps (0->2) | 26.1 ps (1->2) | 0.30 pC | -44.2 ps and up | 76.7% | 2.18 ps |
+| ff_cold | 1.8 (2->3) to 40.5 ps (0->2) | 35.2 ps (0->1) | 0 pC | -38.4 ps and up | 82.9% | 0.33 ps |
+| ss, 1.89 V, -20 C | 14.4 (2->3) to 58.3 ps (1->2) | 32.9 ps (0->1) | 0 pC | -37.8 ps and up | 88.3% | 1.45 ps |
+| ff, 1.71 V, 70 C | 16.0 (2->3) to 51.3 ps (0->3) | 18.1 ps (1->2) | 0 pC | -41.4 ps and up | 87.1% | 1.17 ps |
+
+Level error, rise and fall are met everywhere. Two steps are needed on top of the
+retimed drivers. With the resized trim banks the tg10 release on 0->1 came 4.7 ps ahead
+of its make at ss_cold, with a margin 11.8 ps smaller in cell a than in cell b, because
+the n06 sense input sat in the middle of its NAND stack, whose upper node keeps the
+charge of earlier levels. That input now sits next to the output. The 1->2 release at
+ss_hot then came 6.3 ps ahead of the p14 make, so the p14 make lag device went from 6.9
+to 6.4 um.
+
+Up-steps outside 0 to 60 ps: at ss_cold 0->1, 1->2, 2->3 and 1->3 (69 to 83 ps), and at
+ff_hot 2->3 (-12 ps, 0.30 pC). The ss_cold steps follow the thresholds as described
+below, and 2->3 at ff_hot is the other end of the same spread (81 ps from ff_hot to
+ss_cold).
+
+## Results on the schematic
 
 Switching bench, both cells, no mismatch, `signoff sim signoff/mode_ladder.toml switching
---corner C`:
+--corner C --schematic`, before the drawn core:
 
 | Corner | Up-step dead time | Guard margin | Down-step dead time | Droop | spread_ps |
 |---|---|---|---|---|---|

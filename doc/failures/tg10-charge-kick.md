@@ -22,3 +22,9 @@ nfet gate's overlap charge into the 5 pF load. Cures not yet tried: a tg10 nfet 
 finishes its swing only after p14 has made (its last pull-down split in two, the second
 half released by the p14 make), or a small kick of opposite sign from the p14 make.
 No limit applies to this figure.
+
+On the drawn core with the resized trim banks droop_pct reads 84.5% at tt, 88.3% at
+ss_hot, 98.2% at ss_cold, 76.7% at ff_hot and 82.9% at ff_cold, still from 1->2, whose
+dead time is 21 ps at ff_hot and 83 ps at ss_cold (see the note on dead time over the
+corners). The bank resize added 28 ps to 1->2 at tt and took droop from 60% to 79%.
+Neither cure above has been tried on the drawn core.
