@@ -39,20 +39,26 @@ then takes over, and its gate loads the decode NAND.
   same make and break times, with the second stage and so the front's output edges
   unchanged.
 
-The switching bench at tt without mismatch reads within 3 ps of the design before the
-change (dead time 10.9 to 36.1 ps, guard margin 17.6 ps).
+The switching bench at tt without mismatch read within 3 ps of the design before the
+change (dead time 10.9 to 36.1 ps, guard margin 17.6 ps). The guard NAND order and the
+p14 make lag were changed after that for the guard margins (see the note on dead time
+over the corners).
 
 ## Results on the drawn core
 
 | Corner | Samples 1 to 6 |
 |---|---|
 | tt, before the changes and the bank resize | 5.14, 11.64, 7.32, 8.06, 6.82, 5.53 ps |
-| tt | 4.50, 4.37, 3.21, 2.69, 3.26, 5.78 ps |
-| ss_hot | SSHOT |
+| tt, p18 and repeat changes only | 4.50, 4.37, 3.21, 2.69, 3.26, 5.78 ps |
+| tt | 5.62, 4.28, 3.46, 4.44, 3.95, 5.64 ps |
+| ss_hot, schematic before the changes | 7.80, 5.35, 5.20, 7.74, 12.29, 9.84 ps |
+| ss_hot | 7.21, 5.44, 3.40, 5.36, 3.60, 7.64 ps |
 
-In the tt samples the worst transition now moves between the levels: the p14 make in
-sample 1 (4.5 ps on 1->2 and 0->2), the tg10 make in sample 6 (5.8 ps on 0->1), and the
-n06 make against the p18 make in sample 2.
+The 4 ps aim is met in four samples of twelve. The worst transition now moves between
+the levels, and the p14 and tg10 makes lead: at ss_hot sample 1 is 7.2 ps on 0->2 (p14),
+sample 6 is 7.6 ps on 0->1 (tg10). With mismatch the guard margin stays at 26.0 ps or
+more at tt and 19.4 ps or more at ss_hot, and the up-step dead time reaches 61.0 ps at
+ss_hot.
 
 ## Attempts that were dropped
 
@@ -69,7 +75,8 @@ n06 make against the p18 make in sample 2.
 
 ## Open
 
-The remaining budget needs every level's path, not only p18, to come down by about a
-third: the p14 front (1.2 ps), the tg10 pick and tail, and the n06 tail. The lag
-device behind a switch can be used on the p14 front as well, where it gave 0.98 against
-1.14 ps alone, so the p14 second stage's threshold is the larger part there.
+The budget is not met. Every level's path, not only p18, has to come down by about a
+third, first the p14 front (1.2 ps) and the tg10 pick gate and tail, then the n06 tail.
+On the p14 front the lag device behind a switch gave only 0.98 against 1.14 ps, so there
+the second stage's threshold is the larger part, and its second stage has to grow with
+its lag device, which moves the guard releases that its output feeds.
