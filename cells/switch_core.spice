@@ -26,7 +26,7 @@ xi2 b2_b b2 vdrv vss bank_invert
 xi1 b1_b b1 vdrv vss bank_invert
 xi0 b0_b b0 vdrv vss bank_invert
 xb18 tr18 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=7.14 wn=9.93 wp=6.16
-xb14 tr14 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.17 wn=5.18 wp=17.39
+xb14 tr14 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=7.92 wn=5.18 wp=17.39
 xb10p tr10p b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.91 wn=2.24 wp=3.12
 xb10n tr10n b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=8.67 wn=5.45 wp=27
 xb06 tr06 b3 b2 b1 b0 b3_b b2_b b1_b b0_b vdrv vss trim_bank side=2.08 wn=0.62 wp=1.14

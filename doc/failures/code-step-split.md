@@ -104,3 +104,13 @@ mid-swing (the p18 gate is at 1.41 V then). Even so, the pin moves 44 ps on 3->0
 larger swing. We have not traced it further. No bank size can lift 2->0 at ss_cold alone,
 because the n06 bank serves 3->0 and 2->0 alike, and the p14 break share is too weak a
 lever to make up 20%.
+
+When the p14 array grew from 720 to 840 units for the 1.4 V level at sf_cold, its make
+share grew with it and 3->2 went to 6.81 ps against a mean of 6.09 (11.8%). The p14 bank
+capacitor went from a side of 8.17 to 7.92 um (6% less capacitance), which gave the steps
+below at tt (`tests/test_code_step.tcl`, drawn core), with 3->2 at 9.5% the closest to
+the band.
+
+| 0->1 | 1->2 | 2->3 | 3->0 | 0->2 | 2->0 | 0->3 | 3->1 | 1->3 | 3->2 | 2->1 | 1->0 | mean |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 5.49 | 5.89 | 6.23 | 6.50 | 6.05 | 5.66 | 5.88 | 6.36 | 5.55 | 6.59 | 5.70 | 6.29 | 6.02 |
