@@ -13,6 +13,9 @@ its threshold further. Tying the well to v14 is not possible, because the PA pin
 to v18 on level 3 and would forward-bias the drain junction.
 
 The array was widened from 720 to 840 units (3600 to 4200 um), drawn as a seventh row of
-120 units. At sf_cold the level error is now 84.8 mV, with guard margin 27.1 ps and
-up-step dead time 8.8 to 67.1 ps (`signoff sim crossed.toml switching --corner sf_cold`,
-drawn core). The crossing is kept as a row of signoff/crossed.toml.
+120 units, and the p14 bank was refitted to keep the code step alike (see the note on the
+code-step split). With the final switching path the 1.4 V level reads 84.8 mV at sf_cold,
+with guard margin 18.9 ps (switching bench on the drawn core, crossed-corner
+configuration). The wider array's gate slows the p14 make a little: 1->2 has 64.0 ps of
+dead time at ss_hot against 56.1 ps before. The crossing is kept as a row of
+signoff/crossed.toml on a short bench that holds level 2.
