@@ -7,12 +7,14 @@ the guard still releases the p18 make 47 ps after the p14 front has switched. At
 same transition reads 0.30 pC and -12 ps, and at the locked corners and the other
 crossings it is 0.07 pC or less.
 
-The overlap is not an early make. On 2->3 the PA pin rises past v14 while the p14 gate is
-still on its way to vdrv, and p14 then conducts backwards, from the PA pin into v14, until
-its gate is within a threshold of the pin. Its gate can rise no higher than vdrv, which is
-v18, so p14 turns off only near the end of its gate swing. A fast, hot PMOS has the lowest
-threshold, and a slow NMOS stretches the p14 break, because its penultimate stage pulls
-down through NMOS.
+The cell a waveforms of that run show the overlap. At 60.78 ns the p18 gate has fallen to
+1.54 V and the p14 gate has only started to rise (0.20 V). At 60.85 ns p18 is fully on
+(gate 0.61 V, 128 mA from the 1.8 V pin) while the p14 gate is at 1.17 V, about a threshold
+below v14, and the PA pin has passed v14 (1.54 V), so p14 now conducts backwards from the
+pin into v14; 17 mA flows into the 1.4 V pin. The p14 gate takes about 130 ps to cross its
+swing against about 70 ps for the p18 make. Part of the 17 mA is p14's own gate current
+through its gate-source capacitance, which the measurement counts while p14 conducts, so
+0.977 pC bounds the channel charge from above. We have not split the two parts.
 
 The case is kept as a row of signoff/crossed.toml (switching bench at fs_hot). It has not
 been mended: a later p18 make on 2->3 alone, or a faster p14 break, would move the
