@@ -14,7 +14,12 @@ namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period_ps 20000.0
 
-    # comparator input differences, one a clock from 10 ns, volts
+    # Comparator input differences, volts, one every two clocks. Each is applied 4 ns
+    # after an even edge and strobed 3 ns after the next odd edge, so every decision falls
+    # on the same toggle phase, as in the search, and the inputs have settled through
+    # their 1 kOhm and 2 pF. With a strobe on every clock both phases were mixed, the
+    # inputs were still settling, and the decisions came out of order in runs at a
+    # looser step control.
     variable steps {-0.010 -0.004 -0.0015 0 0.0015 0.004 0.010}
 
     # test mode: three settings of both codes and the centre, each held for a window
@@ -26,11 +31,10 @@ namespace eval trim {
     variable settings {{0 64} {8 96} {15 224}}
     variable selections {{a b} {a b} {a}}
 
-    # The toggle flop and the registers start from the operating point, which can leave
-    # a latch half set. At ss_cold the toggle has held one state for two clocks after it,
-    # and in sample 2 the reference's fall at 30 ns came 230 ps later than the next one,
-    # so the first window starts on the fourth edge.
-    variable first_window 40
+    # The toggle flop's slave starts from an initial condition, since the operating point
+    # can leave it half set, and the toggle then held one state for two clocks. The first
+    # edge at 10 ns leaves the operating point, so the first window starts on the second.
+    variable first_window 20
     variable window 20
 
     # A bank unit switched on gets its PMOS half from a small inverter that drives that
@@ -42,11 +46,11 @@ namespace eval trim {
 
     # normal mode: tg10 makes once after test mode, then the shortest sequence that
     # holds all twelve transitions, from 2 so that p14 makes before it too. The search
-    # result is applied 5 ns after the first settling symbol, and the first transition
-    # measured at the new codes comes 25 ns later, when the bank units have settled.
+    # result is applied 0.5 ns after the settling symbol's edge, and the first transition
+    # measured at the new codes comes 19.5 ns later, when the bank units have settled.
     variable exercise {1}
     variable sequence {2 1 0 3 2 3 1 3 0 2 0 1 2}
-    variable settle {3 1}
+    variable settle {1}
 
     # common mode of the forced comparator inputs, a fraction of vdd near the divider's
     variable threshold_ratio [expr {1.0 / 45}]
@@ -54,8 +58,13 @@ namespace eval trim {
     # Largest time step. Between edges the circuit is quiet, and 200 ps in place of
     # 50 ps takes a quarter off the skew runs; the twelve skews at ss_cold sample 3
     # moved by 0.9 ps at most and the worst of them by 0.3 ps, about the spread that a
-    # change to the test windows alone gives at 50 ps.
+    # change to the test windows alone gives at 50 ps. 500 ps saves only 4% of the time
+    # points and moves single skews by 0.4 ps.
     variable max_step 200p
+
+    # Default tolerances. A trtol of 14 moved the skews at ss_cold by up to 2 ps and a
+    # chgtol of 1e-13 the PA delays by 22 ps, though each halves the time points or less.
+    variable options {method=gear klu rshunt=1e12}
 
     variable cpu 0.0
 }
@@ -118,13 +127,13 @@ proc trim::plan {} {
     set test_end [expr {$start + 1}]
 
     # The first word after test mode is loaded on the first clock edge after it. The
-    # session stops and ends 5 ns after the last edge of a sequence, when the outputs
-    # have settled and before the next edge.
+    # session stops and ends 0.5 ns after the edge that ends the last symbol of a
+    # sequence, which is the first time the skew measurement takes that symbol whole.
     set first_word [expr {10 * (int($test_end / 10) + 1)}]
     set before [expr {$first_word + 10 * [llength $exercise]}]
-    set stop [expr {$before + 10 * [llength $sequence] + 5}]
+    set stop [expr {$before + 10 * [llength $sequence] + 0.5}]
     set after [expr {$before + 10 * ([llength $sequence] + [llength $settle])}]
-    set end [expr {$after + 10 * [llength $sequence] + 5}]
+    set end [expr {$after + 10 * [llength $sequence] + 0.5}]
     return [dict create windows $windows first_word $first_word before $before \
                 stop $stop after $after end $end]
 }
@@ -140,13 +149,22 @@ proc trim::words {plan} {
     return [words_pwl a 5 10 $levels]
 }
 
-# Comparator strobe, one pulse 3 ns into each step of the forced comparator inputs and
+# Strobe of the comparator for step k and the time its decision is read, ns
+proc trim::strobe_time {k} {
+    return [expr {20 * $k + 13}]
+}
+
+proc trim::decision_time {k} {
+    return [expr {[strobe_time $k] + 6}]
+}
+
+# Comparator strobe, one pulse of 5 ns for each step of the forced comparator inputs and
 # none after them, so the comparator does not regenerate through the test windows
 proc trim::strobe {} {
     variable steps
     set points "0 0"
-    for {set k 1} {$k <= [llength $steps]} {incr k} {
-        set rise [expr {10 * $k + 3}]
+    for {set k 0} {$k < [llength $steps]} {incr k} {
+        set rise [strobe_time $k]
         append points " ${rise}n 0 $rise.05n {vdd} [expr {$rise + 4.95}]n {vdd} [expr {$rise + 5}]n 0"
     }
     return "vstb stbs 0 pwl($points)"
@@ -170,6 +188,7 @@ proc trim::steps_pwl {changes bit} {
 proc trim::netlist {offset plan} {
     variable root
     variable steps
+    variable options
     set vdd [setting SIGNOFF_VDD]
     set lines [list "mode-ladder trim bench" \
         ".include [setting SIGNOFF_HEADER]" \
@@ -177,7 +196,7 @@ proc trim::netlist {offset plan} {
         ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
         ".include [file join $root cells switching_cell.spice]" \
         [top $offset] \
-        ".options method=gear klu rshunt=1e12"]
+        ".options $options"]
     lappend lines {
 * rails: driver rail 0.1 ohm and 1 nF, levels 0.2 ohm and 200 pF a pin
 vdrvs rdrv 0 {vdd}
@@ -254,13 +273,13 @@ ven en 0 {vdd}}
         lappend lines "vc$bit c$bit 0 [steps_pwl $centres $bit]"
     }
 
-    # comparator inputs forced around the threshold, step k from 10k to 10k+10 ns;
+    # comparator inputs forced around the threshold, step k from 9 ns before its strobe;
     # the XOR output is read before the filter, so the force leaves it alone
     variable threshold_ratio
     set threshold [expr {$vdd * $threshold_ratio}]
     set points "0 [expr {$threshold + [lindex $steps 0]}]"
     for {set k 1} {$k < [llength $steps]} {incr k} {
-        set t [expr {10 * ($k + 1)}]
+        set t [expr {[strobe_time $k] - 9}]
         append points " ${t}n [expr {$threshold + [lindex $steps $k-1]}]\
                         $t.1n [expr {$threshold + [lindex $steps $k]}]"
     }
@@ -278,6 +297,7 @@ cla pa_a 0 5p
 rlb pa_b 0 50
 clb pa_b 0 5p
 }
+    lappend lines ".ic v(xdut.xpd.xtoggle.xr.e)=0 v(xdut.xpd.xtoggle.xr.f)=$vdd"
     variable max_step
     lappend lines ".tran 50p [dict get $plan end]n 0 $max_step" ".end"
     return [join $lines \n]
@@ -426,15 +446,15 @@ proc trim::characterise {data plan vdd seed} {
         }
     }
 
-    # comparator decisions, read 1 ns before the end of each step
+    # comparator decisions, read 1 ns after each strobe ends
     set times [measure::column $data time]
     set levels [measure::column $data cmp]
     set decisions {}
     set k 0
     foreach step $steps {
-        incr k
-        set level [measure::at $times $levels [expr {(10 * $k + 9) * 1e-9}]]
+        set level [measure::at $times $levels [expr {[decision_time $k] * 1e-9}]]
         lappend decisions [list $step [expr {$level > $vdd / 2.0}]]
+        incr k
     }
     dict set params offset_v [trimfit::offset $decisions]
     return [dict merge $params [trimfit::xor_fit $xor_points $vdd $period_ps]]

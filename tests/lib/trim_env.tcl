@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] kit.tcl]
 
 namespace eval trim_env {}
 
-# Header and cell netlist of one corner and seed in dir, and the SIGNOFF_ variables
+# Header and cell netlist of one corner and seed in dir, drawn core, and the SIGNOFF_
+# variables
 proc trim_env::setup {dir corner seed} {
     global env
     set root [pwd]
@@ -12,11 +13,23 @@ proc trim_env::setup {dir corner seed} {
     set handle [open [file join $dir header.spice] w]
     puts $handle [kit::header $corner $seed]
     close $handle
+    set core [file join $root build extracted switch_core_merged.spice]
+    if {![file isfile $core]} {
+        error "no extracted core at $core: run make layout first"
+    }
     set handle [open [file join $dir cells.spice] w]
-    foreach cell {level_decoder driver_front switch_core phase_detector strongarm_comparator} {
+    puts $handle ".include $core"
+    foreach cell {level_decoder driver_front phase_detector strongarm_comparator} {
         puts $handle ".include [file join $root cells $cell.spice]"
     }
     close $handle
+
+    # ngspice start-up as in sign-off: the kit's models in HSPICE mode, which parses them
+    # in seconds and gives the same mismatch draw for a seed
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+    close $handle
+    set env(SPICE_USERINIT_DIR) $dir
     set values [dict get $kit::corners $corner]
     set env(SIGNOFF_DIR) $dir
     set env(SIGNOFF_HEADER) [file join $dir header.spice]
