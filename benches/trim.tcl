@@ -31,9 +31,12 @@ namespace eval trim {
     variable settings {{0 64} {8 96} {15 224}}
     variable selections {{a b} {a b} {a}}
 
-    # The toggle flop's slave starts from an initial condition, since the operating point
-    # can leave it half set, and the toggle then held one state for two clocks. The first
-    # edge at 10 ns leaves the operating point, so the first window starts on the second.
+    # The toggle flop and the level registers' slaves start from an initial condition,
+    # since the operating point can leave a latch half set or in either state. The toggle
+    # then held one state for two clocks, and where the reference leg started at level 3
+    # its first fall came 157 ps late while the centre units' floating plates were pulled
+    # onto their drain diodes. Every path now makes its first edge from level 0 to 3 at
+    # 10 ns, and the first window starts on the second edge.
     variable first_window 20
     variable window 20
 
@@ -297,7 +300,15 @@ cla pa_a 0 5p
 rlb pa_b 0 50
 clb pa_b 0 5p
 }
-    lappend lines ".ic v(xdut.xpd.xtoggle.xr.e)=0 v(xdut.xpd.xtoggle.xr.f)=$vdd"
+
+    # toggle high and every level register's slave at level 0 from the operating point
+    set start [list "v(xdut.xpd.xtoggle.xr.e)=0" "v(xdut.xpd.xtoggle.xr.f)=$vdd"]
+    foreach decoder {xdut.xa.xdec xdut.xb.xdec xdut.xpd.xref.xdec} {
+        foreach register {xr1 xr0} {
+            lappend start "v($decoder.$register.e)=$vdd" "v($decoder.$register.f)=0"
+        }
+    }
+    lappend lines ".ic [join $start]"
     variable max_step
     lappend lines ".tran 50p [dict get $plan end]n 0 $max_step" ".end"
     return [join $lines \n]
