@@ -1,44 +1,61 @@
 # Trim bench run time
 
-The first trim bench ran four ngspice sessions a sample and took 300 to 470 s of CPU.
-About 17 s of each session is spent reading the kit's models and setting up the netlist,
-before any analysis. The bench now runs one session in pipe mode: test mode and the skew
-at mid codes in one transient, which stops while the fit and the search run, then
-resumes at the codes found. The comparator's offset is measured in the same test-mode
-window as the XOR averages, with its inputs forced through 1 kOhm, since the XOR average
-is read before the filter. Five test windows of one toggle period each replace the four
-50 ns settings, and each skew run is the 13-symbol sequence that holds all twelve
-transitions. On the schematic a sample took 82 to 112 s at tt when the codes stayed at 8.
+The trim bench runs one ngspice session a sample in pipe mode: test mode and the skew at
+mid codes in one transient, which stops while the fit and the search run, then resumes
+at the codes found. On the drawn core the circuit has about 6000 equations, and a time
+point costs 20 to 26 ms of CPU (four Newton iterations, three quarters of it in device
+evaluation), so the time goes with the number of time points. About a fifth of the time
+points are rejected by the truncation error check. The bench prints the analysis time of
+each part.
 
-On the drawn core the same bench took 243 to 249 s a sample with the codes unchanged, at
-tt and at ss_cold. The circuit has about 6000 equations
-and every time point costs about 30 ms, so the time goes with the number of time points.
-The bench now prints the analysis time of each part:
+The first bench ran four sessions a sample and took 300 to 470 s on the schematic. The
+single session, a 200 ps step limit, strobes only during the offset steps and two
+settling symbols brought a sample on the drawn core to 220 to 240 s with the codes
+unchanged and about 260 to 290 s when they moved.
 
-| Part | Simulated | Analysis, tt sample 1 (50 ps limit) | ss_cold sample 3 (50 ps) |
-|---|---|---|---|
-| Test mode | 140 ns | 127 s | 128 s |
-| Skew at mid codes | 145 ns | 115 s | 115 s |
-| Skew at the codes found | 170 ns | not run | |
+## What was cut
 
-Test mode is busy all the way through (both cells toggle, the reference, the XOR and the
-comparator every 10 ns), so a larger time step saves little there. The skew runs are
-quiet for most of each 10 ns symbol, and about half their time points sat at the 50 ps
-limit. What was changed:
+Every change below was checked against the twelve skews before and after trim at tt
+sample 1 and ss_cold sample 3, run alone with the sign-off start-up:
 
-- The largest time step is 200 ps. The mid-code skew run at ss_cold sample 3 fell from
-  107 to 81 s. Its twelve skews moved by 0.9 ps at most and the worst of them by 0.3 ps;
-  a change to the test windows alone moved one of them by 0.4 ps at 50 ps, so this is
-  about the numerical noise of the skew. At tt a 500 ps limit moved none of them by more
-  than 0.2 ps, and the resumed run took 92 s there.
-- The comparator is strobed only during its seven offset steps instead of on every clock.
-- Two settling symbols in place of four before the skew at the codes found.
-- Test mode got 30 ns longer, because each later setting now waits 16 ns after its code
-  change and the first window starts 10 ns later (see the note on the slicer mismatch
-  and the comment in the bench), which costs more than the strobes save.
+| Part | Before | Now |
+|---|---|---|
+| Test mode | 170 ns | 150 ns |
+| Skew at mid codes | 145 ns | 130.5 ns |
+| Skew at the codes found | 150 ns | 140 ns |
+| Time points, tt sample 1 | 10945 | 10193 |
+| Time points, ss_cold sample 3 (codes unchanged) | 7711 | 7220 |
 
-A sample now takes about 220 to 240 s with unchanged codes, against 2.5 minutes on
-average and 5 minutes at worst. The figures of every run are in the README. Test mode is
-now the larger part. Shortening it further would take a defined start for the toggle
-flop (the first window waits 30 ns for it) or fewer windows, and the XOR fit needs two
-windows of each cell at the same settings to tell their paths apart.
+- The toggle flop and the level registers start from initial conditions, so the first
+  window starts at 20 ns instead of 40 ns (see the note on the toggle start).
+- The comparator is strobed on one toggle phase, every second clock, with its inputs
+  settled. Its seven steps fit inside the shorter test mode.
+- One settling symbol after the code change instead of two. The codes are applied
+  0.5 ns after the settling symbol's edge, and the first transition measured at the new
+  codes comes 19.5 ns later, more than the 16 ns that test mode allows a code change.
+- Both skew runs end 0.5 ns after the edge that closes their last symbol, the earliest
+  point at which the skew measurement takes that symbol whole.
+
+The twelve skews at tt sample 1 moved by 0.2 ps at most, before and after trim, and at
+ss_cold sample 3 by 0.2 ps.
+
+## What was tried and left out
+
+| Change | Time points | Effect on the figures |
+|---|---|---|
+| 500 ps step limit | -4% | single skews moved by 0.4 ps |
+| trtol 14 | -24% | skews at ss_cold sample 3 moved by up to 2.0 ps; no CPU saved |
+| reltol 2e-3 | -22% | comparator decisions out of order |
+| chgtol 1e-13 | -52% | PA delays moved by 22 ps |
+| abstol 1e-11, itl4 30, maxord 3, bypass | none | |
+| dropping the second cell b window | -13% of test mode | fitted selector paths moved by up to 2 ps |
+
+The default tolerances stay. The skews are differences of edges about 1 ns long, and a
+looser step control moves them by more than the rounding budget allows.
+
+## Where it stands
+
+The runs in the README give the CPU time of every sample. The bench is short of the
+plan's 2.5 minutes a sample on average. Test mode is about half of a sample, and the
+fit needs its five windows: three codes for each cell's quadratic and two windows of
+each cell at the same settings for the selector paths.
