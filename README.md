@@ -50,8 +50,8 @@ table unless another run is named.
 | 10-90% transition, 1.8 to 0.6 V | 2.0 ns | 0.553 ns | ss_cold | met |
 | Switch drop at 36 mA, 1.8 V level | 70 mV | 59.7 mV | ss_hot | met |
 | Cross-conduction charge per transition | 1 pC | 0.247 pC | ff_hot (0.170 at tt) | met |
-| Branch skew after trim, six samples | 15 ps | 3.6 to 13.8 ps at tt; 4.3 to 24.3 ps at ss (3 of 12 samples over); 2.3 to 5.2 ps at ff (two samples each) | every corner | not met, pending |
-| Branch skew before trim, six samples | reported | 3.6 to 13.8 ps at tt; 4.3 to 24.3 ps at ss; 2.3 to 8.3 ps at ff | every corner | reported |
+| Branch skew after trim, six samples | 15 ps | 3.77 to 9.51 ps at tt; 6.86 to 15.91 ps at ss_cold (sample 6 over); 5.09 to 7.02 ps at ss_hot, 2.46 to 5.70 ps at ff (two samples each) | every corner, drawn core | not met, pending |
+| Branch skew before trim, six samples | reported | 3.77 to 7.12 ps at tt; 6.86 to 11.95 ps at ss_cold; 5.09 to 7.02 ps at ss_hot; 2.46 to 3.90 ps at ff | every corner, drawn core | reported |
 | Wake-up to within 2% | 10 ns | 1.35 ns | ss_cold | met |
 | Power-down current, clock stopped | 30 uA | 2.96 uA (22.0 uA clocked) | ff_hot | met |
 | Driver-rail power of both cells | 12 mW | 4.77 mW | tt | met |
@@ -84,46 +84,60 @@ Switching bench at tt, both cells, per transition (the CI run):
 Cell b, running the transitions in another order, gives the same figures within 2 ps,
 2% and 0.002 pC.
 
-The skew rows above come from the trim bench on the switching cell whose guard releases
-before the make, run as `signoff sim signoff/mode_ladder.toml trim --corner tt -j 2` (six
-samples), `signoff sim signoff/mode_ladder.toml trim --corner ss_cold,ss_hot -j 2` (six
-samples each) and `signoff sim signoff/mode_ladder.toml trim --corner ff_hot,ff_cold
---samples 2 -j 2`, schematic:
+The skew rows above come from the trim bench on the drawn core (`make layout`, then
+`signoff sim signoff/mode_ladder.toml trim --corner tt --samples 6 -j 2`, the same at
+ss_cold, and `signoff sim signoff/mode_ladder.toml trim --corner ss_hot,ff_hot,ff_cold
+--samples 2 -j 2`), with the resized banks and the retimed interlock. CPU is the user and
+system time of the sample's ngspice session, with two samples running at a time and
+other runs on the machine:
 
 | Corner | Sample | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 11.72 ps | 7.20 ps | 5.51 ps | 8 | 9 | 114 | 182 s |
-| tt | 2 | 3.60 ps | 3.60 ps | 4.44 ps | 8 | 8 | 110 | 94 s |
-| tt | 3 | 9.23 ps | 9.23 ps | 6.96 ps | 8 | 8 | 107 | 112 s |
-| tt | 4 | 8.22 ps | 8.22 ps | 6.62 ps | 8 | 8 | 105 | 95 s |
-| tt | 5 | 7.56 ps | 7.40 ps | 7.28 ps | 7 | 7 | 105 | 131 s |
-| tt | 6 | 13.80 ps | 13.80 ps | 12.02 ps | 8 | 8 | 113 | 82 s |
-| ss_hot | 1 | 16.61 ps | 9.99 ps | 9.04 ps | 8 | 9 | 54 | 209 s |
-| ss_hot | 2 | 4.30 ps | 4.30 ps | 4.49 ps | 8 | 8 | 51 | 136 s |
-| ss_hot | 3 | 10.86 ps | 10.86 ps | 9.47 ps | 8 | 8 | 50 | 127 s |
-| ss_hot | 4 | 9.41 ps | 9.41 ps | 8.56 ps | 8 | 8 | 47 | 139 s |
-| ss_hot | 5 | 12.02 ps | 11.72 ps | 9.86 ps | 9 | 9 | 53 | 197 s |
-| ss_hot | 6 | 15.51 ps | 15.51 ps | 14.86 ps | 8 | 8 | 52 | 140 s |
-| ss_cold | 1 | 18.42 ps | 12.31 ps | 10.61 ps | 8 | 9 | 64 | 244 s |
-| ss_cold | 2 | 5.81 ps | 5.81 ps | 5.01 ps | 8 | 8 | 32 | 159 s |
-| ss_cold | 3 | 15.46 ps | 22.84 ps | 13.01 ps | 8 | 9 | 64 | 243 s |
-| ss_cold | 4 | 11.00 ps | 11.00 ps | 9.47 ps | 8 | 8 | 58 | 152 s |
-| ss_cold | 5 | 10.36 ps | 10.36 ps | 11.38 ps | 8 | 8 | 36 | 147 s |
-| ss_cold | 6 | 24.29 ps | 24.29 ps | 18.85 ps | 8 | 8 | 66 | 152 s |
-| ff_hot | 1 | 7.90 ps | 5.12 ps | 4.05 ps | 8 | 9 | 181 | 232 s |
-| ff_hot | 2 | 2.26 ps | 2.26 ps | 3.18 ps | 8 | 8 | 183 | 155 s |
-| ff_cold | 1 | 8.34 ps | 5.24 ps | 3.73 ps | 7 | 8 | 205 | 296 s |
-| ff_cold | 2 | 2.89 ps | 2.89 ps | 3.32 ps | 8 | 8 | 203 | 210 s |
+| tt | 1 | 3.84 ps | 3.84 ps | 2.26 ps | 8 | 8 | 91 | 191.6 s |
+| tt | 2 | 5.27 ps | 5.27 ps | 4.09 ps | 8 | 8 | 83 | 190.8 s |
+| tt | 3 | 5.00 ps | 4.87 ps | 5.19 ps | 7 | 7 | 90 | 193.6 s |
+| tt | 4 | 5.07 ps | 5.07 ps | 5.78 ps | 8 | 8 | 88 | 151.6 s |
+| tt | 5 | 3.77 ps | 3.77 ps | 4.76 ps | 8 | 8 | 88 | 178.7 s |
+| tt | 6 | 7.12 ps | 9.51 ps | 8.02 ps | 8 | 7 | 81 | 257.1 s |
+| ss_cold | 1 | 7.37 ps | 11.18 ps | 5.58 ps | 8 | 9 | 63 | 290.7 s |
+| ss_cold | 2 | 8.60 ps | 8.60 ps | 6.46 ps | 8 | 8 | 57 | 197.1 s |
+| ss_cold | 3 | 8.81 ps | 8.45 ps | 9.14 ps | 7 | 7 | 59 | 253.4 s |
+| ss_cold | 4 | 11.95 ps | 11.95 ps | 12.26 ps | 8 | 8 | 60 | 153.9 s |
+| ss_cold | 5 | 6.86 ps | 6.86 ps | 7.54 ps | 8 | 8 | 65 | 168.4 s |
+| ss_cold | 6 | 11.77 ps | 15.91 ps | 15.22 ps | 8 | 7 | 55 | 225.6 s |
+| ss_hot | 1 | 5.09 ps | 5.09 ps | 3.27 ps | 8 | 8 | 49 | 117.8 s |
+| ss_hot | 2 | 7.02 ps | 7.02 ps | 5.13 ps | 8 | 8 | 43 | 126.8 s |
+| ff_hot | 1 | 2.46 ps | 2.46 ps | 1.37 ps | 8 | 8 | 131 | 130.0 s |
+| ff_hot | 2 | 3.12 ps | 5.70 ps | 2.64 ps | 9 | 8 | 133 | 205.0 s |
+| ff_cold | 1 | 3.12 ps | 5.21 ps | 1.97 ps | 8 | 9 | 164 | 333.4 s |
+| ff_cold | 2 | 3.90 ps | 3.90 ps | 3.03 ps | 8 | 8 | 148 | 264.1 s |
 
 spread_ps is the largest distance of one transition's skew from the mean of the 0 to 3
-and 3 to 0 skews, before trim; the detector cannot see it, so it bounds the skew after
-trim from below. Of the three samples over 15 ps, ss_cold sample 6 (spread 18.9 ps) and
-ss_hot sample 6 (14.9 ps) are over on their spread alone with both codes at 8. In
-ss_cold sample 3 the detector saw cell b 4.2 ps earlier than its PA pin shows (the
-fitted selector paths), which with a 12.5 ps LSB rounded a -2.5 ps offset up by one
-code, and with a spread of 13 ps the worst transition went from 15.5 to 22.8 ps. One code moves the rising PA edge 9.0 ps and the falling one 6.6 ps at
-tt (`tests/test_bank.tcl`), 31% apart against the plan's 10%, which turns several codes
-of correction into a few ps between transitions.
+and 3 to 0 skews, before trim. The detector cannot see it, so it bounds the skew after
+trim from below. Every sample is within 15 ps but ss_cold sample 6
+(15.91 ps), which is over on its spread: before trim its 2 to 1 and 2 to 0 skews sit
+15 ps from the 0 to 3 and 3 to 0 mean, and the one code that nulled that mean moved
+2 to 1 by 10.1 ps against 7.4 ps on 0 to 3. Six samples are over the 8 ps stretch
+target, three of them (ss_cold samples 2, 3 and 4) with both codes equal and spreads of
+6.5 to 12.3 ps. In five samples the trim made the worst skew larger. In
+tt sample 6 and ss_cold sample 6 the detector nulled the 0 to 3 and 3 to 0 mean and the
+other transitions moved further, from the spread and the unequal code steps. In ss_cold
+sample 1 the fitted selector paths were 2.5 ps apart (see the note on the slicer
+mismatch), so the detector saw cell b 4.3 ps early instead of 1.8 ps, about half an
+LSB, and cell b went one code late (7.37 to 11.18 ps). In ff_hot sample 2 and ff_cold
+sample 1 an offset of about 0.45 LSB was rounded to a whole code (3.1 to 5.7 ps and 3.1
+to 5.2 ps).
+
+With one cell's clock 30 ps late (`tclsh tests/run.tcl tests/test_trim_offset_a_late.tcl`
+and `tests/test_trim_offset_b_late.tcl`, tt sample 1, drawn core) the trim gives:
+
+| Late cell | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
+|---|---|---|---|---|---|---|---|
+| a | 35.51 ps | 8.36 ps | 5.63 ps | 8 | 13 | 107 | 283 s |
+| b | 32.44 ps | 4.78 ps | 2.89 ps | 9 | 4 | 94 | 277 s |
+
+Both offset tests pass. Five codes between the cells remove about 30 ps, and what is
+left is the spread and the unequal code steps of the twelve transitions.
 
 The tg10 switch is 1000 um of pfet_01v8 at l=0.18 and 8000 um of nfet_01v8_lvt at l=0.15.
 Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the pfet
@@ -135,12 +149,14 @@ Bench CPU times in the CI run (ngspice analysis time, as `.ci/run` prints them):
 switching 88 to 353 s (118 s at tt, 353 s at ss_cold), drop 24 s, wake 82 to 94 s,
 standby 55 s, power 300 s, trim 294 to 473 s a sample. The switching bench at ss_cold,
 the power bench and the trim bench are over the plan's targets of 3, 3 and 2.5 minutes.
-The trim bench now runs one ngspice session a sample: 82 to 112 s at tt when both codes
-stay at 8 and 131 to 182 s when the session resumes at new codes, and up to 296 s at
-ff_cold, with two samples running at a time and other runs on the machine (`cpu_s`, user
-and system time of ngspice). A tt sample took 88 s with the codes at 8 on a quieter
-machine, so the figure depends strongly on the load, and the 2.5 minute target is met
-only on a quiet machine.
+On the drawn core the trim bench took 118 to 333 s a sample in the runs above, 202 s
+on average: 118 to 197 s when both codes stay at 8 (264 s at ff_cold) and 205 to 333 s
+when the session resumes at new codes (`cpu_s`, user and system time of ngspice, two
+samples at a time with other runs on the machine). That is over the plan's 2.5 minutes
+on average, and the worst sample, ff_cold sample 1, is over 5 minutes. For 30 samples it
+comes to about 100 CPU minutes. The same tt sample took 245 s with the bench before the
+last changes and 231 s with it, run side by side (see the note on the trim bench run
+time).
 
 Dead time, droop and guard margin are reported, not limited. The plan's budgets for them
 (0 to 100 ps, 33%, 30 ps) are not met in this cut; `doc/failures/guard-path-delay.md` and

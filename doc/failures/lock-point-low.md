@@ -22,3 +22,7 @@ at ff_cold, where a centre unit moves each edge only about 1.2 ps. The divider i
 1/45 of vdrv (22 bottom units), a lock at about 444 ps of rise plus fall delay. Sample 3
 at ss_cold then locks at centre 84 and sample 1 at ff_cold at 181 (drawn core, bench run
 alone); the runs in the README give the rest.
+
+With the resized banks and the retimed interlock the centre landed at 81 to 91 at tt,
+55 to 65 at ss_cold, 43 and 49 at ss_hot, 131 and 133 at ff_hot and 148 and 164 at
+ff_cold (drawn core, the runs in the README).

@@ -16,3 +16,10 @@ spread_ps. Over the 26 samples run it reads 3.2 to 18.9 ps (12.0 ps at tt sample
 18.9 ps at ss_cold sample 6, 14.9 ps at ss_hot sample 6), against the plan's 4 ps, and it
 bounds the skew after trim from below: those two ss samples end at 24.3 and 15.5 ps with
 both codes at 8.
+
+On the drawn core, with the resized banks and the retimed interlock, the spread over the
+18 samples of the last runs (README) reads 1.4 to 15.2 ps: 2.3 to 8.0 ps at tt, 5.6 to
+15.2 ps at ss_cold, 3.3 and 5.1 ps at ss_hot and 1.4 to 3.0 ps at ff. Only ss_cold
+sample 6 ends over 15 ps (15.9 ps), with its 2 to 1 and 2 to 0 skews 15 ps from the 0 to
+3 and 3 to 0 mean. The one code that nulled that mean moved 2 to 1 by 10.1 ps and 0 to 3
+by 7.4 ps, so the trim widened the gap.

@@ -46,3 +46,8 @@ reads 0.5 ps. The slicer takes 200 ps on the rise and 260 ps on the fall at ss_c
 long enough for the slow PA fall to move another 0.4 V, so a slicer several times faster
 with its trip at the settled middle would make the paths follow the 50% crossing more
 closely. That has not been tried.
+
+In the last runs (drawn core, resized banks) the fitted selector paths were 0 to 1.9 ps
+apart at tt and 0.5 to 2.5 ps at ss_cold. At ss_cold sample 1 the 2.5 ps made the
+detector see cell b 4.3 ps early where its PA pin is 1.8 ps early, and cell b went one
+code late (7.4 to 11.2 ps after trim).

@@ -53,9 +53,14 @@ ss_cold sample 3 by 0.2 ps.
 The default tolerances stay. The skews are differences of edges about 1 ns long, and a
 looser step control moves them by more than the rounding budget allows.
 
+Run side by side on the drawn core with the resized banks, the same tt sample took 245 s
+(10982 time points) with the bench before these changes and 231 s (10036) with it, and
+its twelve skews before and after trim agreed to 0.2 ps.
+
 ## Where it stands
 
-The runs in the README give the CPU time of every sample. The bench is short of the
-plan's 2.5 minutes a sample on average. Test mode is about half of a sample, and the
+The runs in the README give the CPU time of every sample: 118 to 333 s, 202 s on average
+over 18 samples, and 277 and 283 s for the offset tests. The bench is over the plan's
+2.5 minutes a sample on average, and ff_cold sample 1 is over 5 minutes. Test mode is about half of a sample, and the
 fit needs its five windows: three codes for each cell's quadratic and two windows of
 each cell at the same settings for the selector paths.
