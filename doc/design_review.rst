@@ -181,10 +181,9 @@ Review of the first cut, time alignment
      - One session in pipe mode that stops for the search and resumes at the codes found.
        On the drawn core the bench prints where its analysis time goes. A 200 ps step
        limit, initial conditions on the toggle flop and level registers, comparator
-       strobes on one toggle phase and one settling symbol bring a sample to about 150 to
-       180 s with the codes unchanged and 220 to 260 s when they move, still short of
-       2.5 minutes on average. Looser tolerances move the skews by up to 2 ps (see the
-       note on the trim bench run time).
+       strobes on one toggle phase and one settling symbol cut a sample by about 6%. The
+       last runs took 118 to 333 s, 202 s on average, still over 2.5 minutes. Looser
+       tolerances move the skews by up to 2 ps (see the note on the trim bench run time).
      - ``cpu_s`` of the trim bench.
    * - RP-1
      - The skew budget left out the part of each transition's skew that the 0 to 3
