@@ -66,7 +66,8 @@ namespace eval trim {
     variable max_step 200p
 
     # Default tolerances. A trtol of 14 moved the skews at ss_cold by up to 2 ps and a
-    # chgtol of 1e-13 the PA delays by 22 ps, though they cut the time points by a fifth and by half.
+    # chgtol of 1e-13 the PA delays by 22 ps, though they cut the time points by a fifth
+    # and by half.
     variable options {method=gear klu rshunt=1e12}
 
     variable cpu 0.0
