@@ -196,3 +196,73 @@ Review of the first cut, time alignment
      - serious
      - As FC-7.
      - As FC-7.
+
+Review of the first cut, switching path and measurements
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-2
+     - Every make waited for the guard (guard margin -36 to -268 ps at tt), so up-steps
+       had about 200 ps of real dead time, the PA pin dipped below its old level, and one
+       code moved different transitions by 6 to 12 ps.
+     - serious
+     - The guard senses the front outputs, one stage ahead of the old switch's gate, in
+       one NAND and release driver a switch, and the NMOS tails carry their guard device
+       in the penultimate stage. Guard NANDs, sense inverters and release drivers were
+       resized for the drawn wiring, each level's NAND and release driver placed in one
+       band next to its tail.
+     - ``guard_margin_ps`` and ``dead_time_ps`` of the switching bench at every corner,
+       drawn core; the crossed-corner runs. Up-step dead time is still up to 83 ps at
+       ss_cold and down to -12 ps on 2 to 3 at ff_hot (see the note on dead time over the
+       corners).
+   * - FC-3
+     - Per-transition mismatch that no code removes: 1 um level flops, 2 um make-lag
+       devices and small sense and guard devices.
+     - serious
+     - Per-path devices resized for matching: the decoder's repeat driver into the pick
+       gates, the make-lag devices (the p18 one as a 31 um device at l=0.5 behind a
+       switch), sense and release devices. The 4 ps budget is still missed: on the drawn
+       core ``spread_ps`` was 3.5 to 5.6 ps at tt and 3.4 to 7.6 ps at ss_hot over six
+       samples (see the note on the mismatch spread).
+     - ``spread_ps`` of the switching bench with ``--samples 6`` and of the trim bench at
+       every corner and sample.
+   * - FC-4
+     - The cross-conduction figure counted each switch's own gate charge returning to its
+       rail, read through a 40 ps rail filter.
+     - serious
+     - The rail sensors sit at the cell pins, and a rail's current counts only while its
+       switch conducts by its gate (threshold from a device replica at the corner), from
+       a higher rail into a lower one. Device names come from the bench's probes, so the
+       method runs on the extracted core.
+     - ``measure_cross_charge``, ``measure_cross_charge_gated`` and
+       ``measure_cross_charge_direction``; the planted guard fault on the drop row.
+   * - FC-5
+     - Dead time was timed from filtered rail currents, 140 to 290 ps off and of the wrong
+       sign on 1 to 3.
+     - moderate
+     - Dead time runs from the old switch's gate crossing its own off threshold to the new
+       one's gate crossing its on threshold; negative is overlap.
+     - ``measure_dead_time``, ``measure_dead_time_swapped``,
+       ``measure_dead_time_output_source`` and ``measure_dead_time_missing_edge``.
+   * - FC-6
+     - The 10% point was the first crossing after the dip, so a pin held low for 1.9 ns
+       would still pass the 10-90% rows.
+     - serious
+     - The transition starts where the PA pin leaves the old level's band of 10% of the
+       step in either direction; the dip below the old level is reported as
+       ``droop_pct``.
+     - ``measure_rise_dip`` and ``measure_droop``.
+   * - RP-3
+     - The dead-time budget contradicted the dip budget.
+     - serious
+     - Up-step dead time is designed for 0 to 60 ps, and the dip is reported without a
+       budget.
+     - ``dead_time_ps``, ``dead_time_max_ps`` and ``droop_pct`` of the switching bench.

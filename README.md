@@ -15,8 +15,10 @@ levels 0 and 3, an XOR compares either cell's PA pin, sliced near the middle of 
 swing, with a slowed reference leg, and a StrongARM comparator judges the filtered
 result; a successive-approximation search picks each cell's code.
 
-This is the first cut: every block is transistors on the kit's devices and every figure
-below is from the schematic (no layout yet).
+Every block is transistors on the kit's devices. `switch_core` (arrays, tails, guard and
+banks) is drawn by a Magic script, and every bench simulates both cells with the core
+extracted from that drawing; the decoder, the driver fronts and the detector are still
+schematics.
 
 ## Block diagram
 
@@ -162,6 +164,67 @@ Dead time, droop and guard margin are reported, not limited. The plan's budgets 
 (0 to 100 ps, 33%, 30 ps) are not met in this cut; `doc/failures/guard-path-delay.md` and
 `doc/failures/tg10-charge-kick.md` say why.
 
+## Drawn core
+
+![switch_core](doc/switch_core.png)
+
+`layout/switch_core.tcl` draws `switch_core` in Magic from the kit's device generators
+(`make layout`, about 40 s). The switch arrays are rows of 5 um units fed from both ends;
+each tail's last two stages and its trim bank sit beside the array's gate feed, and the
+guard's NANDs and release drivers lie in bands next to their tails. Each bank's MIM units
+stand in a common-centroid grid of three rows with a dummy at each row end. Tail, guard and bank sizes are read from
+`cells/` when the script runs, so the drawing follows the schematic. The script writes
+`build/gds/switch_core.gds`, extracts it with Magic (capacitance only) and merges the
+parallel units into `build/extracted/switch_core_merged.spice`, which every bench
+simulates in both cells.
+
+The core is 361.0 x 499.3 um (0.180 mm2). `signoff run signoff/switch_core.toml` judges
+its DRC (Magic and the kit's KLayout deck), LVS against `cells/switch_core.spice`, the
+p18 drop with only the core in the bench (tt, ss_hot and ff_cold) and a planted layout
+fault (straps that reach only the first row of each multi-row block), which LVS must
+catch.
+
+## Crossed corners
+
+Beyond the five locked corners, each block's shortest bench ran once at the crossings
+that the specification's ranges allow, with the level rails scaled alike: sf and fs
+(slow PMOS with fast NMOS and the reverse, in the kit's naming as simulated) at 1.71 V
+and -20 C and at 1.89 V and 70 C, ss at 1.89 V and -20 C, ff at 1.71 V and 70 C, and res
+and cap high against ff transistors (1.89 V, -20 C) and low against ss ones (1.71 V,
+70 C). The runs are `signoff sim` of the switching, drop, wake and standby benches on the
+drawn core of this release, one at each crossing, from a configuration with these eight
+corners that is not kept; the trim bench ran two mismatch samples at each crossing on the
+drawn core before the last switching changes (the interlock retune for matching and the
+wider p14 array).
+
+| Crossing | Level error | Cross-conduction | Guard margin | Up-step dead time | Drop at 36 mA | Wake-up | Power-down | Skew after trim, 2 samples |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.89 V, -20 C, rc high | 58.2 mV | 0 pC | 32.9 ps | 9 to 63 ps | 49.6 mV | 0.88 ns | 0.02 uA | 7.1, 10.7 ps |
+| ff, 1.71 V, 70 C, rc low | 52.6 mV | 0 pC | 16.7 ps | 11 to 55 ps | 50.1 mV | 0.86 ns | 2.75 uA | 6.2, 6.9 ps |
+| sf, 1.71 V, -20 C | 84.8 mV | 0 pC | 18.9 ps | 42 to 84 ps | 58.8 mV | 1.04 ns | 0.02 uA | 7.6, 15.0 ps |
+| fs, 1.71 V, -20 C | 53.0 mV | 0 pC | 15.8 ps | 30 to 73 ps | 48.6 mV | 0.98 ns | 0.02 uA | 7.6, 10.5 ps |
+| sf, 1.89 V, 70 C | 60.1 mV | 0.066 pC | 41.3 ps | -3 to 37 ps | 51.9 mV | 0.78 ns | 1.40 uA | 7.7, 7.8 ps |
+| fs, 1.89 V, 70 C | 53.4 mV | 0.977 pC | 12.7 ps | -33 to 42 ps | 45.1 mV | 0.80 ns | 1.14 uA | 6.2, 6.3 ps |
+| ff, 1.89 V, -20 C, rc high | 50.0 mV | 0 pC | 42.2 ps | 1 to 44 ps | 41.7 mV | 0.62 ns | 0.05 uA | 5.5, 5.7 ps |
+| ss, 1.71 V, 70 C, rc low | 61.0 mV | 0 pC | 15.8 ps | 5 to 63 ps | 59.7 mV | 1.11 ns | 0.15 uA | 6.8, 12.8 ps |
+
+Two crossings failed or came close, and both are kept as rows of `signoff/crossed.toml`,
+which CI runs:
+
+- At sf, 1.71 V and -20 C the 1.4 V level read 100.02 mV against the 100 mV row, with
+  the p14 array at 720 units. p14 is the weakest switch per um, with 0.38 V of back bias
+  and 1.33 V of gate drive. It now has 840 units and reads 84.8 mV (row
+  `level_14_sf_cold`, on a short bench that holds level 2).
+- At fs, 1.89 V and 70 C, 2 to 3 conducts 0.977 pC from the 1.8 V rail into the 1.4 V
+  rail, 2% inside the 1 pC row (row `cross_conduction_fs_hot`, switching bench). It has
+  not been mended; the note on cross-conduction at fs_hot says what the waveforms show.
+
+The trim bench met 15 ps at every crossing but one sample: at sf, 1.71 V and -20 C,
+sample 2 read 15.04 ps with both codes at 8, from a spread of 9.3 ps in which every
+transition into level 3 was 14 to 15 ps late in cell b (the p18 make path). The
+interlock retune for matching that followed made the p18 make lag a long device behind a
+switch for that reason, and the crossing has not been run again since.
+
 ## Pins
 
 | Pin | Dir | Function |
@@ -213,12 +276,13 @@ signoff is a required tool (the project's sign-off); only its last line `SIGNOFF
 signed off. On a fresh machine with the PDK under `$PDK_ROOT`:
 
 ```
+make build          # the search core's bench and the drawn core with its extraction
 make switching      # the switching bench of both cells at tt, printing its figures
 make test           # the project's own tests, as CI runs them
 ```
 
 `bash .ci/run` installs what is missing, builds, runs `make test`, then `signoff run` on
-the whole configuration, and prints the CPU time of every bench run and the open items
+every configuration in `signoff/`, and prints the CPU time of every bench run and the open items
 in `signoff/pending`. `make bench BENCH=drop CORNER=ss_hot` runs any one bench at one
 corner.
 
@@ -230,6 +294,7 @@ corner.
 | `benches/` | ngspice decks, their post scripts, the trim bench and the measurement procedures |
 | `rtl/` | The trim search core |
 | `model/` | The real-number detector model, its Icarus bench and the search runner |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The Magic script of the drawn core, its extraction and unit merge, and the picture script |
+| `signoff/` | The sign-off configurations (the macro, the drawn core alone, the crossed corners), the locked limits and the pending list |
 | `tests/` | The project's own tests, their cases, and the planted-fault patches |
 | `doc/` | The design review table and the notes on design failures |

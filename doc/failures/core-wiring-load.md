@@ -42,7 +42,9 @@ sizes are read from the schematics when the script runs.
 The core is 343.8 x 394.2 um (0.136 mm2), larger than the second core (302 x 365 um)
 because the retimed tails are up to twice as wide and carry their clamps, the bank gates
 add four blocks to each bank, and the channels carry eight code nets instead of four. The
-merged extraction holds 14.6 pF of wiring.
+merged extraction holds 14.6 pF of wiring. Since then the interlock retune widened the lanes and channels, and the p14 array
+grew to 840 units in seven rows; the core is now 361.0 x 499.3 um (0.180 mm2, from the
+GDS bounding box after `make layout`), and the table below was not extracted again.
 
 | Net | First core (fF) | Second core (fF) | Third core (fF) |
 |---|---|---|---|
