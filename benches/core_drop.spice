@@ -44,5 +44,6 @@ let across = v(v18) - v(pa)
 meas tran drop find across at=9.5n
 let drop_mv = drop * 1000
 print drop_mv
+rusage time
 .endc
 .end

@@ -41,102 +41,124 @@ schematics.
 
 ## Results
 
-Schematic, first cut. Each figure is from the whole sign-off run described below the
-table unless another run is named.
+Drawn core in both cells. Every figure is from the CI run of this release (`bash .ci/run`
+on a clean clone, the whole `signoff run signoff/mode_ladder.toml` and the project's
+tests) unless another run is named; the benches simulate `switch_core` from its
+extraction and the other blocks from their schematics.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| Settled level error, both cells | 100 mV | 60.6 mV | tt | met |
-| Settled level error, every corner | 100 mV | 89.5 mV | ss_cold (51.8 at ff_cold) | met |
-| 10-90% transition, 0.6 to 1.8 V | 2.0 ns | 0.110 ns | ss_hot | met |
-| 10-90% transition, 1.8 to 0.6 V | 2.0 ns | 0.553 ns | ss_cold | met |
+| Settled level error, both cells | 100 mV | 55.5 mV | tt | met |
+| Settled level error, every corner | 100 mV | 76.4 mV | ss_cold (50.0 at ff_cold) | met |
+| 10-90% transition, 0.6 to 1.8 V | 2.0 ns | 0.127 ns | ss_hot | met |
+| 10-90% transition, 1.8 to 0.6 V | 2.0 ns | 0.366 ns | ss_cold | met |
 | Switch drop at 36 mA, 1.8 V level | 70 mV | 59.7 mV | ss_hot | met |
-| Cross-conduction charge per transition | 1 pC | 0.247 pC | ff_hot (0.170 at tt) | met |
-| Branch skew after trim, six samples | 15 ps | 3.77 to 9.51 ps at tt; 6.86 to 15.91 ps at ss_cold (sample 6 over); 5.09 to 7.02 ps at ss_hot, 2.46 to 5.70 ps at ff (two samples each) | every corner, drawn core | not met, pending |
-| Branch skew before trim, six samples | reported | 3.77 to 7.12 ps at tt; 6.86 to 11.95 ps at ss_cold; 5.09 to 7.02 ps at ss_hot; 2.46 to 3.90 ps at ff | every corner, drawn core | reported |
-| Wake-up to within 2% | 10 ns | 1.35 ns | ss_cold | met |
-| Power-down current, clock stopped | 30 uA | 2.96 uA (22.0 uA clocked) | ff_hot | met |
-| Driver-rail power of both cells | 12 mW | 4.77 mW | tt | met |
+| Cross-conduction charge per transition | 1 pC | 0.443 pC | ff_hot (0 at tt) | met |
+| Branch skew after trim, six samples | 15 ps | 4.12 to 9.09 ps at tt; 6.27 to 15.25 ps at ss_hot (sample 3 over); 8.27 to 15.00 ps at ss_cold; 2.45 to 7.17 ps at ff | every corner | not met, pending |
+| Branch skew after trim, stretch | 8 ps | 10 of 30 samples over | every corner | not met (stretch) |
+| Branch skew before trim, six samples | reported | 4.12 to 7.11 ps at tt; 6.27 to 9.97 ps at ss_hot; 8.27 to 11.56 ps at ss_cold; 2.45 to 5.58 ps at ff | every corner | reported |
+| Wake-up to within 2% | 10 ns | 1.18 ns | ss_cold | met |
+| Power-down current, clock stopped | 30 uA | 3.65 uA (64.3 uA clocked) | ff_hot | met |
+| Driver-rail power of both cells | 12 mW | 6.18 mW | tt | met |
 | Model transition agreement | 15% | not built | | pending |
 | Logic bench, reset test, flow slack and routing | 0 | not built | | pending |
 
-The sign-off run is the whole `signoff run signoff/mode_ladder.toml` of the CI run
-(`bash .ci/run` on a clean clone, 2260 s of wall time on 8 cores), schematic only. One of
-its 30 trim samples (ff_cold sample 3) gave no figure, because two rows of its waveform
-file printed the same time; the print precision has been raised since. The skew figures
-combine that run with the whole run before it, which had the same circuits.
+The planted guard fault (the p18 guard reads the n06 front without its sense inverter)
+is drawn into the core and caught by the switch drop row in the same run.
 
-Switching bench at tt, both cells, per transition (the CI run):
+Switching bench, both cells, per transition of cell a at tt and ss_cold (the CI run).
+Cell b runs the transitions in another order. Its dead times and guard margins are
+within 2 ps of cell a's at tt, and within 11 ps at ss_cold, where the guard margins of
+0 to 1 and 0 to 3 depend on the levels before. Dead time runs from the old switch's gate crossing its off threshold to the new
+one's gate crossing its on threshold, and negative is overlap; guard margin is the make
+edge minus the release of its guard; droop is the dip below the old level on an
+up-step, as a share of the step.
 
-| Transition | Dead time | Droop | Guard margin | Charge |
-|---|---|---|---|---|
-| 0 to 1 | 80 ps | 42% | -36 ps | 0.001 pC |
-| 1 to 2 | -23 ps | 60% | -166 ps | 0.040 pC |
-| 2 to 3 | 161 ps | 27% | -268 ps | 0.170 pC |
-| 3 to 0 | 184 ps | 6% | -80 ps | 0.013 pC |
-| 0 to 2 | 81 ps | 46% | -161 ps | 0.051 pC |
-| 2 to 0 | 220 ps | 6% | -119 ps | 0.019 pC |
-| 0 to 3 | 73 ps | 42% | -124 ps | 0.095 pC |
-| 3 to 1 | 136 ps | 4% | -155 ps | 0.002 pC |
-| 1 to 3 | -30 ps | 57% | -259 ps | 0.082 pC |
-| 3 to 2 | 136 ps | 9% | -252 ps | 0.023 pC |
-| 2 to 1 | 171 ps | 10% | -54 ps | 0.017 pC |
-| 1 to 0 | 30 ps | 31% | -140 ps | 0.045 pC |
+| Transition | Dead time, tt | Guard margin, tt | Droop, tt | Charge, tt | Dead time, ss_cold | Guard margin, ss_cold |
+|---|---|---|---|---|---|---|
+| 0 to 1 | 33.8 ps | 30.9 ps | 1.5% | 0.0000 pC | 73.2 ps | 15.8 ps |
+| 1 to 2 | 45.1 ps | 29.0 ps | 85.7% | 0.0000 pC | 87.6 ps | 39.7 ps |
+| 2 to 3 | 10.1 ps | 74.3 ps | 5.3% | 0.0000 pC | 64.5 ps | 108.2 ps |
+| 3 to 0 | 60.2 ps | 116.4 ps | - | 0.0000 pC | 98.9 ps | 124.1 ps |
+| 0 to 2 | 44.5 ps | 40.1 ps | 15.9% | 0.0000 pC | 59.7 ps | 51.1 ps |
+| 2 to 0 | 123.0 ps | 104.4 ps | - | 0.0000 pC | 197.5 ps | 116.4 ps |
+| 0 to 3 | 35.5 ps | 82.7 ps | 8.5% | 0.0000 pC | 54.0 ps | 111.5 ps |
+| 3 to 1 | -40.7 ps | 72.2 ps | - | 0.0000 pC | -39.3 ps | 80.8 ps |
+| 1 to 3 | 32.7 ps | 58.7 ps | 34.1% | 0.0000 pC | 80.5 ps | 87.5 ps |
+| 3 to 2 | -0.1 ps | 84.1 ps | - | 0.0000 pC | 23.9 ps | 102.3 ps |
+| 2 to 1 | 0.7 ps | 33.6 ps | - | 0.0000 pC | 39.4 ps | 30.4 ps |
+| 1 to 0 | 158.6 ps | 100.1 ps | - | 0.0000 pC | 224.2 ps | 112.1 ps |
 
-Cell b, running the transitions in another order, gives the same figures within 2 ps,
-2% and 0.002 pC.
+Up-step dead time is 10 to 45 ps at tt, 9 to 62 ps at ss_hot, 50 to 88 ps at ss_cold, -16
+to 45 ps at ff_hot and -2 to 44 ps at ff_cold. The guard releases every make at least
+15.8 ps ahead (ss_cold, 0 to 1). The plan's 0 to 60 ps is missed at ss_cold on 0 to 1,
+1 to 2, 2 to 3 and 1 to 3, at ss_hot on 1 to 2 (61.7 ps), and on 2 to 3 at ff_hot (-16.3
+ps, where the overlap conducts 0.443 pC) and ff_cold (-2.1 ps, 0.051 pC);
+the note on dead time over the corners says why. The droop on 1 to 2 is 79 to 97% over the corners: the
+tg10 nfet gate kicks the PA pin down during the dead time (see the note on the tg10
+charge kick). With mismatch the transitions' spread in the switching bench was 3.5 to
+5.6 ps at tt and 3.4 to 7.6 ps at ss_hot over six samples, against a budget of 4 ps
+(`signoff sim signoff/mode_ladder.toml switching --corner tt --samples 6 -j 2`, before
+the p14 array was widened; see the note on the mismatch spread).
 
-The skew rows above come from the trim bench on the drawn core (`make layout`, then
-`signoff sim signoff/mode_ladder.toml trim --corner tt --samples 6 -j 2`, the same at
-ss_cold, and `signoff sim signoff/mode_ladder.toml trim --corner ss_hot,ff_hot,ff_cold
---samples 2 -j 2`), with the resized banks and the retimed interlock. CPU is the user and
-system time of the sample's ngspice session, with two samples running at a time and
-other runs on the machine:
+One trim code moves all twelve transitions alike at tt: 5.49 to 6.59 ps a code, mean 6.02
+ps, within 9.5% of the mean (`tests/test_code_step.tcl`). At ss_cold and ff_hot the steps
+were 21% and 14% apart at worst before the p14 array grew (see the note on the code-step
+split).
+
+Trim bench, every sample of the CI run. CPU is the user and system time of the sample's
+ngspice session, with eight runs at a time on the machine:
 
 | Corner | Sample | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 3.84 ps | 3.84 ps | 2.26 ps | 8 | 8 | 91 | 191.6 s |
-| tt | 2 | 5.27 ps | 5.27 ps | 4.09 ps | 8 | 8 | 83 | 190.8 s |
-| tt | 3 | 5.00 ps | 4.87 ps | 5.19 ps | 7 | 7 | 90 | 193.6 s |
-| tt | 4 | 5.07 ps | 5.07 ps | 5.78 ps | 8 | 8 | 88 | 151.6 s |
-| tt | 5 | 3.77 ps | 3.77 ps | 4.76 ps | 8 | 8 | 88 | 178.7 s |
-| tt | 6 | 7.12 ps | 9.51 ps | 8.02 ps | 8 | 7 | 81 | 257.1 s |
-| ss_cold | 1 | 7.37 ps | 11.18 ps | 5.58 ps | 8 | 9 | 63 | 290.7 s |
-| ss_cold | 2 | 8.60 ps | 8.60 ps | 6.46 ps | 8 | 8 | 57 | 197.1 s |
-| ss_cold | 3 | 8.81 ps | 8.45 ps | 9.14 ps | 7 | 7 | 59 | 253.4 s |
-| ss_cold | 4 | 11.95 ps | 11.95 ps | 12.26 ps | 8 | 8 | 60 | 153.9 s |
-| ss_cold | 5 | 6.86 ps | 6.86 ps | 7.54 ps | 8 | 8 | 65 | 168.4 s |
-| ss_cold | 6 | 11.77 ps | 15.91 ps | 15.22 ps | 8 | 7 | 55 | 225.6 s |
-| ss_hot | 1 | 5.09 ps | 5.09 ps | 3.27 ps | 8 | 8 | 49 | 117.8 s |
-| ss_hot | 2 | 7.02 ps | 7.02 ps | 5.13 ps | 8 | 8 | 43 | 126.8 s |
-| ff_hot | 1 | 2.46 ps | 2.46 ps | 1.37 ps | 8 | 8 | 131 | 130.0 s |
-| ff_hot | 2 | 3.12 ps | 5.70 ps | 2.64 ps | 9 | 8 | 133 | 205.0 s |
-| ff_cold | 1 | 3.12 ps | 5.21 ps | 1.97 ps | 8 | 9 | 164 | 333.4 s |
-| ff_cold | 2 | 3.90 ps | 3.90 ps | 3.03 ps | 8 | 8 | 148 | 264.1 s |
+| tt | 1 | 7.11 ps | 7.11 ps | 4.14 ps | 8 | 8 | 93 | 199.0 s |
+| tt | 2 | 5.27 ps | 5.27 ps | 4.40 ps | 8 | 8 | 83 | 209.5 s |
+| tt | 3 | 4.94 ps | 4.94 ps | 5.19 ps | 8 | 8 | 95 | 196.5 s |
+| tt | 4 | 4.12 ps | 4.12 ps | 4.03 ps | 8 | 8 | 90 | 195.5 s |
+| tt | 5 | 4.25 ps | 4.25 ps | 4.72 ps | 8 | 8 | 90 | 203.0 s |
+| tt | 6 | 6.88 ps | 9.09 ps | 8.67 ps | 9 | 8 | 85 | 280.7 s |
+| ss_hot | 1 | 8.19 ps | 8.28 ps | 4.66 ps | 9 | 9 | 53 | 264.5 s |
+| ss_hot | 2 | 7.11 ps | 7.11 ps | 6.41 ps | 8 | 8 | 44 | 187.8 s |
+| ss_hot | 3 | 7.33 ps | 15.25 ps | 7.15 ps | 7 | 8 | 46 | 263.3 s |
+| ss_hot | 4 | 6.27 ps | 6.27 ps | 6.67 ps | 8 | 8 | 46 | 192.8 s |
+| ss_hot | 5 | 6.29 ps | 6.29 ps | 6.92 ps | 8 | 8 | 51 | 186.8 s |
+| ss_hot | 6 | 9.97 ps | 12.60 ps | 12.57 ps | 9 | 8 | 41 | 245.6 s |
+| ss_cold | 1 | 10.75 ps | 11.32 ps | 7.27 ps | 8 | 9 | 65 | 261.9 s |
+| ss_cold | 2 | 8.88 ps | 8.88 ps | 8.81 ps | 8 | 8 | 57 | 185.1 s |
+| ss_cold | 3 | 8.92 ps | 13.34 ps | 8.09 ps | 8 | 9 | 64 | 258.4 s |
+| ss_cold | 4 | 8.43 ps | 8.43 ps | 7.94 ps | 8 | 8 | 61 | 184.4 s |
+| ss_cold | 5 | 8.27 ps | 8.27 ps | 8.16 ps | 8 | 8 | 64 | 184.3 s |
+| ss_cold | 6 | 11.56 ps | 15.00 ps | 16.18 ps | 8 | 7 | 56 | 269.9 s |
+| ff_hot | 1 | 5.22 ps | 5.22 ps | 2.94 ps | 8 | 8 | 132 | 152.8 s |
+| ff_hot | 2 | 3.34 ps | 3.34 ps | 2.39 ps | 8 | 8 | 130 | 174.4 s |
+| ff_hot | 3 | 3.62 ps | 4.09 ps | 4.08 ps | 9 | 9 | 141 | 245.8 s |
+| ff_hot | 4 | 2.45 ps | 2.45 ps | 2.48 ps | 8 | 8 | 128 | 188.7 s |
+| ff_hot | 5 | 2.79 ps | 2.79 ps | 2.89 ps | 8 | 8 | 146 | 165.3 s |
+| ff_hot | 6 | 4.43 ps | 6.00 ps | 5.48 ps | 8 | 7 | 128 | 248.1 s |
+| ff_cold | 1 | 5.58 ps | 5.91 ps | 3.34 ps | 7 | 7 | 162 | 312.2 s |
+| ff_cold | 2 | 3.94 ps | 3.94 ps | 2.72 ps | 8 | 8 | 149 | 212.7 s |
+| ff_cold | 3 | 3.45 ps | 7.17 ps | 4.09 ps | 8 | 9 | 164 | 311.2 s |
+| ff_cold | 4 | 2.99 ps | 2.99 ps | 2.47 ps | 8 | 8 | 155 | 213.9 s |
+| ff_cold | 5 | 2.78 ps | 2.78 ps | 3.25 ps | 8 | 8 | 163 | 226.2 s |
+| ff_cold | 6 | 4.71 ps | 5.77 ps | 5.96 ps | 8 | 7 | 143 | 291.4 s |
 
 spread_ps is the largest distance of one transition's skew from the mean of the 0 to 3
 and 3 to 0 skews, before trim. The detector cannot see it, so it bounds the skew after
-trim from below. Every sample is within 15 ps but ss_cold sample 6
-(15.91 ps), which is over on its spread: before trim its 2 to 1 and 2 to 0 skews sit
-15 ps from the 0 to 3 and 3 to 0 mean, and the one code that nulled that mean moved
-2 to 1 by 10.1 ps against 7.4 ps on 0 to 3. Six samples are over the 8 ps stretch
-target, three of them (ss_cold samples 2, 3 and 4) with both codes equal and spreads of
-6.5 to 12.3 ps. In five samples the trim made the worst skew larger. In
-tt sample 6 and ss_cold sample 6 the detector nulled the 0 to 3 and 3 to 0 mean and the
-other transitions moved further, from the spread and the unequal code steps. In ss_cold
-sample 1 the fitted selector paths were 2.5 ps apart (see the note on the slicer
-mismatch), so the detector saw cell b 4.3 ps early instead of 1.8 ps, about half an
-LSB, and cell b went one code late (7.37 to 11.18 ps). In ff_hot sample 2 and ff_cold
-sample 1 an offset of about 0.45 LSB was rounded to a whole code (3.1 to 5.7 ps and 3.1
-to 5.2 ps).
+trim from below. Every sample is within 15 ps but ss_hot sample 3 (7.33 to 15.25 ps):
+cell a went one code early (7) and cell b stayed at 8, so the search turned a 7.3 ps
+sample into a 15 ps one. ss_cold sample 6 ends at 15.00 ps from a spread of 16.2 ps.
+In twelve samples the trim made the worst skew larger; the causes seen in the earlier runs
+were the spread with the unequal code steps, the fitted selector paths, and rounding of
+offsets near half an LSB (see the notes on the guard-limited skew and the slicer
+mismatch). The ss_hot sample 3 case has not been traced.
 
-With one cell's clock 30 ps late (`tclsh tests/run.tcl tests/test_trim_offset_a_late.tcl`
-and `tests/test_trim_offset_b_late.tcl`, tt sample 1, drawn core) the trim gives:
+With one cell's clock 30 ps late (`tests/test_trim_offset_a_late.tcl` and
+`tests/test_trim_offset_b_late.tcl`, tt sample 1, the CI run) the trim gives:
 
 | Late cell | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|
-| a | 35.51 ps | 8.36 ps | 5.63 ps | 8 | 13 | 107 | 283 s |
-| b | 32.44 ps | 4.78 ps | 2.89 ps | 9 | 4 | 94 | 277 s |
+| a | 36.21 ps | 8.62 ps | 5.26 ps | 7 | 12 | 106 | 253 s |
+| b | 32.97 ps | 7.87 ps | 2.34 ps | 8 | 3 | 93 | 228 s |
 
 Both offset tests pass. Five codes between the cells remove about 30 ps, and what is
 left is the spread and the unequal code steps of the twelve transitions.
@@ -147,22 +169,14 @@ Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the
 50 ohm and 5 pF. In power-down at ff_hot its rail carries 0.55 uA per cell (standby bench
 at ff_hot, rail current read separately).
 
-Bench CPU times in the CI run (ngspice analysis time, as `.ci/run` prints them):
-switching 88 to 353 s (118 s at tt, 353 s at ss_cold), drop 24 s, wake 82 to 94 s,
-standby 55 s, power 300 s, trim 294 to 473 s a sample. The switching bench at ss_cold,
-the power bench and the trim bench are over the plan's targets of 3, 3 and 2.5 minutes.
-On the drawn core the trim bench took 118 to 333 s a sample in the runs above, 202 s
-on average: 118 to 197 s when both codes stay at 8 (264 s at ff_cold) and 205 to 333 s
-when the session resumes at new codes (`cpu_s`, user and system time of ngspice, two
-samples at a time with other runs on the machine). That is over the plan's 2.5 minutes
-on average, and the worst sample, ff_cold sample 1, is over 5 minutes. For 30 samples it
-comes to about 100 CPU minutes. The same tt sample took 245 s with the bench before the
-last changes and 231 s with it, run side by side (see the note on the trim bench run
-time).
-
-Dead time, droop and guard margin are reported, not limited. The plan's budgets for them
-(0 to 100 ps, 33%, 30 ps) are not met in this cut; `doc/failures/guard-path-delay.md` and
-`doc/failures/tg10-charge-kick.md` say why.
+Bench CPU times in the CI run (ngspice analysis time for the decks and `cpu_s` for the
+trim bench, as `.ci/run` prints them): switching 123 to 170 s a corner, drop 31 s, wake
+117 to 133 s, standby 86 s, power 341 s, and trim 153 to 312 s a sample, 224 s on
+average and 112 CPU minutes for its 30 samples, with eight runs at a time on the
+machine. The crossed-corner configuration adds 122 s, and all bench runs together come
+to 143 CPU minutes. The power bench and the trim bench are over the plan's targets of 3
+and 2.5 minutes; the note on the trim bench run time says what was cut and what was
+tried.
 
 ## Drawn core
 
