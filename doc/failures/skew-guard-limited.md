@@ -23,3 +23,10 @@ On the drawn core, with the resized banks and the retimed interlock, the spread 
 sample 6 ends over 15 ps (15.9 ps), with its 2 to 1 and 2 to 0 skews 15 ps from the 0 to
 3 and 3 to 0 mean. The one code that nulled that mean moved 2 to 1 by 10.1 ps and 0 to 3
 by 7.4 ps, so the trim widened the gap.
+
+In the CI run with the wider p14 array and the refitted p14 bank (all 30 samples, README)
+the spread reads 2.4 to 16.2 ps, and ss_cold sample 6 ends at 15.00 ps from a spread of
+16.2 ps. The one sample over 15 ps is ss_hot sample 3: before trim its worst skew was
+7.33 ps with a spread of 7.15 ps, and the search put cell a at code 7 and cell b at 8,
+which left 15.25 ps. Its detector fit and decisions have not been traced, so we cannot
+yet say whether the fitted selector paths or the rounding moved cell a.
