@@ -28,5 +28,8 @@ In the CI run with the wider p14 array and the refitted p14 bank (all 30 samples
 the spread reads 2.4 to 16.2 ps, and ss_cold sample 6 ends at 15.00 ps from a spread of
 16.2 ps. The one sample over 15 ps is ss_hot sample 3: before trim its worst skew was
 7.33 ps with a spread of 7.15 ps, and the search put cell a at code 7 and cell b at 8,
-which left 15.25 ps. Its detector fit and decisions have not been traced, so we cannot
-yet say whether the fitted selector paths or the rounding moved cell a.
+which left 15.25 ps. On the PA pins cell b was 2.05 ps early on the mean of 0 to 3 and 3 to 0,
+a quarter of the 8.4 ps code step there, yet the search set cell b one code later than
+cell a, which needs cell b to look more than half a step (4.2 ps) early. So the detector
+or the search was off by at least 2.2 ps in this sample, while the fitted selector paths
+were only 1.0 ps apart. Its decisions have not been traced further.
