@@ -182,9 +182,11 @@ Review of the first cut, time alignment
        On the drawn core the bench prints where its analysis time goes. A 200 ps step
        limit, initial conditions on the toggle flop and level registers, comparator
        strobes on one toggle phase and one settling symbol cut a sample by about 6%. The
-       last runs took 118 to 333 s, 202 s on average, still over 2.5 minutes. Looser
-       tolerances move the skews by up to 2 ps (see the note on the trim bench run time).
-     - ``cpu_s`` of the trim bench.
+       last runs took 118 to 333 s, 202 s on average, and the CI run 153 to 312 s, 224 s
+       on average, still over 2.5 minutes. Looser tolerances move the skews by up to 2 ps
+       (see the note on the trim bench run time).
+     - ``cpu_s`` of the trim bench; ``.ci/run`` prints every bench's CPU time and fails
+       on a bench log without it.
    * - RP-1
      - The skew budget left out the part of each transition's skew that the 0 to 3
        toggle does not show.
