@@ -111,36 +111,36 @@ ngspice session, with eight runs at a time on the machine:
 
 | Corner | Sample | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 7.11 ps | 7.11 ps | 4.14 ps | 8 | 8 | 93 | 199.0 s |
-| tt | 2 | 5.27 ps | 5.27 ps | 4.40 ps | 8 | 8 | 83 | 209.5 s |
-| tt | 3 | 4.94 ps | 4.94 ps | 5.19 ps | 8 | 8 | 95 | 196.5 s |
-| tt | 4 | 4.12 ps | 4.12 ps | 4.03 ps | 8 | 8 | 90 | 195.5 s |
-| tt | 5 | 4.25 ps | 4.25 ps | 4.72 ps | 8 | 8 | 90 | 203.0 s |
-| tt | 6 | 6.88 ps | 9.09 ps | 8.67 ps | 9 | 8 | 85 | 280.7 s |
-| ss_hot | 1 | 8.19 ps | 8.28 ps | 4.66 ps | 9 | 9 | 53 | 264.5 s |
-| ss_hot | 2 | 7.11 ps | 7.11 ps | 6.41 ps | 8 | 8 | 44 | 187.8 s |
-| ss_hot | 3 | 7.33 ps | 15.25 ps | 7.15 ps | 7 | 8 | 46 | 263.3 s |
-| ss_hot | 4 | 6.27 ps | 6.27 ps | 6.67 ps | 8 | 8 | 46 | 192.8 s |
-| ss_hot | 5 | 6.29 ps | 6.29 ps | 6.92 ps | 8 | 8 | 51 | 186.8 s |
-| ss_hot | 6 | 9.97 ps | 12.60 ps | 12.57 ps | 9 | 8 | 41 | 245.6 s |
-| ss_cold | 1 | 10.75 ps | 11.32 ps | 7.27 ps | 8 | 9 | 65 | 261.9 s |
-| ss_cold | 2 | 8.88 ps | 8.88 ps | 8.81 ps | 8 | 8 | 57 | 185.1 s |
-| ss_cold | 3 | 8.92 ps | 13.34 ps | 8.09 ps | 8 | 9 | 64 | 258.4 s |
-| ss_cold | 4 | 8.43 ps | 8.43 ps | 7.94 ps | 8 | 8 | 61 | 184.4 s |
-| ss_cold | 5 | 8.27 ps | 8.27 ps | 8.16 ps | 8 | 8 | 64 | 184.3 s |
-| ss_cold | 6 | 11.56 ps | 15.00 ps | 16.18 ps | 8 | 7 | 56 | 269.9 s |
-| ff_hot | 1 | 5.22 ps | 5.22 ps | 2.94 ps | 8 | 8 | 132 | 152.8 s |
-| ff_hot | 2 | 3.34 ps | 3.34 ps | 2.39 ps | 8 | 8 | 130 | 174.4 s |
-| ff_hot | 3 | 3.62 ps | 4.09 ps | 4.08 ps | 9 | 9 | 141 | 245.8 s |
-| ff_hot | 4 | 2.45 ps | 2.45 ps | 2.48 ps | 8 | 8 | 128 | 188.7 s |
-| ff_hot | 5 | 2.79 ps | 2.79 ps | 2.89 ps | 8 | 8 | 146 | 165.3 s |
-| ff_hot | 6 | 4.43 ps | 6.00 ps | 5.48 ps | 8 | 7 | 128 | 248.1 s |
-| ff_cold | 1 | 5.58 ps | 5.91 ps | 3.34 ps | 7 | 7 | 162 | 312.2 s |
-| ff_cold | 2 | 3.94 ps | 3.94 ps | 2.72 ps | 8 | 8 | 149 | 212.7 s |
-| ff_cold | 3 | 3.45 ps | 7.17 ps | 4.09 ps | 8 | 9 | 164 | 311.2 s |
-| ff_cold | 4 | 2.99 ps | 2.99 ps | 2.47 ps | 8 | 8 | 155 | 213.9 s |
-| ff_cold | 5 | 2.78 ps | 2.78 ps | 3.25 ps | 8 | 8 | 163 | 226.2 s |
-| ff_cold | 6 | 4.71 ps | 5.77 ps | 5.96 ps | 8 | 7 | 143 | 291.4 s |
+| tt | 1 | 7.11 ps | 7.11 ps | 4.14 ps | 8 | 8 | 93 | 149.4 s |
+| tt | 2 | 5.27 ps | 5.27 ps | 4.40 ps | 8 | 8 | 83 | 161.5 s |
+| tt | 3 | 4.94 ps | 4.94 ps | 5.19 ps | 8 | 8 | 95 | 157.8 s |
+| tt | 4 | 4.12 ps | 4.12 ps | 4.03 ps | 8 | 8 | 90 | 162.0 s |
+| tt | 5 | 4.25 ps | 4.25 ps | 4.72 ps | 8 | 8 | 90 | 182.2 s |
+| tt | 6 | 6.88 ps | 9.09 ps | 8.67 ps | 9 | 8 | 85 | 220.4 s |
+| ss_hot | 1 | 8.19 ps | 8.28 ps | 4.66 ps | 9 | 9 | 53 | 224.9 s |
+| ss_hot | 2 | 7.11 ps | 7.11 ps | 6.41 ps | 8 | 8 | 44 | 164.2 s |
+| ss_hot | 3 | 7.33 ps | 15.25 ps | 7.15 ps | 7 | 8 | 46 | 222.2 s |
+| ss_hot | 4 | 6.27 ps | 6.27 ps | 6.67 ps | 8 | 8 | 46 | 162.1 s |
+| ss_hot | 5 | 6.29 ps | 6.29 ps | 6.92 ps | 8 | 8 | 51 | 159.9 s |
+| ss_hot | 6 | 9.97 ps | 12.60 ps | 12.57 ps | 9 | 8 | 41 | 228.6 s |
+| ss_cold | 1 | 10.75 ps | 11.32 ps | 7.27 ps | 8 | 9 | 65 | 248.4 s |
+| ss_cold | 2 | 8.88 ps | 8.88 ps | 8.81 ps | 8 | 8 | 57 | 171.2 s |
+| ss_cold | 3 | 8.92 ps | 13.34 ps | 8.09 ps | 8 | 9 | 64 | 234.7 s |
+| ss_cold | 4 | 8.43 ps | 8.43 ps | 7.94 ps | 8 | 8 | 61 | 157.8 s |
+| ss_cold | 5 | 8.27 ps | 8.27 ps | 8.16 ps | 8 | 8 | 64 | 193.4 s |
+| ss_cold | 6 | 11.56 ps | 15.00 ps | 16.18 ps | 8 | 7 | 56 | 221.9 s |
+| ff_hot | 1 | 5.22 ps | 5.22 ps | 2.94 ps | 8 | 8 | 132 | 166.9 s |
+| ff_hot | 2 | 3.34 ps | 3.34 ps | 2.39 ps | 8 | 8 | 130 | 160.5 s |
+| ff_hot | 3 | 3.62 ps | 4.09 ps | 4.08 ps | 9 | 9 | 141 | 226.1 s |
+| ff_hot | 4 | 2.45 ps | 2.45 ps | 2.48 ps | 8 | 8 | 128 | 170.2 s |
+| ff_hot | 5 | 2.79 ps | 2.79 ps | 2.89 ps | 8 | 8 | 146 | 166.7 s |
+| ff_hot | 6 | 4.43 ps | 6.00 ps | 5.48 ps | 8 | 7 | 128 | 243.7 s |
+| ff_cold | 1 | 5.58 ps | 5.91 ps | 3.34 ps | 7 | 7 | 162 | 281.2 s |
+| ff_cold | 2 | 3.94 ps | 3.94 ps | 2.72 ps | 8 | 8 | 149 | 217.3 s |
+| ff_cold | 3 | 3.45 ps | 7.17 ps | 4.09 ps | 8 | 9 | 164 | 302.0 s |
+| ff_cold | 4 | 2.99 ps | 2.99 ps | 2.47 ps | 8 | 8 | 155 | 208.4 s |
+| ff_cold | 5 | 2.78 ps | 2.78 ps | 3.25 ps | 8 | 8 | 163 | 208.3 s |
+| ff_cold | 6 | 4.71 ps | 5.77 ps | 5.96 ps | 8 | 7 | 143 | 272.8 s |
 
 spread_ps is the largest distance of one transition's skew from the mean of the 0 to 3
 and 3 to 0 skews, before trim. The detector cannot see it, so it bounds the skew after
@@ -157,8 +157,8 @@ With one cell's clock 30 ps late (`tests/test_trim_offset_a_late.tcl` and
 
 | Late cell | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|
-| a | 36.21 ps | 8.62 ps | 5.26 ps | 7 | 12 | 106 | 253 s |
-| b | 32.97 ps | 7.87 ps | 2.34 ps | 8 | 3 | 93 | 228 s |
+| a | 36.21 ps | 8.62 ps | 5.26 ps | 7 | 12 | 106 | 320 s |
+| b | 32.97 ps | 7.87 ps | 2.34 ps | 8 | 3 | 93 | 316 s |
 
 Both offset tests pass. Five codes between the cells remove about 30 ps, and what is
 left is the spread and the unequal code steps of the twelve transitions.
@@ -170,13 +170,15 @@ Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the
 at ff_hot, rail current read separately).
 
 Bench CPU times in the CI run (ngspice analysis time for the decks and `cpu_s` for the
-trim bench, as `.ci/run` prints them): switching 123 to 170 s a corner, drop 31 s, wake
-117 to 133 s, standby 86 s, power 341 s, and trim 153 to 312 s a sample, 224 s on
-average and 112 CPU minutes for its 30 samples, with eight runs at a time on the
-machine. The crossed-corner configuration adds 122 s, and all bench runs together come
-to 143 CPU minutes. The power bench and the trim bench are over the plan's targets of 3
-and 2.5 minutes; the note on the trim bench run time says what was cut and what was
-tried.
+trim bench, as `.ci/run` prints them): switching 102 to 145 s a corner, drop 28 s, wake
+70 to 111 s, standby 73 s, power 325 s, and trim 149 to 302 s a sample, 202 s on
+average and 101 CPU minutes for its 30 samples, with eight runs at a time on the
+machine. The crossed-corner configuration adds 159 s and the core's own configuration
+130 s; all bench runs together come to 130 CPU minutes. The power bench and the trim
+bench are over the plan's targets of 3 and 2.5 minutes; the note on the trim bench run
+time says what was cut and what was tried. The whole CI run took 2094 s of wall time on
+8 cores, over the 30 minutes it aims at: the tests take about 10 minutes before the
+sign-off runs start, and the two offset tests alone about 5 minutes each.
 
 ## Drawn core
 
@@ -209,13 +211,13 @@ and cap high against ff transistors (1.89 V, -20 C) and low against ss ones (1.7
 drawn core of this release, one at each crossing, from a configuration with these eight
 corners that is not kept; the trim bench ran two mismatch samples at each crossing on the
 drawn core before the last switching changes (the interlock retune for matching and the
-wider p14 array).
+wider p14 array), and again at sf, 1.71 V and -20 C on this release.
 
 | Crossing | Level error | Cross-conduction | Guard margin | Up-step dead time | Drop at 36 mA | Wake-up | Power-down | Skew after trim, 2 samples |
 |---|---|---|---|---|---|---|---|---|
 | ss, 1.89 V, -20 C, rc high | 58.2 mV | 0 pC | 32.9 ps | 9 to 63 ps | 49.6 mV | 0.88 ns | 0.02 uA | 7.1, 10.7 ps |
 | ff, 1.71 V, 70 C, rc low | 52.6 mV | 0 pC | 16.7 ps | 11 to 55 ps | 50.1 mV | 0.86 ns | 2.75 uA | 6.2, 6.9 ps |
-| sf, 1.71 V, -20 C | 84.8 mV | 0 pC | 18.9 ps | 42 to 84 ps | 58.8 mV | 1.04 ns | 0.02 uA | 7.6, 15.0 ps |
+| sf, 1.71 V, -20 C | 84.8 mV | 0 pC | 18.9 ps | 42 to 84 ps | 58.8 mV | 1.04 ns | 0.02 uA | 11.3, 8.9 ps |
 | fs, 1.71 V, -20 C | 53.0 mV | 0 pC | 15.8 ps | 30 to 73 ps | 48.6 mV | 0.98 ns | 0.02 uA | 7.6, 10.5 ps |
 | sf, 1.89 V, 70 C | 60.1 mV | 0.066 pC | 41.3 ps | -3 to 37 ps | 51.9 mV | 0.78 ns | 1.40 uA | 7.7, 7.8 ps |
 | fs, 1.89 V, 70 C | 53.4 mV | 0.977 pC | 12.7 ps | -33 to 42 ps | 45.1 mV | 0.80 ns | 1.14 uA | 6.2, 6.3 ps |
@@ -233,11 +235,13 @@ which CI runs:
   rail, 2% inside the 1 pC row (row `cross_conduction_fs_hot`, switching bench). It has
   not been mended; the note on cross-conduction at fs_hot says what the waveforms show.
 
-The trim bench met 15 ps at every crossing but one sample: at sf, 1.71 V and -20 C,
-sample 2 read 15.04 ps with both codes at 8, from a spread of 9.3 ps in which every
-transition into level 3 was 14 to 15 ps late in cell b (the p18 make path). The
+The trim bench met 15 ps at every crossing but one sample in that run: at sf, 1.71 V and
+-20 C, sample 2 read 15.04 ps with both codes at 8, from a spread of 9.3 ps in which
+every transition into level 3 was 14 to 15 ps late in cell b (the p18 make path). The
 interlock retune for matching that followed made the p18 make lag a long device behind a
-switch for that reason, and the crossing has not been run again since.
+switch. Run again on this release (`signoff sim` of the trim bench at that crossing,
+two samples), the two samples end at 11.3 and 8.9 ps with spreads of 8.1 and 8.7 ps;
+the table gives these figures for that crossing and the earlier run's for the others.
 
 ## Pins
 
