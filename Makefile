@@ -12,7 +12,7 @@ build: rtl layout
 # the search core and its model bench, compiled as the trim bench does
 rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/search.vvp model/search_tb.sv model/detector_model.sv rtl/trim_search.sv
+	iverilog -g2012 -Wall -o build/rtl/search.vvp model/search_tb.sv model/mode_ladder_model.sv rtl/trim_search.sv
 	verilator --lint-only -Wall rtl/trim_search.sv
 
 # the drawn switch core; a script error leaves no GDS behind

@@ -2,7 +2,7 @@
 
 namespace eval search {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable sources {model/search_tb.sv model/detector_model.sv rtl/trim_search.sv}
+    variable sources {model/search_tb.sv model/mode_ladder_model.sv rtl/trim_search.sv}
 }
 
 # One search with the model parameters in paramfile. overrides is a dict of

@@ -35,7 +35,7 @@ module search_tb;
       .clipped(clipped)
   );
 
-  detector_model model (
+  mode_ladder_model model (
       .clk(clk),
       .sel(sel),
       .strobe(strobe),

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the trim detector: cell and reference delays, XOR, RC filter and comparator
-module detector_model (
+module mode_ladder_model (
     input  logic       clk,
     input  logic       sel,
     input  logic       strobe,
@@ -40,7 +40,7 @@ module detector_model (
   function automatic real lookup(input string name);
     int index;
     index = find(name);
-    if (index < 0) $fatal(1, "detector_model: no parameter slot for %s", name);
+    if (index < 0) $fatal(1, "mode_ladder_model: no parameter slot for %s", name);
     lookup = values[index];
   endfunction
 
@@ -96,11 +96,11 @@ module detector_model (
     names[28] = "seed";
 
     if (!$value$plusargs("params=%s", file)) begin
-      $fatal(1, "detector_model: no parameter file, give +params=FILE");
+      $fatal(1, "mode_ladder_model: no parameter file, give +params=FILE");
     end
     handle = $fopen(file, "r");
     if (handle == 0) begin
-      $fatal(1, "detector_model: cannot open parameter file %s", file);
+      $fatal(1, "mode_ladder_model: cannot open parameter file %s", file);
     end
 
     number = 0;
@@ -114,15 +114,15 @@ module detector_model (
       fields = $sscanf(line, "%s %f %s", name, value, rest);
       if (fields < 1 || name.substr(0, 0) == "#") continue;
       if (fields < 2 || (fields == 3 && rest.substr(0, 0) != "#")) begin
-        $fatal(1, "detector_model: %s line %0d: expected 'name value', got '%s'",
+        $fatal(1, "mode_ladder_model: %s line %0d: expected 'name value', got '%s'",
                file, number, line);
       end
       index = find(name);
       if (index < 0) begin
-        $fatal(1, "detector_model: %s line %0d: unknown parameter %s", file, number, name);
+        $fatal(1, "mode_ladder_model: %s line %0d: unknown parameter %s", file, number, name);
       end
       if (given[index]) begin
-        $fatal(1, "detector_model: %s line %0d: parameter %s given twice", file, number, name);
+        $fatal(1, "mode_ladder_model: %s line %0d: parameter %s given twice", file, number, name);
       end
       values[index] = value;
       given[index] = 1'b1;
@@ -134,7 +134,7 @@ module detector_model (
       if (!given[i]) missing = {missing, " ", names[i]};
     end
     if (missing != "") begin
-      $fatal(1, "detector_model: %s: missing parameter%s", file, missing);
+      $fatal(1, "mode_ladder_model: %s: missing parameter%s", file, missing);
     end
 
     vdrv = lookup("vdrv");
@@ -162,7 +162,7 @@ module detector_model (
     seed = $rtoi(lookup("seed"));
 
     if (period_ps <= 0.0 || tau_ns <= 0.0) begin
-      $fatal(1, "detector_model: %s: period_ps and tau_ns must be positive", file);
+      $fatal(1, "mode_ladder_model: %s: period_ps and tau_ns must be positive", file);
     end
     loaded = 1'b1;
   end
@@ -178,7 +178,7 @@ module detector_model (
       // The toggle runs at half the clock rate, so a clock other than
       // period_ps / 2 would make the average and the filter disagree.
       if (magnitude(step - period_ps / 2.0) > 0.01 * period_ps) begin
-        $fatal(1, "detector_model: clock period %0.1f ps, parameters expect %0.1f ps",
+        $fatal(1, "mode_ladder_model: clock period %0.1f ps, parameters expect %0.1f ps",
                step, period_ps / 2.0);
       end
       selected = sel ? 1 : 0;
