@@ -2,18 +2,28 @@
 
 CONFIG := signoff/mode_ladder.toml
 CORNER ?= tt
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build rtl layout test switching bench signoff clean
+.PHONY: all build rtl layout flow test switching bench signoff clean
 
 all: build test
 
 build: rtl layout
 
-# the search core and its model bench, compiled as the trim bench does
+# the search core and its model bench, compiled as the trim bench does, and the
+# controller with the kit's functional model of its clock gate
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/search.vvp model/search_tb.sv model/mode_ladder_model.sv rtl/trim_search.sv
 	verilator --lint-only -Wall rtl/trim_search.sv
+	verilator --lint-only -Wall --top-module trim_controller -DFUNCTIONAL -DUNIT_DELAY= \
+		rtl/trim_controller.sv rtl/trim_search.sv -v $(KIT_VERILOG)/primitives.v -v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/rtl/controller.vvp \
+		rtl/trim_controller.sv rtl/trim_search.sv -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# the controller through ORFS into build/flow, as the flow bench runs it
+flow:
+	tclsh flow/flow.tcl
 
 # the drawn switch core; a script error leaves no GDS behind
 layout:
