@@ -1,11 +1,12 @@
 `timescale 1ns / 1ps
 
-// The trim controller runs the search of trim_search on a clock that the kit's
-// clock gate passes only while test is high, and holds every register in reset
-// while test is low, which is also its power-up reset. Outside test mode the
-// banks follow the static trim pins, and inside it they follow the search. A
-// rising edge of start begins a search, an edge while one runs is ignored, and
-// dropping test abandons it and returns the readout to 8, 8, 0, 0.
+// The trim controller runs trim_search on a clock that the kit's clock gate
+// passes only while test is high, and holds every register in reset while test
+// is low, which is also its power-up reset. The banks follow the static trim
+// pins outside test mode and the search inside it. A rising edge of start
+// begins a search and an edge while one runs is ignored. Dropping test abandons
+// the search and returns code_a and code_b to 8 and done and clipped to 0, so
+// the codes are read before test falls.
 module trim_controller (
 `ifdef USE_POWER_PINS
     inout  wire        vdd,
