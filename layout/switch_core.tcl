@@ -2,17 +2,17 @@
 
 # switch arrays: 5 um units in rows, drains on pa; rows fed from both ends
 set arrays {
-    p18 {kind pfet l 0.18 units 580 rows 5 rail v18 gate g18 well vdrv}
-    p14 {kind pfet l 0.18 units 840 rows 7 rail v14 gate g14 well vdrv}
-    p10 {kind pfet l 0.18 units 200 rows 2 rail v10 gate g10p well vdrv}
-    n10 {kind nlvt l 0.15 units 1600 rows 16 rail v10 gate g10n well vss}
-    n06 {kind nfet l 0.15 units 120 rows 1 rail v06 gate g06 well vss}
+    p18 {kind pfet rows 5 rail v18 gate g18 well vdrv}
+    p14 {kind pfet rows 7 rail v14 gate g14 well vdrv}
+    p10 {kind pfet rows 2 rail v10 gate g10p well vdrv}
+    n10 {kind nlvt rows 16 rail v10 gate g10n well vss}
+    n06 {kind nfet rows 1 rail v06 gate g06 well vss}
 }
 set power_gap 2.6
 set bar_inset 0.4
 
-# Tails and banks take their sizes from the core schematic, so a resized tail or bank unit
-# is drawn as simulated. Levels are named by their array.
+# Arrays, tails and banks take their sizes from the core schematic, so a resized array,
+# tail or bank unit is drawn as simulated. Levels are named by their array.
 set levels {18 p18 14 p14 10p p10 10n n10 06 n06}
 set tails {}
 set banks {}
@@ -33,6 +33,24 @@ while {[gets $f line] >= 0} {
 }
 close $f
 if {[dict size $tails] != 5 || [dict size $banks] != 5} { error "core schematic: [dict size $tails] tails, [dict size $banks] banks" }
+
+# unit counts and lengths of the arrays
+set models {pfet sky130_fd_pr__pfet_01v8 nfet sky130_fd_pr__nfet_01v8 nlvt sky130_fd_pr__nfet_01v8_lvt}
+set f [open cells/switch_arrays.spice]
+while {[gets $f line] >= 0} {
+    if {![regexp {^x(\S+)\s+pa\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)$} $line -> name model params] || ![dict exists $arrays $name]} continue
+    set spec {}
+    foreach p [regexp -all -inline {\S+} $params] { lassign [split $p =] k v; dict set spec $k $v }
+    if {$model ne [dict get $models [dict get $arrays $name kind]] || [dict get $spec w] != 5 || [dict get $spec mult] != [dict get $spec m]} {
+        error "switch array $name: $model w=[dict get $spec w] m=[dict get $spec m] mult=[dict get $spec mult] is not a row of 5 um units"
+    }
+    dict set arrays $name units [dict get $spec m]
+    dict set arrays $name l [dict get $spec l]
+}
+close $f
+dict for {name a} $arrays {
+    if {![dict exists $a units]} { error "switch array $name is not in the arrays schematic" }
+}
 
 # off-sense guard: sense inverters, NAND pull-ups and pull-downs, release drivers
 set release_p {}
