@@ -3,7 +3,7 @@
 CONFIG := signoff/mode_ladder.toml
 CORNER ?= tt
 
-.PHONY: all build rtl layout test switching bench signoff clean
+.PHONY: all build rtl layout test switching bench signoff trim100 plots clean
 
 all: build test
 
@@ -42,6 +42,25 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+
+# 100 trim samples at tt and their record, about 1.5 hours with three runs at a time; the
+# record is written whatever the run's verdict, and lists its failed samples
+TRIM100 := signoff sim $(CONFIG) trim --corner tt --samples 100 -j 3 --out build/trim100
+trim100:
+	-$(TRIM100)
+	tclsh benches/trim_record.tcl build/trim100 100 doc/trim-100-samples.md "$(TRIM100)" $$(git describe --always --dirty)
+
+# Datasheet plots from switching runs at three corners and a bank sweep of cell a at each,
+# drawn with matplotlib from a virtual environment outside the repository; CI draws none
+PLOT_PYTHON ?= $(HOME)/venv-plots/bin/python
+PLOT_CORNERS := tt ss_cold ff_hot
+plots:
+	for corner in $(PLOT_CORNERS); do signoff sim $(CONFIG) switching --corner $$corner --out build/plots/switching_$$corner || exit 1; done
+	for corner in $(PLOT_CORNERS); do tclsh doc/plots/bank_sweep.tcl build/plots/switching_$$corner/spec/switching/$$corner doc/plots/bank_delay_$$corner.txt || exit 1; done
+	$(PLOT_PYTHON) doc/plots/transitions.py doc/plots/transitions.png $(foreach corner,$(PLOT_CORNERS),build/plots/switching_$(corner)/spec/switching/$(corner))
+	$(PLOT_PYTHON) doc/plots/bank_delay.py doc/plots/bank_delay.png $(foreach corner,$(PLOT_CORNERS),doc/plots/bank_delay_$(corner).txt)
+	$(PLOT_PYTHON) doc/plots/skew_trim.py doc/trim-100-samples.md doc/plots/skew_trim.png
+	klayout -zz -r layout/png.py -rd gds=build/gds/switch_core.gds -rd png=doc/switch_core.png
 
 clean:
 	rm -rf build
