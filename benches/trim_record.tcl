@@ -126,14 +126,28 @@ proc worst {name list} {
     }
 }
 
-proc over {limit} {
-    global values rows
+proc over {limit {figure skew_after_ps}} {
+    global rows
     set samples {}
     foreach row $rows {
         lassign $row k found
-        if {[dict exists $found skew_after_ps] && [dict get $found skew_after_ps] > $limit} { lappend samples $k }
+        if {[dict exists $found $figure] && [dict get $found $figure] > $limit} { lappend samples $k }
     }
     return $samples
+}
+
+# samples whose worst skew the trim made larger, and smaller
+proc moved {} {
+    global rows
+    set larger 0
+    set smaller 0
+    foreach row $rows {
+        lassign $row k found
+        if {![dict exists $found skew_after_ps] || ![dict exists $found skew_before_ps]} continue
+        set change [expr {[dict get $found skew_after_ps] - [dict get $found skew_before_ps]}]
+        if {$change > 0.005} { incr larger } elseif {$change < -0.005} { incr smaller }
+    }
+    return [list $larger $smaller]
 }
 
 set measured [expr {[dict exists $values skew_after_ps] ? [llength [dict get $values skew_after_ps]] : 0}]
@@ -168,9 +182,14 @@ foreach row $rows {
 lappend text "" "## Summary" ""
 set after_15 [over 15]
 set after_8 [over 8]
+set listed [expr {[llength $after_15] == 1 ? "sample" : "samples"}]
+lassign [moved] larger smaller
 lappend text "Skew after trim is over 15 ps in [llength $after_15] and over 8 ps in [llength $after_8]\
     of the $measured samples that printed it, out of $count\
-    ([expr {[llength $after_15] ? "over 15 ps: samples [join $after_15 {, }]" : "none over 15 ps"}])." ""
+    ([expr {[llength $after_15] ? "over 15 ps: $listed [join $after_15 {, }]" : "none over 15 ps"}]).\
+    Before trim [llength [over 15 skew_before_ps]] are over 15 ps and [llength [over 8 skew_before_ps]] over 8 ps.\
+    The trim made the worst skew larger in $larger samples and smaller in $smaller, and left it\
+    unchanged in the rest." ""
 set line "| |"
 set rule "|---|"
 foreach heading $headings name $figures {

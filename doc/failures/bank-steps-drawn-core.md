@@ -13,8 +13,8 @@ signoff/mode_ladder.toml switching --corner tt`, with and without `--schematic`)
 On the drawn core the falling edge (the n06 make on 3 to 0) moves 13% more a code than the
 rising one (the p18 make on 0 to 3), against the 10% that the bank test asks of the
 schematic. The rising steps are also smallest where the upper bits change (5.06 ps at 3 to
-4, 4.02 ps at 7 to 8, 4.54 ps at 11 to 12), which is where the searches end (codes 7, 8
-and 9 in almost every trim sample). The schematic's falling step from 0 to 1 is only 1.1 ps,
+4, 4.02 ps at 7 to 8, 4.54 ps at 11 to 12), which is where the searches end (every
+code of the 100-sample record at tt lies between 6 and 10, most at 8). The schematic's falling step from 0 to 1 is only 1.1 ps,
 which the drawn core does not show (6.66 ps).
 
 ## Cause
