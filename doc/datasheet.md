@@ -162,7 +162,8 @@ Each PA pin toggles between 0.6 and 1.8 V into its load during the search.
 1. Raise `test`. The trim controller leaves reset and its clock starts. Both cells toggle
    between levels 0 and 3 at 50% duty, whatever the level words are, and the detector,
    divider and comparator turn on.
-2. Assert `start` for one clock edge.
+2. Assert `start` for one rising clock edge. The search starts again on every edge that
+   sees `start` high.
 3. The search runs for 15 905 clock edges, counting the edge that takes `start`, and then
    raises `done`. Every decision waits 512 clocks for the detector filter and then strobes
    the comparator on every second clock. The coarse pass sets the reference centre with
