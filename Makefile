@@ -43,7 +43,7 @@ bench:
 signoff:
 	signoff run $(CONFIG)
 
-# 100 trim samples at tt and their record, about 1.5 hours with three runs at a time; the
+# 100 trim samples at tt and their record, about two hours with three runs at a time; the
 # record is written whatever the run's verdict, and lists its failed samples
 TRIM100 := signoff sim $(CONFIG) trim --corner tt --samples 100 -j 3 --out build/trim100
 trim100:
