@@ -40,7 +40,11 @@ First review
      - serious
      - Skew after trim is taken over all 12 transitions. Untrimmed mismatch is met by
        sizing.
-     - Trim bench, every corner and sample. The 100-sample make target is not built yet.
+     - Trim bench, every corner and sample, and ``make trim100``: 100 samples at tt
+       on the drawn core, recorded in "Trim record: 100 mismatch samples at tt". One
+       sample ends at 15.02 ps and the spread is over its 4 ps budget in 79 samples, so
+       sizing has not met the untrimmed budget (see the note on skew after trim over 100
+       samples).
    * - DR-4
      - The lock point ran out of the code range at ff with comparator offset.
      - serious
