@@ -74,7 +74,10 @@ First review
      - The standby row depended on an unstated stopped clock.
      - moderate
      - The row is measured with the clock stopped, and the clocked current is reported.
-     - Standby bench: current_ua and clocked_current_ua.
+       The trim controller's clock passes the kit's clock gate only while test is high,
+       and its registers are held in reset while test is low.
+     - Standby bench: current_ua and clocked_current_ua. Logic bench: no strobe or bank
+       change outside test mode.
    * - DR-9
      - tg10 is near threshold at ss_cold.
      - serious
