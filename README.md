@@ -299,10 +299,14 @@ make switching      # the switching bench of both cells at tt, printing its figu
 make test           # the project's own tests, as CI runs them
 ```
 
-`bash .ci/run` installs what is missing, builds, runs `make test`, then `signoff run` on
-every configuration in `signoff/`, and prints the CPU time of every bench run and the open items
-in `signoff/pending`. `make bench BENCH=drop CORNER=ss_hot` runs any one bench at one
-corner.
+`bash .ci/run` installs what is missing, builds, and runs `make test` beside `signoff run`
+on every configuration in `signoff/`, then prints the CPU time of every bench run and the
+open items in `signoff/pending`. `make bench BENCH=drop CORNER=ss_hot` runs any one bench
+at one corner. `make flow` runs the trim controller through the OpenROAD flow, `make
+trim100` the 100-sample trim record at tt (about two hours on three cores), and `make
+plots` the datasheet's plots, with matplotlib from a virtual environment outside the
+repository (`PLOT_PYTHON`), since CI draws none. matplotlib is the one plotting library
+the project uses.
 
 ## Layout of the repository
 
@@ -310,9 +314,10 @@ corner.
 |---|---|
 | `cells/` | One SPICE block a file. `switch_core`, `level_decoder`, `driver_front`, `phase_detector` and `strongarm_comparator` are the blocks signoff lists; `switching_cell` and `mode_ladder` are the levels above them |
 | `benches/` | ngspice decks, their post scripts, the trim bench and the measurement procedures |
-| `rtl/` | The trim search core |
-| `model/` | The real-number detector model, its Icarus bench and the search runner |
-| `layout/` | The Magic script of the drawn core, its extraction and unit merge, and the picture script |
+| `rtl/` | The trim controller and its search core |
+| `model/` | The real-number model of both cells' level transitions and the detector, its Icarus benches and the search runner |
+| `layout/` | The Magic script of the drawn core, its extraction, unit merge and LEF, and the picture script |
+| `flow/` | The OpenROAD flow script of the trim controller, its configuration and constraints |
 | `signoff/` | The sign-off configurations (the macro, the drawn core alone, the crossed corners), the locked limits and the pending list |
 | `tests/` | The project's own tests, their cases, and the planted-fault patches |
-| `doc/` | The design review table and the notes on design failures |
+| `doc/` | The datasheet, its plots and their generators, the 100-sample trim record, the design review table and the notes on design failures |
