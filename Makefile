@@ -9,10 +9,12 @@ all: build test
 
 build: rtl layout
 
-# the search core and its model bench, compiled as the trim bench does
+# the search core on the model, and the model's level-sequence bench, compiled as the
+# trim and model benches do
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/search.vvp model/search_tb.sv model/mode_ladder_model.sv rtl/trim_search.sv
+	iverilog -g2012 -o build/rtl/model.vvp model/model_tb.sv model/mode_ladder_model.sv
 	verilator --lint-only -Wall rtl/trim_search.sv
 
 # the drawn switch core; a script error leaves no GDS behind

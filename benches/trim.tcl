@@ -6,6 +6,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here trim_fit.tcl]
+source [file join $here model_fit.tcl]
 source [file join $here skew.tcl]
 source [file join $here .. model search.tcl]
 source [file join $here words.tcl]
@@ -367,12 +368,31 @@ proc trim::finish {channel} {
     set cpu [expr {$cpu + $user + $system}]
 }
 
-proc trim::columns {} {
-    return {time clk vdrv pa_a pa_b reference picked xor divider a_w1 a_w0 b_w1 b_w0 cmp}
+# Columns of the waveform files; the first one also holds every switch gate of both
+# cells for the model's transition fit
+proc trim::columns {{gates 0}} {
+    set columns {time clk vdrv pa_a pa_b reference picked xor divider a_w1 a_w0 b_w1 b_w0 cmp}
+    if {$gates} {
+        foreach cell {a b} {
+            foreach gate {g18 g14 g10p g10n g06} {
+                lappend columns ${cell}_$gate
+            }
+        }
+    }
+    return $columns
 }
 
-proc trim::write {channel file} {
-    command $channel "let reference = v(xdut.xpd.xcore.reference)
+proc trim::write {channel file {gates 0}} {
+    set lets {}
+    if {$gates} {
+        foreach cell {a b} {
+            foreach gate {g18 g14 g10p g10n g06} {
+                lappend lets "let ${cell}_$gate = v(xdut.x$cell.xcore.$gate)"
+            }
+        }
+    }
+    command $channel "[join $lets \n]
+let reference = v(xdut.xpd.xcore.reference)
 let picked = v(xdut.xpd.xcore.picked)
 let xor = v(xdut.xpd.xcore.xor_out)
 let divider = v(xdut.xpd.xcore.divider_out)
@@ -383,8 +403,8 @@ let b_w0 = v(lb0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata $file [lrange [columns] 1 end]"
-    return [measure::read [file join [setting SIGNOFF_DIR] $file] [columns]]
+wrdata $file [lrange [columns $gates] 1 end]"
+    return [measure::read [file join [setting SIGNOFF_DIR] $file] [columns $gates]]
 }
 
 # Average of a column over a window, trapezoids
@@ -469,7 +489,65 @@ proc trim::characterise {data plan vdd seed} {
         incr k
     }
     dict set params offset_v [trimfit::offset $decisions]
-    return [dict merge $params [trimfit::xor_fit $xor_points $vdd $period_ps]]
+    set params [dict merge $params [trimfit::xor_fit $xor_points $vdd $period_ps]]
+
+    # the cells' delays are the model's 0->3 (rise) and 3->0 (fall) transitions
+    foreach cell {a b} {
+        foreach {edge transition} {rise 03 fall 30} {
+            foreach {old new} {d0 d0 lsb lsb q q} {
+                dict set params ${cell}_${transition}_$new [dict get $params cell_${cell}_${edge}_$old]
+                dict unset params cell_${cell}_${edge}_$old
+            }
+        }
+    }
+    return $params
+}
+
+# The rest of the model's parameters: the switch core from its block runs, and every
+# transition's gate edges and delay at mid codes from the normal-mode part of the
+# session. The session steps the codes on the 0<->3 toggle alone, so every other
+# up-step takes the 0->3 step a code and every other down-step the 3->0 one.
+proc trim::cells_model {data params} {
+    variable cpu
+    set dir [setting SIGNOFF_DIR]
+    set vdd [setting SIGNOFF_VDD]
+    set rails [list [setting SIGNOFF_V06] [setting SIGNOFF_V10] [setting SIGNOFF_V14] $vdd]
+    foreach {deck generator} {arrays.spice arrays_deck core.spice core_deck} {
+        set handle [open [file join $dir $deck] w]
+        puts $handle [modelfit::$generator [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] $vdd $rails]
+        close $handle
+        lassign [modelfit::batch $dir $deck] log seconds
+        set cpu [expr {$cpu + $seconds}]
+    }
+    set core [modelfit::capacitances [modelfit::core_figures $log]]
+    set core [dict merge $core [lindex [modelfit::currents $dir $vdd $rails] 0]]
+    dict set core vdrv $vdd
+    foreach name {06 10 14 18} value $rails {
+        dict set core rail_${name}_v $value
+    }
+    set core [dict merge [dict create rail_ohm 0.2 rail_pf 200 load_ohm 50 load_pf 5] $core]
+
+    set cells [dict create]
+    foreach cell {a b} {
+        set cells [dict merge $cells [modelfit::edges $data $cell $core]]
+        foreach item [measure::delay $data $cell] {
+            set transition [dict get $item from][dict get $item to]
+            if {$transition in {03 30}} {
+                continue
+            }
+            if {[dict get $item to] > [dict get $item from]} {
+                set step 03
+            } else {
+                set step 30
+            }
+            set lsb [dict get $params ${cell}_${step}_lsb]
+            set q [dict get $params ${cell}_${step}_q]
+            dict set cells ${cell}_${transition}_d0 [expr {[dict get $item value] - 8 * $lsb - 64 * $q}]
+            dict set cells ${cell}_${transition}_lsb $lsb
+            dict set cells ${cell}_${transition}_q $q
+        }
+    }
+    return [dict merge $core $cells $params]
 }
 
 proc trim::run {} {
@@ -500,12 +578,18 @@ proc trim::run {} {
         lappend split [analysis_seconds $channel]
         command $channel resume
         lappend split [analysis_seconds $channel]
-        set data [write $channel before.dat]
+        set data [write $channel before.dat 1]
     } message]} {
         catch {finish $channel}
         error $message
     }
     set params [characterise $data $plan $vdd $seed]
+    set margin 5e-9
+    set normal [measure::between $data [expr {[dict get $plan before] * 1e-9 - $margin}] [dict get $plan stop]e-9]
+    if {[catch {cells_model $normal $params} params]} {
+        catch {finish $channel}
+        error $params
+    }
     set paramfile [file join $dir model.txt]
     set handle [open $paramfile w]
     puts $handle "# fitted to the transistor runs of this corner and sample"
@@ -513,9 +597,7 @@ proc trim::run {} {
         puts $handle "$name $value"
     }
     close $handle
-    set margin 5e-9
-    set before [skew::offsets [measure::between $data \
-        [expr {[dict get $plan before] * 1e-9 - $margin}] [dict get $plan stop]e-9]]
+    set before [skew::offsets $normal]
 
     # search on the model while ngspice waits
     if {[catch {search::run $paramfile [file join $dir search]} found]} {
@@ -559,12 +641,12 @@ proc trim::run {} {
     puts "transitions: [dict get $before transitions]"
     foreach cell {a b} {
         puts [format "cell %s PA pin: %.2f ps a code on the rise, %.2f ps on the fall" $cell \
-                  [dict get $params cell_${cell}_rise_lsb] [dict get $params cell_${cell}_fall_lsb]]
+                  [dict get $params ${cell}_03_lsb] [dict get $params ${cell}_30_lsb]]
     }
     puts [format "reference: %.2f and %.2f ps a centre unit, %.1f and %.1f ps after cell a at code 8 and centre 0" \
               [dict get $params ref_rise_unit] [dict get $params ref_fall_unit] \
-              [expr {[dict get $params ref_rise_d0] - [dict get $params cell_a_rise_d0] - 8 * [dict get $params cell_a_rise_lsb] - 64 * [dict get $params cell_a_rise_q]}] \
-              [expr {[dict get $params ref_fall_d0] - [dict get $params cell_a_fall_d0] - 8 * [dict get $params cell_a_fall_lsb] - 64 * [dict get $params cell_a_fall_q]}]]
+              [expr {[dict get $params ref_rise_d0] - [dict get $params a_03_d0] - 8 * [dict get $params a_03_lsb] - 64 * [dict get $params a_03_q]}] \
+              [expr {[dict get $params ref_fall_d0] - [dict get $params a_30_d0] - 8 * [dict get $params a_30_lsb] - 64 * [dict get $params a_30_q]}]]
     puts [format "comparator offset %.2f mV, threshold %.2f mV, XOR gain %.3f, selector paths a %.1f ps and b %.1f ps" \
               [expr {[dict get $params offset_v] * 1e3}] [expr {[dict get $params threshold_v] * 1e3}] \
               [dict get $params xor_gain] [dict get $params sel_a_ps] [dict get $params sel_b_ps]]

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Trim search on the detector model, one full search from reset
+// Trim search on the model's detector, one full search from reset
 module search_tb;
 
   parameter int SHIFT_EIGHTHS = 17;
@@ -35,6 +35,7 @@ module search_tb;
       .clipped(clipped)
   );
 
+  // the search drives the detector alone, so the level words float and no cell switches
   mode_ladder_model model (
       .clk(clk),
       .sel(sel),
@@ -42,7 +43,11 @@ module search_tb;
       .centre(centre),
       .bank_a(bank_a),
       .bank_b(bank_b),
-      .cmp(cmp)
+      .level_a(2'bzz),
+      .level_b(2'bzz),
+      .cmp(cmp),
+      .pa_a(),
+      .pa_b()
   );
 
   function automatic logic outputs_unknown();

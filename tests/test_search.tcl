@@ -1,4 +1,4 @@
-# Trim search core on the detector model
+# Trim search core on the model's detector
 source [file join [file dirname [info script]] lib check.tcl]
 source [file join [file dirname [info script]] .. model search.tcl]
 
@@ -23,9 +23,11 @@ proc ideal::parameters {file} {
     return $result
 }
 
+# The detector times a cell by its 0->3 (rise) and 3->0 (fall) transitions
 proc ideal::edge {p cell edge code} {
-    expr {[dict get $p cell_${cell}_${edge}_d0] + [dict get $p cell_${cell}_${edge}_lsb] * $code
-          + [dict get $p cell_${cell}_${edge}_q] * $code * $code}
+    set t [dict get {rise 03 fall 30} $edge]
+    expr {[dict get $p ${cell}_${t}_d0] + [dict get $p ${cell}_${t}_lsb] * $code
+          + [dict get $p ${cell}_${t}_q] * $code * $code}
 }
 
 # rise plus fall, selector path left out
@@ -174,9 +176,9 @@ proc rounding_sweep {name base overrides} {
     set results {}
     for {set k 0} {$k < 16} {incr k} {
         set case [dict merge $p [list seed [expr {100 + $k}]]]
-        foreach edge {rise fall} {
-            set lsb [dict get $p cell_a_${edge}_lsb]
-            dict set case cell_b_${edge}_d0 [expr {[dict get $p cell_a_${edge}_d0] - 2 * $lsb + $k * $lsb / 16.0}]
+        foreach t {03 30} {
+            set lsb [dict get $p a_${t}_lsb]
+            dict set case b_${t}_d0 [expr {[dict get $p a_${t}_d0] - 2 * $lsb + $k * $lsb / 16.0}]
         }
         set dir [check::workdir ${name}_$k]
         set file [file join $dir case.txt]
