@@ -491,12 +491,16 @@ proc trim::characterise {data plan vdd seed} {
     dict set params offset_v [trimfit::offset $decisions]
     set params [dict merge $params [trimfit::xor_fit $xor_points $vdd $period_ps]]
 
-    # the cells' delays are the model's 0->3 (rise) and 3->0 (fall) transitions
+    return [transition_names $params]
+}
+
+# The cells' fitted rise and fall delays are the model's 0->3 and 3->0 transitions
+proc trim::transition_names {params} {
     foreach cell {a b} {
         foreach {edge transition} {rise 03 fall 30} {
-            foreach {old new} {d0 d0 lsb lsb q q} {
-                dict set params ${cell}_${transition}_$new [dict get $params cell_${cell}_${edge}_$old]
-                dict unset params cell_${cell}_${edge}_$old
+            foreach name {d0 lsb q} {
+                dict set params ${cell}_${transition}_$name [dict get $params cell_${cell}_${edge}_$name]
+                dict unset params cell_${cell}_${edge}_$name
             }
         }
     }
@@ -529,25 +533,37 @@ proc trim::cells_model {data params} {
 
     set cells [dict create]
     foreach cell {a b} {
-        set cells [dict merge $cells [modelfit::edges $data $cell $core]]
-        foreach item [measure::delay $data $cell] {
-            set transition [dict get $item from][dict get $item to]
-            if {$transition in {03 30}} {
-                continue
-            }
-            if {[dict get $item to] > [dict get $item from]} {
-                set step 03
-            } else {
-                set step 30
-            }
-            set lsb [dict get $params ${cell}_${step}_lsb]
-            set q [dict get $params ${cell}_${step}_q]
-            dict set cells ${cell}_${transition}_d0 [expr {[dict get $item value] - 8 * $lsb - 64 * $q}]
-            dict set cells ${cell}_${transition}_lsb $lsb
-            dict set cells ${cell}_${transition}_q $q
-        }
+        set cells [dict merge $cells [modelfit::edges $data $cell $core] \
+                       [delays_at_mid $cell [measure::delay $data $cell] $params]]
     }
     return [dict merge $core $cells $params]
+}
+
+# Delay laws of one cell's transitions other than 0->3 and 3->0, from their delays at
+# code 8 (measure::delay items) and the 0->3 step a code for up-steps, the 3->0 one for
+# down-steps
+proc trim::delays_at_mid {cell items params} {
+    set result [dict create]
+    foreach item $items {
+        set transition [dict get $item from][dict get $item to]
+        if {$transition in {03 30}} {
+            continue
+        }
+        if {[dict exists $result ${cell}_${transition}_d0]} {
+            error "cell $cell runs $transition twice"
+        }
+        if {[dict get $item to] > [dict get $item from]} {
+            set step 03
+        } else {
+            set step 30
+        }
+        set lsb [dict get $params ${cell}_${step}_lsb]
+        set q [dict get $params ${cell}_${step}_q]
+        dict set result ${cell}_${transition}_d0 [expr {[dict get $item value] - 8 * $lsb - 64 * $q}]
+        dict set result ${cell}_${transition}_lsb $lsb
+        dict set result ${cell}_${transition}_q $q
+    }
+    return $result
 }
 
 proc trim::run {} {

@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the two switching cells and the trim detector. On a clock edge
-// that changes a which's level, the old switch's gates and the new one's follow their
+// that changes a cell's level, the old switch's gates and the new one's follow their
 // edges, every switch device is a current law of its gate, rail and PA voltages, and the
 // PA pin and the four rail pins are integrated from those currents with the load, the
-// array capacitance and the gates' coupling into the pin. The detector times each which
+// array capacitance and the gates' coupling into the pin. The detector times each cell
 // by the 0->3 and 3->0 delays of these same transitions.
 module mode_ladder_model (
     input  logic       clk,
@@ -36,7 +36,6 @@ module mode_ladder_model (
   localparam real DRAIN_SATURATED = 8.0 / 15.0;
   localparam real SOURCE_SATURATED = 4.0 / 5.0;
 
-
   string device_names[DEVICES] = '{"p18", "p14", "p10", "n10", "n06"};
   string gate_names[DEVICES] = '{"g18", "g14", "g10p", "g10n", "g06"};
   string cell_names[2] = '{"a", "b"};
@@ -50,7 +49,8 @@ module mode_ladder_model (
 
   real vdrv, rail_v[4], rail_ohm, rail_pf, load_ohm, load_pf, pa_pf;
   real threshold[DEVICES], body[DEVICES], drive[DEVICES], alpha[DEVICES], kappa[DEVICES];
-  real lambda[DEVICES], smoothing[DEVICES], gamma[DEVICES], coupling_off_pf[DEVICES], coupling_on_pf[DEVICES];
+  real lambda[DEVICES], smoothing[DEVICES], gamma[DEVICES];
+  real coupling_off_pf[DEVICES], coupling_on_pf[DEVICES];
   real gate_k_off[DEVICES], gate_tau_off_ps[DEVICES], gate_k_on[DEVICES], gate_tau_on_ps[DEVICES];
   real edge_lead_ps[2][4][4][DEVICES], edge_tail_ps[2][4][4][DEVICES];
   real edge_start_ps[2][4][4][DEVICES], edge_end_ps[2][4][4][DEVICES];
@@ -148,9 +148,8 @@ module mode_ladder_model (
   // kappa Vov^gamma (after Sakurai and Newton, with a free exponent for the linear
   // region), with the parabola below saturation.
   task automatic device_current(input int device, input real gate, input real rail,
-                                         input real pa, output real current,
-                                         output real overdrive, output real saturation,
-                                         output bit pa_is_drain);
+                                input real pa, output real current, output real overdrive,
+                                output real saturation, output bit pa_is_drain);
     real source, vds, vsb, vov, smooth, isat, vdsat, x;
     if (device_pmos[device]) begin
       source = rail > pa ? rail : pa;
@@ -167,7 +166,8 @@ module mode_ladder_model (
     overdrive = vov;
     current = 0.0;
     saturation = 1.0;
-    smooth = vov > 30.0 * smoothing[device] ? vov : smoothing[device] * $ln(1.0 + $exp(vov / smoothing[device]));
+    smooth = vov > 30.0 * smoothing[device] ? vov
+           : smoothing[device] * $ln(1.0 + $exp(vov / smoothing[device]));
     if (smooth > 1.0e-9) begin
       isat = drive[device] * $pow(smooth, alpha[device]);
       vdsat = kappa[device] * $pow(smooth, gamma[device]);
@@ -185,10 +185,12 @@ module mode_ladder_model (
   function automatic real channel(input int device, input real overdrive);
     real rail, on;
     rail = rail_v[device_rail[device]];
-    if (device_pmos[device]) on = rail - gate_on(device) - (threshold[device] + body[device] * (vdrv - rail));
-    else on = gate_on(device) - rail - (threshold[device] + body[device] * rail);
-    channel = clip((1.0 + $exp(-on / smoothing[device])) / (1.0 + $exp(-overdrive / smoothing[device])),
-                   0.0, 1.0);
+    if (device_pmos[device])
+      on = rail - gate_on(device) - (threshold[device] + body[device] * (vdrv - rail));
+    else
+      on = gate_on(device) - rail - (threshold[device] + body[device] * rail);
+    channel = clip((1.0 + $exp(-on / smoothing[device]))
+                   / (1.0 + $exp(-overdrive / smoothing[device])), 0.0, 1.0);
   endfunction
 
   // Gate voltage of one device, t ps after the clock, without the PA pin's pull. A
@@ -209,9 +211,11 @@ module mode_ladder_model (
       tail = edge_tail_ps[which][from][to][device];
       // ln(10/3): 3% to 10% and 90% to 97% of the swing
       if (t < middle - lead) begin
-        share = 0.1 * $exp((t - middle + lead) / edge_start_ps[which][from][to][device] * 1.2039728);
+        share = 0.1 * $exp((t - middle + lead) / edge_start_ps[which][from][to][device]
+                           * 1.2039728);
       end else if (t > middle + tail) begin
-        share = 1.0 - 0.1 * $exp(-(t - middle - tail) / edge_end_ps[which][from][to][device] * 1.2039728);
+        share = 1.0 - 0.1 * $exp(-(t - middle - tail) / edge_end_ps[which][from][to][device]
+                                 * 1.2039728);
       end else begin
         sigma = (t < middle ? lead : tail) / 1.2815516;
         share = 0.5 * (1.0 + erf((t - middle) / (sigma * 1.4142136)));
@@ -274,9 +278,10 @@ module mode_ladder_model (
         // gate coupling into the pin, the channel's share included while it conducts
         conducting = channel(d, overdrive);
         share = 1.0 - (1.0 - (pa_is_drain ? DRAIN_SATURATED : SOURCE_SATURATED)) * saturation;
-        coupling = coupling_off_pf[d] + (coupling_on_pf[d] - coupling_off_pf[d]) * conducting * share;
+        coupling = coupling_off_pf[d]
+                 + (coupling_on_pf[d] - coupling_off_pf[d]) * conducting * share;
         capacitance = capacitance + (coupling - coupling_off_pf[d]) * 1.0e-12;
-        injected = injected + coupling * 1.0e-12 * (gate[d] - previous[d]) / (STEP_PS * 1.0e-12);
+        injected = injected + coupling * (gate[d] - previous[d]) / STEP_PS;
         previous[d] = gate[d];
 
         // the pin pulls the gate through its coupling against the gate's driver
@@ -288,7 +293,7 @@ module mode_ladder_model (
       pa = pa + dv_dt * STEP_PS * 1.0e-12;
       for (int r = 0; r < 4; r++) begin
         state_rail[which][r] += ((rail_v[r] - state_rail[which][r]) / rail_ohm - rail_current[r])
-                             / (rail_pf * 1.0e-12) * STEP_PS * 1.0e-12;
+                              / rail_pf * STEP_PS;
       end
       steps++;
       if (steps % SAMPLE_STEPS == 0) scratch.push_back(pa);
@@ -296,7 +301,7 @@ module mode_ladder_model (
     state_pa[which] = pa;
   endtask
 
-  // Settled state of a which at one level, from its rail
+  // Settled state of a cell at one level, from its rail
   task automatic settle(input int which, input int level);
     state_pa[which] = rail_v[level];
     for (int r = 0; r < 4; r++) state_rail[which][r] = rail_v[r];
@@ -312,12 +317,12 @@ module mode_ladder_model (
     for (int i = 1; i < scratch.size(); i++) begin
       if (rising ? (scratch[i-1] < level && scratch[i] >= level)
                  : (scratch[i-1] > level && scratch[i] <= level)) begin
-        crossing = scratch_start + spacing * (i - 1 + (level - scratch[i-1]) / (scratch[i] - scratch[i-1]));
+        crossing = scratch_start
+                 + spacing * (i - 1 + (level - scratch[i-1]) / (scratch[i] - scratch[i-1]));
         break;
       end
     end
   endfunction
-
 
   function automatic string transition_name(input int from, input int to);
     transition_name = $sformatf("%0d%0d", from, to);
@@ -573,7 +578,7 @@ module mode_ladder_model (
     end
   end
 
-  // Detector: the selected which's 0->3 and 3->0 delays against the reference leg, the
+  // Detector: the selected cell's 0->3 and 3->0 delays against the reference leg, the
   // XOR average and the RC filter, one update per clock
   function automatic real ref_delay(input int edge_index, input real units);
     ref_delay = ref_d0[edge_index] + ref_unit[edge_index] * units

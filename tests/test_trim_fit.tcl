@@ -2,6 +2,7 @@
 source [file join [file dirname [info script]] lib check.tcl]
 source [file join [file dirname [info script]] .. benches trim_fit.tcl]
 source [file join [file dirname [info script]] .. benches skew.tcl]
+source [file join [file dirname [info script]] .. benches trim.tcl]
 
 set work [check::workdir trim_fit]
 file copy -force tests/cases/trim_delays.spice $work
@@ -130,6 +131,47 @@ check::case trim_spread {
 check::case trim_spread_missing {
     set offsets [dict create skews {10 3 12} transitions {03 01 12} worst 12]
     check::fails "no 3->0 transition" {skew::spread $offsets} "no 30 transition"
+}
+
+# The fitted cell delays become the model's 0->3 and 3->0 transitions, and the other
+# transitions take their step a code from them: 0->1 is an up-step and 2->1 a down-step
+
+check::case trim_transition_names {
+    set params [dict create xor_gain 1.0]
+    foreach cell {a b} {
+        foreach {edge d0} {rise 250 fall 260} {
+            dict set params cell_${cell}_${edge}_d0 [expr {$d0 + ($cell eq "b" ? 5 : 0)}]
+            dict set params cell_${cell}_${edge}_lsb [expr {$edge eq "rise" ? 6.0 : 5.5}]
+            dict set params cell_${cell}_${edge}_q [expr {$edge eq "rise" ? 0.04 : 0.03}]
+        }
+    }
+    set named [trim::transition_names $params]
+    check::near "a 0->3 d0" [dict get $named a_03_d0] 250 0
+    check::near "a 3->0 d0" [dict get $named a_30_d0] 260 0
+    check::near "b 0->3 d0" [dict get $named b_03_d0] 255 0
+    check::near "b 3->0 lsb" [dict get $named b_30_lsb] 5.5 0
+    check::true {![dict exists $named cell_a_rise_d0]} "the old name is left in"
+    check::true {[dict get $named xor_gain] == 1.0} "the detector's own parameters are lost"
+}
+
+check::case trim_delays_at_mid {
+    set params [dict create a_03_lsb 6.0 a_03_q 0.04 a_30_lsb 5.5 a_30_q 0.03]
+    set items {}
+    foreach {from to value} {0 1 900 2 1 950 0 3 880} {
+        lappend items [dict create cell a from $from to $to edge 0 value $value]
+    }
+    foreach order {forward reversed} {
+        set result [trim::delays_at_mid a $items $params]
+        check::near "0->1 d0, $order" [dict get $result a_01_d0] [expr {900 - 8 * 6.0 - 64 * 0.04}] 1e-9
+        check::near "0->1 step, $order" [dict get $result a_01_lsb] 6.0 0
+        check::near "2->1 d0, $order" [dict get $result a_21_d0] [expr {950 - 8 * 5.5 - 64 * 0.03}] 1e-9
+        check::near "2->1 step, $order" [dict get $result a_21_q] 0.03 0
+        check::true {![dict exists $result a_03_d0]} "0->3 taken from the mid-code run, $order"
+        set items [lreverse $items]
+    }
+    check::fails "a transition twice" {
+        trim::delays_at_mid a [concat $items [lrange $items 0 0]] $params
+    } "twice"
 }
 
 check::summary
