@@ -85,7 +85,7 @@ proc model::core {dir} {
     }
     ngspice $dir arrays.spice
     set log [ngspice $dir core.spice]
-    set params [modelfit::capacitances [modelfit::core_figures $log]]
+    set params [modelfit::capacitances [modelfit::core_figures $log] $vdrv]
     lassign [modelfit::currents $dir $vdrv $rails] law quality
     dict for {device rms} $quality {
         puts [format "%s current law: rms error %.1f%% of the local current" $device [expr {100 * $rms}]]

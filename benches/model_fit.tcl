@@ -202,12 +202,36 @@ proc modelfit::core_deck {header netlist vdrv rails} {
             "x$copy ${copy}_f18 ${copy}_f14 ${copy}_f10p ${copy}_f10n ${copy}_f06 b3 b2 b1 b0\
              v18 v14 v10 v06 ${copy}_pa vdrv 0 switch_core"
     }
+    # Channel charge runs: in window k of 200 ps the pin steps to device k's rail, its gate
+    # turns on, and from 100 ps to 150 ps it turns off again; the charge into the held pin
+    # over that break is what the model's channel coupling must add up to
+    set pins [list 0 [lindex $levels 0]]
+    set k 0
     dict for {name info} $devices {
-        lappend lines "vg_$name xiv.[dict get $info gate] 0 dc [gate_off $name $vdrv] ac 0"
+        set t0 [expr {200e-12 * $k}]
+        set pin [lindex $levels [dict get $info level]]
+        lappend pins [expr {$t0 + 5e-12}] [lindex $pins end] [expr {$t0 + 15e-12}] $pin
+        set off [gate_off $name $vdrv]
+        set on [gate_on $name $vdrv]
+        set points [list 0 $off [expr {$t0 + 20e-12}] $off [expr {$t0 + 30e-12}] $on \
+                        [expr {$t0 + 100e-12}] $on [expr {$t0 + 150e-12}] $off 1 $off]
+        lappend lines "vg_$name xiv.[dict get $info gate] 0 dc $off ac 0 pwl([join $points])"
+        dict set windows $name [list [expr {$t0 + 90e-12}] [expr {$t0 + 190e-12}]]
+        incr k
     }
+    lappend pins 1 [lindex $pins end]
+    set i [lsearch -glob $lines "viv_pa *"]
+    lset lines $i "viv_pa iv_pa 0 dc 1.0 ac 0 pwl([join $pins])"
 
     lappend lines .control "set num_threads=1" \
-        "let w = [expr {2 * 3.141592653589793 * $frequency}]"
+        "tran 1p [expr {200e-12 * $k}]" "let charge = integ(i(viv_pa))"
+    dict for {name window} $windows {
+        lassign $window before after
+        lappend lines "meas tran before_$name find charge at=$before" \
+            "meas tran after_$name find charge at=$after" \
+            "let q = after_$name - before_$name" "echo \"channel $name = \$&q\""
+    }
+    lappend lines "destroy all" "let w = [expr {2 * 3.141592653589793 * $frequency}]"
 
     # pin capacitance with every gate off, at each level
     lappend lines "alter viv_pa ac = 1"
@@ -257,11 +281,13 @@ proc modelfit::core_figures {log} {
             dict set result pa_pf $level $value
         } elseif {[regexp {^coupling (\w+) (off|on) = (\S+)$} $line -> name state value]} {
             dict set result coupling $name $state $value
+        } elseif {[regexp {^channel (\w+) = (\S+)$} $line -> name value]} {
+            dict set result channel $name $value
         } elseif {[regexp {^gate (\w+) (\d) = (\S+) (\S+)$} $line -> name level k tau]} {
             dict set result gate $name $level [list $k $tau]
         }
     }
-    foreach key {pa_pf coupling gate} {
+    foreach key {pa_pf coupling gate channel} {
         if {![dict exists $result $key]} {
             error "the block run printed no $key figures"
         }
@@ -275,7 +301,7 @@ proc modelfit::core_figures {log} {
 }
 
 # Capacitance and gate coupling parameters from the block figures
-proc modelfit::capacitances {figures} {
+proc modelfit::capacitances {figures vdrv} {
     variable devices
     set params [dict create]
     set sum 0.0
@@ -297,6 +323,23 @@ proc modelfit::capacitances {figures} {
             }
             dict set params ${name}_coupling_${state}_pf [expr {$value * 1e12}]
         }
+
+        # gate swing over which the channel's coupling acts, from the break's charge
+        # the gate rises to break a PMOS and falls to break an NMOS
+        set charge [dict get $figures channel $name]
+        if {![number $charge]} {
+            error "$name break charge '$charge' is not a number"
+        }
+        set charge [expr {[dict get $info pmos] ? $charge : -$charge}]
+        if {$charge <= 0} {
+            error "$name break couples [format %.3g $charge] C into the pin, against its gate's swing"
+        }
+        set span [expr {($charge * 1e12 - [dict get $params ${name}_coupling_off_pf] * $vdrv)
+                        / ([dict get $params ${name}_coupling_on_pf] - [dict get $params ${name}_coupling_off_pf])}]
+        if {$span <= 0} {
+            error "$name break charge [format %.3g $charge] C is less than its off coupling gives"
+        }
+        dict set params ${name}_channel_v $span
 
         # on at its own level, off averaged over the others
         set off_k {}

@@ -523,7 +523,7 @@ proc trim::cells_model {data params} {
         lassign [modelfit::batch $dir $deck] log seconds
         set cpu [expr {$cpu + $seconds}]
     }
-    set core [modelfit::capacitances [modelfit::core_figures $log]]
+    set core [modelfit::capacitances [modelfit::core_figures $log] $vdd]
     set core [dict merge $core [lindex [modelfit::currents $dir $vdd $rails] 0]]
     dict set core vdrv $vdd
     foreach name {06 10 14 18} value $rails {

@@ -50,7 +50,7 @@ module mode_ladder_model (
   real vdrv, rail_v[4], rail_ohm, rail_pf, load_ohm, load_pf, pa_pf;
   real threshold[DEVICES], body[DEVICES], drive[DEVICES], alpha[DEVICES], kappa[DEVICES];
   real lambda[DEVICES], smoothing[DEVICES], gamma[DEVICES];
-  real coupling_off_pf[DEVICES], coupling_on_pf[DEVICES];
+  real coupling_off_pf[DEVICES], coupling_on_pf[DEVICES], channel_v[DEVICES];
   real gate_k_off[DEVICES], gate_tau_off_ps[DEVICES], gate_k_on[DEVICES], gate_tau_on_ps[DEVICES];
   real edge_lead_ps[2][4][4][DEVICES], edge_tail_ps[2][4][4][DEVICES];
   real edge_start_ps[2][4][4][DEVICES], edge_end_ps[2][4][4][DEVICES];
@@ -178,19 +178,19 @@ module mode_ladder_model (
     end
   endtask
 
-  // Share of the on state's channel charge coupling at one overdrive. The channel charge
-  // follows the smoothed overdrive, so the gate's coupling into it follows that
-  // overdrive's slope, a logistic of Vov / soft, and it is scaled to 1 at the gate, rail
-  // and pin of the on state, where the block run measured the on coupling.
+  // Share of the on state's channel coupling at one overdrive. The gate's coupling into
+  // the channel turns on as a logistic of the overdrive with the current law's width,
+  // placed so that a full swing at the pin's own rail couples the break charge the block
+  // run measured: channel_v of swing at the on coupling.
   function automatic real channel(input int device, input real overdrive);
-    real rail, on;
+    real rail, on, shift;
     rail = rail_v[device_rail[device]];
     if (device_pmos[device])
       on = rail - gate_on(device) - (threshold[device] + body[device] * (vdrv - rail));
     else
       on = gate_on(device) - rail - (threshold[device] + body[device] * rail);
-    channel = clip((1.0 + $exp(-on / smoothing[device]))
-                   / (1.0 + $exp(-overdrive / smoothing[device])), 0.0, 1.0);
+    shift = smoothing[device] * $ln($exp(channel_v[device] / smoothing[device]) - 1.0) - on;
+    channel = 1.0 / (1.0 + $exp(-(overdrive + shift) / smoothing[device]));
   endfunction
 
   // Gate voltage of one device, t ps after the clock, without the PA pin's pull. A
@@ -332,8 +332,8 @@ module mode_ladder_model (
   function automatic void declare_all();
     string globals[10] = '{"vdrv", "rail_06_v", "rail_10_v", "rail_14_v", "rail_18_v",
                            "rail_ohm", "rail_pf", "load_ohm", "load_pf", "pa_pf"};
-    string quantities[14] = '{"vt", "body", "drive", "alpha", "kappa", "lambda", "soft", "gamma",
-                              "coupling_off_pf", "coupling_on_pf", "gate_k_off",
+    string quantities[15] = '{"vt", "body", "drive", "alpha", "kappa", "lambda", "soft", "gamma",
+                              "coupling_off_pf", "coupling_on_pf", "channel_v", "gate_k_off",
                               "gate_tau_off_ps", "gate_k_on", "gate_tau_on_ps"};
     string shapes[4] = '{"lead", "tail", "start", "end"};
     string detector[12] = '{"period_ps", "tau_ns", "xor_gain", "xor_offset_v", "sel_a_ps",
@@ -341,7 +341,7 @@ module mode_ladder_model (
                             "ref_rise_d0", "ref_fall_d0"};
     for (int i = 0; i < 10; i++) declare(globals[i]);
     for (int d = 0; d < DEVICES; d++) begin
-      for (int i = 0; i < 14; i++) declare({device_names[d], "_", quantities[i]});
+      for (int i = 0; i < 15; i++) declare({device_names[d], "_", quantities[i]});
     end
     for (int c = 0; c < 2; c++) begin
       for (int from = 0; from < 4; from++) begin
@@ -440,6 +440,7 @@ module mode_ladder_model (
       gamma[d] = lookup({device_names[d], "_gamma"});
       coupling_off_pf[d] = lookup({device_names[d], "_coupling_off_pf"});
       coupling_on_pf[d] = lookup({device_names[d], "_coupling_on_pf"});
+      channel_v[d] = lookup({device_names[d], "_channel_v"});
       gate_k_off[d] = lookup({device_names[d], "_gate_k_off"});
       gate_tau_off_ps[d] = lookup({device_names[d], "_gate_tau_off_ps"});
       gate_k_on[d] = lookup({device_names[d], "_gate_k_on"});

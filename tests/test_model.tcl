@@ -200,8 +200,46 @@ check::case model_current_law_signs {
 
 check::case model_core_figures_bad {
     check::fails "no figures" {modelfit::core_figures "Total analysis time (seconds) = 1"} "no pa_pf"
-    set log "pa_pf 0 = 1e-11\npa_pf 1 = 1e-11\npa_pf 2 = 1e-11\npa_pf 3 = nan\ncoupling p18 off = 1e-13\ngate p18 0 = 0.1 2e-11"
+    set log "pa_pf 0 = 1e-11\npa_pf 1 = 1e-11\npa_pf 2 = 1e-11\npa_pf 3 = nan\ncoupling p18 off = 1e-13\nchannel p18 = 1e-12\ngate p18 0 = 0.1 2e-11"
     check::fails "a capacitance that is not a number" {modelfit::core_figures $log} "not a number"
+}
+
+# Block figures to parameters: the channel's swing is the break charge less what the off
+# coupling carries, over the on coupling's excess; an NMOS break pushes charge out
+
+proc core_log {p18_charge n06_charge} {
+    set lines {}
+    foreach level {0 1 2 3} value {11e-12 12e-12 13e-12 14e-12} {
+        lappend lines "pa_pf $level = $value"
+    }
+    foreach device {p18 p14 p10 n10 n06} {
+        lappend lines "coupling $device off = 0.5e-12" "coupling $device on = 2.5e-12"
+        foreach level {0 1 2 3} {
+            lappend lines "gate $device $level = 0.2 3e-11"
+        }
+    }
+    lappend lines "channel p18 = $p18_charge" "channel n06 = $n06_charge"
+    foreach device {p14 p10 n10} {
+        lappend lines "channel $device = [expr {[dict get {p14 1 p10 1 n10 -1} $device] * 2e-12}]"
+    }
+    return [join $lines \n]
+}
+
+check::case model_capacitances_known {
+    set params [modelfit::capacitances [modelfit::core_figures [core_log 2.1e-12 -1.9e-12]] 1.8]
+    check::near "pin capacitance" [dict get $params pa_pf] 12.5 1e-9
+    check::near "p18 channel swing" [dict get $params p18_channel_v] [expr {(2.1 - 0.5 * 1.8) / 2.0}] 1e-9
+    check::near "n06 channel swing" [dict get $params n06_channel_v] [expr {(1.9 - 0.5 * 1.8) / 2.0}] 1e-9
+    check::near "p18 on coupling" [dict get $params p18_coupling_on_pf] 2.5 1e-9
+}
+
+check::case model_capacitances_bad {
+    check::fails "a PMOS break that pulls charge out" {
+        modelfit::capacitances [modelfit::core_figures [core_log -2.1e-12 -1.9e-12]] 1.8
+    } "against its gate's swing"
+    check::fails "a break charge below the off coupling's" {
+        modelfit::capacitances [modelfit::core_figures [core_log 0.5e-12 -1.9e-12]] 1.8
+    } "less than its off coupling gives"
 }
 
 # The model: with ideal rails, instant gates and a law that is a plain conductance, each
