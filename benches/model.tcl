@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Model bench: block runs of the switch core and both cells' twelve transitions at this
-# corner, the model fitted to them, and the model's 10-90% times against the cells'.
-# With the argument fit it stops after the block runs and prints the fitted core figures.
+# Model bench: the model fitted at one corner and its 10-90% times against both cells'
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_fit.tcl]
@@ -415,6 +413,7 @@ proc model::run {mode} {
     puts "cpu_s = [format %.1f $cpu]"
 }
 
+# With the argument fit the bench stops after the core's block runs and their figures
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set mode [lindex $argv 0]
     if {$mode ni {"" fit}} {

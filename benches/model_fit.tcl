@@ -204,7 +204,8 @@ proc modelfit::core_deck {header netlist vdrv rails} {
     }
     # Channel charge runs: in window k of 200 ps the pin steps to device k's rail, its gate
     # turns on, and from 100 ps to 150 ps it turns off again; the charge into the held pin
-    # over that break is what the model's channel coupling must add up to
+    # over that break is what the model's channel coupling must add up to. A 4 ps step
+    # gives the charges within 2% of a 1 ps one in 40% of the time.
     set pins [list 0 [lindex $levels 0]]
     set k 0
     dict for {name info} $devices {
@@ -224,7 +225,7 @@ proc modelfit::core_deck {header netlist vdrv rails} {
     lset lines $i "viv_pa iv_pa 0 dc 1.0 ac 0 pwl([join $pins])"
 
     lappend lines .control "set num_threads=1" \
-        "tran 1p [expr {200e-12 * $k}]" "let charge = integ(i(viv_pa))"
+        "tran 4p [expr {200e-12 * $k}]" "let charge = integ(i(viv_pa))"
     dict for {name window} $windows {
         lassign $window before after
         lappend lines "meas tran before_$name find charge at=$before" \

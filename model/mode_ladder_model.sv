@@ -42,7 +42,16 @@ module mode_ladder_model (
   int device_rail[DEVICES] = '{3, 2, 1, 1, 0};
   bit device_pmos[DEVICES] = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
 
-  // Parameter file
+  // Parameters, and the runs the benches take them from:
+  //   vt, body, drive, alpha, kappa, lambda, soft, gamma: DC sweeps of the extracted
+  //     core's switch devices, each gate against the pin
+  //   pa_pf, coupling_off_pf, coupling_on_pf: AC of that core, its gates held by sources
+  //   channel_v: the charge a pin held at the rail takes as each switch breaks
+  //   gate_k_*, gate_tau_*: AC of the core with its gates held by their own tails
+  //   gate edges (*_ps, lead, tail, start, end): both cells' switch gates in a level run
+  //   d0, lsb, q: the cells' PA pins at their 50% crossing, at two codes (model bench) or
+  //     in test mode at three codes and at mid codes (trim bench)
+  //   rails, rail_ohm, rail_pf, load_ohm, load_pf: the benches' own elements
   string names[$];
   real values[$];
   bit given[$];

@@ -2,20 +2,25 @@
 
 The real-number model (`model/mode_ladder_model.sv`) integrates each cell's PA pin and its
 four rail pins through every level change. Each switch device is a current law of its
-gate, rail and pin voltages, the gates follow edges fitted to the drivers' outputs, and
-the gates couple into the pin through the capacitances of the switch core. The model
-bench (`benches/model.tcl`) fits all of it to block runs of the extracted core at the
-corner and to the gate waveforms of both cells, then compares the model's 10-90% time
-of every transition with the cells', using the switching bench's own measurement on
-both. Row `model_agreement` holds the worst relative difference to 15%.
+gate, rail and pin voltages, the gates follow edges fitted to the drivers' outputs and
+are pulled by the pin through their coupling, and the gates couple into the pin through
+the switch core's own capacitances. The model bench (`benches/model.tcl`) fits all of it
+to block runs of the extracted core at the corner and to the gate waveforms of both
+cells, then holds the model's 10-90% time of every transition against the cells', both
+read by the switching bench's own measurement. Row `model_agreement` allows 15%.
 
-The row is not met. The table gives each recorded attempt, one `signoff sim
-signoff/mode_ladder.toml model --corner CORNER` run a corner; the attempts differ in the
-model's equations, and the cells' runs are the same.
+The row is met at ss_hot only. Each attempt below is one `signoff sim
+signoff/mode_ladder.toml model --corner CORNER` run a corner; the cells' runs are the same
+in every attempt and the model's equations differ.
 
-| Attempt | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| 1 | 43.75% | 42.85% | | | |
+| Attempt | Model | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| 1 | gate edges averaged over each gate and direction, current law with a hard threshold | | | 21.47% | 23.43% | |
+| 2 | each transition's own gate edges with exponential ends, law with a smoothed threshold and a free linear-region exponent | 43.75% | 42.85% | | | |
+| 3 | channel coupling placed by the break charge of each switch from a block transient | 31.54% | 14.66% | 16.69% | 21.26% | 15.90% |
+
+The CPU time of the bench was 96 to 185 s a corner in attempt 3, with other benches
+running beside it.
 
 ## Why the worst transitions miss
 
@@ -30,31 +35,35 @@ in either direction. Several transitions first move against the step:
 
 Where a cell's excursion sits near 10% of the step, a model excursion a few percent of
 the step off moves the start of the 10-90% time from the excursion to the main edge or
-back, and the figure jumps by 30 to 45%. At tt the model dips 13.9% on 2->3 of cell b
-against the cell's 8.1%; at ss_hot it rises 6.6% and 8.1% on 2->1 against the cells'
-15.2% and 13.9%. Both errors are the same sign as a p14 break that couples too little
-charge into the pin: raising the p14 on coupling by 40% puts 2->1 within 3% at every
-corner, but makes the p14 make (0->2, 1->2) 13 to 18% slow, so the coupling of a
-switch that breaks from a pin near its rail is larger than that of one that makes from
-a pin far from it, which the model's fixed drain and source shares do not hold.
+back, and the figure jumps by 30 to 45%. In attempt 3 the model dips 10.7% on 2->3 of
+cell b at tt against the cell's 8.1%, which is the 31.5% there, and 2->3 of cell a at
+ff_hot leaves the band on a rise ahead of the main edge that is a little larger in the
+model than in the cell (21.3%).
 
-Away from the excursions the model is within 10% on most transitions. 1->0 is 10 to 20%
-slow at every corner. There the pin falls through the load and the tg10 nfet's gate
-kick before n06 makes, against the tg10 nfet, which still conducts in moderate
-inversion from its 1.0 V rail; the current law gives that device up to twice its DC
-current at 25 to 50 mV from the rail, and the pin is held up too long.
+Away from the excursions the model is within 10% on most transitions, and three sit
+at 10 to 17% at every corner: 0->1 is fast by 10 to 16%, and 0->2 and 3->1 slow by 10
+to 17%. 0->1 rises slowly at first while the n06 gate falls and the tg10 nfet gate rises
+ahead of its conduction, and the model's slope there is a few mV short of the cell's,
+which moves where it leaves the 10% band. 0->2 is the p14 make from a pin 0.8 V below
+its rail, where the device is saturated; the model's rise after the dip is 10% slow
+there although the current law is within 5% of the DC runs at those points.
 
 ## What was tried
 
 - A plain conductance for each switch failed at once: n06 saturates at about 80 mA at
   tt, a quarter of what its on-resistance gives at 1.2 V.
-- Gate-to-pin coupling at a single value was 30% out on 2->3; the channel's share, the
-  Ward and Dutton partition in saturation and the on coupling scaled to the block run's
-  bias point brought 2->1 and 3->1 within 10% except where the excursion decides.
-- The gates' pull by the pin (one pole per gate and state from the core's own tails) was
-  first added only away from each edge, then taken off the recorded gates before their
-  edges are read and added back in the model; the second is the one kept.
-- Edge shapes averaged over a gate and direction were replaced by each transition's
-  own 3%, 10%, 50%, 90% and 97% times, and the current law got a smoothed threshold and
-  a free exponent for its linear region; the law's error fell from 4 to 2% of the local
-  current, and ss_cold and ff_hot came to 14.5% and 19.5% in the bench's own runs.
+- Gate-to-pin coupling at a single value was 30% out on 2->3; the channel's share, with
+  the Ward and Dutton partition in saturation, brought it within 10%.
+- The gates' pull by the pin (one pole per gate and state, from the core's own tails)
+  was first added only away from each edge, then taken off the recorded gates before
+  their edges are read and added back in the model; the second is the one kept.
+- The current law got a smoothed threshold, a free exponent for its linear region and a
+  finer DC grid near the rails; its error fell from 4 to 2% of the local current.
+- The channel's coupling was first tied to the current law's threshold. A block
+  transient of each switch breaking at its own rail showed the p14 break coupling 2.48
+  pC into the pin where the model gave 1.94 pC, which was the 2->1 and 2->3 errors of
+  attempt 2 (their excursions are set by the p14 break). The coupling is now placed so
+  that a full swing couples the measured break charge.
+- Coupling the gates into their rail pins as into the pin, a node capacitance without
+  the channel in saturation, and other saturation shares each moved one transition into
+  or out of the band and were not kept.
