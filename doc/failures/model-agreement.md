@@ -17,10 +17,11 @@ in every attempt and the model's equations differ.
 |---|---|---|---|---|---|---|
 | 1 | gate edges averaged over each gate and direction, current law with a hard threshold | | | 21.47% | 23.43% | |
 | 2 | each transition's own gate edges with exponential ends, law with a smoothed threshold and a free linear-region exponent | 43.75% | 42.85% | | | |
-| 3 | channel coupling placed by the break charge of each switch from a block transient | 31.54% | 14.66% | 16.69% | 21.26% | 15.90% |
+| 3 | channel coupling placed by the break charge of each switch from a block transient | 31.43% | 14.98% | 16.65% | 21.19% | 15.91% |
 
-The CPU time of the bench was 96 to 185 s a corner in attempt 3, with other benches
-running beside it.
+Attempt 3 is the model as it stands, with the break charges taken at a 4 ps step; at a
+1 ps step the same model read 31.54%, 14.66%, 16.69%, 21.26% and 15.90%. The CPU time
+of the bench was 97 to 155 s a corner, with other benches running beside it.
 
 ## Why the worst transitions miss
 
@@ -36,9 +37,9 @@ in either direction. Several transitions first move against the step:
 Where a cell's excursion sits near 10% of the step, a model excursion a few percent of
 the step off moves the start of the 10-90% time from the excursion to the main edge or
 back, and the figure jumps by 30 to 45%. In attempt 3 the model dips 10.7% on 2->3 of
-cell b at tt against the cell's 8.1%, which is the 31.5% there, and 2->3 of cell a at
+cell b at tt against the cell's 8.1%, which is the 31.4% there, and 2->3 of cell a at
 ff_hot leaves the band on a rise ahead of the main edge that is a little larger in the
-model than in the cell (21.3%).
+model than in the cell (21.2%).
 
 Away from the excursions the model is within 10% on most transitions, and three sit
 at 10 to 17% at every corner: 0->1 is fast by 10 to 16%, and 0->2 and 3->1 slow by 10
