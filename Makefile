@@ -10,11 +10,13 @@ all: build test
 
 build: rtl layout
 
-# the search core and its model bench, compiled as the trim bench does, and the
-# controller with the kit's functional model of its clock gate
+# the search core on the model, the model's level-sequence bench, compiled as the
+# trim and model benches do, and the controller with the kit's functional model of
+# its clock gate
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/search.vvp model/search_tb.sv model/mode_ladder_model.sv rtl/trim_search.sv
+	iverilog -g2012 -o build/rtl/model.vvp model/model_tb.sv model/mode_ladder_model.sv
 	verilator --lint-only -Wall rtl/trim_search.sv
 	verilator --lint-only -Wall --top-module trim_controller -DFUNCTIONAL -DUNIT_DELAY= \
 		rtl/trim_controller.sv rtl/trim_search.sv -v $(KIT_VERILOG)/primitives.v -v $(KIT_VERILOG)/sky130_fd_sc_hd.v
