@@ -303,7 +303,9 @@ rlb pa_b 0 50
 clb pa_b 0 5p
 }
 
-    # toggle high and every level register's slave at level 0 from the operating point
+    # toggle high and every level register's slave at level 0 from the operating point;
+    # ngspice warns of and drops an .ic on a node that is not there, which trim::command
+    # takes as an error
     set start [list "v(xdut.xpd.xtoggle.xr.e)=0" "v(xdut.xpd.xtoggle.xr.f)=$vdd"]
     foreach decoder {xdut.xa.xdec xdut.xb.xdec xdut.xpd.xref.xdec} {
         foreach register {xr1 xr0} {
@@ -340,7 +342,7 @@ proc trim::command {channel text} {
         append reply $line\n
     }
     foreach line [split $reply \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted by|no such vector|not available|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error|simulation interrupted by|no such vector|not available|timestep too small|ic on non-existent node} $line]} {
             error "ngspice, '$text': $line"
         }
     }

@@ -174,4 +174,17 @@ check::case trim_delays_at_mid {
     } "twice"
 }
 
+# an .ic on a node that is not in the netlist is dropped by ngspice with a warning, and
+# the trim bench's ngspice session must stop on it
+check::case trim_ic_missing_node {
+    file copy -force tests/cases/trim_ic_nodes.spice tests/cases/trim_ic_missing_node.spice $work
+    set channel [trim::start [file join $work trim_ic_nodes.spice]]
+    trim::command $channel run
+    trim::finish $channel
+    check::fails "an .ic on a missing node" {
+        set channel [trim::start [file join $work trim_ic_missing_node.spice]]
+        trim::command $channel run
+    } "xr.gone"
+}
+
 check::summary
