@@ -43,7 +43,11 @@ module logic_tb;
       .centre(centre),
       .bank_a(bank_a),
       .bank_b(bank_b),
-      .cmp   (cmp)
+      .level_a(2'bzz),
+      .level_b(2'bzz),
+      .cmp   (cmp),
+      .pa_a  (),
+      .pa_b  ()
   );
 
   int failures = 0;
