@@ -349,7 +349,8 @@ proc trim::command {channel text} {
     return $reply
 }
 
-# Analysis time of the session so far, s
+# Analysis time of the session so far, s. This ngspice counts it in wall-clock seconds, so
+# it runs over the session's CPU time when the machine is loaded
 proc trim::analysis_seconds {channel} {
     set reply [command $channel "rusage time"]
     if {![regexp {analysis time \(seconds\) = ([0-9.eE+-]+)} $reply -> seconds]} {
@@ -681,7 +682,7 @@ proc trim::run {} {
     if {[llength $split] > 2} {
         lappend parts "skew at the codes found [format %.1f [expr {[lindex $split 2] - [lindex $split 1]}]] s"
     }
-    puts "analysis time: [join $parts {, }], set-up and the rest [format %.1f [expr {$cpu - [lindex $split end]}]] s"
+    puts "ngspice analysis time, wall clock: [join $parts {, }]"
     if {[dict get $found clipped]} {
         error "the search clipped: code_a $code_a, code_b $code_b, centre $centre"
     }

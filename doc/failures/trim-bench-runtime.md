@@ -5,8 +5,9 @@ mid codes in one transient, which stops while the fit and the search run, then r
 at the codes found. On the drawn core the circuit has about 6000 equations, and a time
 point costs 20 to 26 ms of CPU (four Newton iterations, three quarters of it in device
 evaluation), so the time goes with the number of time points. About a fifth of the time
-points are rejected by the truncation error check. The bench prints the analysis time of
-each part.
+points are rejected by the truncation error check. The bench prints ngspice's analysis
+time of each part, which this ngspice counts in wall-clock seconds (see the note on
+analysis time).
 
 The first bench ran four sessions a sample and took 300 to 470 s on the schematic. The
 single session, a 200 ps step limit, strobes only during the offset steps and two
