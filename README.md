@@ -16,9 +16,11 @@ swing, with a slowed reference leg, and a StrongARM comparator judges the filter
 result; a successive-approximation search picks each cell's code.
 
 Every block is transistors on the kit's devices. `switch_core` (arrays, tails, guard and
-banks) is drawn by a Magic script, and every bench simulates both cells with the core
+banks) is drawn by a Magic script, and every transistor bench simulates both cells with the core
 extracted from that drawing; the decoder, the driver fronts and the detector are still
-schematics.
+schematics. The trim controller is synthesisable SystemVerilog, placed and routed on
+sky130_fd_sc_hd by ORFS, and one real-number model stands for both cells and the detector
+in the logic benches and in the trim bench's search.
 
 ## Block diagram
 
@@ -36,7 +38,9 @@ schematics.
                  output stage, slicer, centre bank); pa_a or pa_b through a select gate
                  ─► one slicer ─► XOR ─► res_high_po RC ─► PMOS StrongARM ◄─ divider
                                                                         │ cmp
- trim search (rtl/trim_search.sv): sel, strobe, centre[7:0], bank_a[3:0], bank_b[3:0]
+ trim controller (rtl/trim_controller.sv around rtl/trim_search.sv, sky130_fd_sc_hd):
+                 test, start, clk, cmp ─► sel, strobe, centre[7:0], bank_a[3:0], bank_b[3:0];
+                 code_a[3:0], code_b[3:0], done, clipped
 ```
 
 ## Results
@@ -60,11 +64,20 @@ extraction and the other blocks from their schematics.
 | Wake-up to within 2% | 10 ns | 1.18 ns | ss_cold | met |
 | Power-down current, clock stopped | 30 uA | 3.65 uA (64.3 uA clocked) | ff_hot | met |
 | Driver-rail power of both cells | 12 mW | 6.18 mW | tt | met |
-| Model transition agreement | 15% | not built | | pending |
-| Logic bench, reset test, flow slack and routing | 0 | not built | | pending |
+| Model 10-90% transition against the extracted cells | 15% | 31.43% at tt, 14.98% at ss_hot, 16.65% at ss_cold, 21.19% at ff_hot, 15.91% at ff_cold | every corner | not met, pending |
+| Logic bench failures | 0 | 0 | | met |
+| Unknown outputs after reset | 0 | 0 | | met |
+| Controller setup slack, 5% derate | 0 ns | 0.945 ns | slow (ss, 100 C, 1.60 V) | met |
+| Controller hold slack, 5% derate | 0 ns | 0.083 ns | fast (ff, -40 C, 1.95 V) | met |
+| Controller detailed-route violations | 0 | 0 | | met |
+| Model's fitted p18 on-resistance (own row, `signoff/model_core.toml`) | 1.6 ohm | 1.412 ohm | tt | met |
 
-The planted guard fault (the p18 guard reads the n06 front without its sense inverter)
-is drawn into the core and caught by the switch drop row in the same run.
+Four planted faults, each a patch applied to a copy, are caught in the same run: the
+p18 guard reading the n06 front without its sense inverter, drawn into the core, by the
+switch drop row; a start edge that restarts a running search, by the logic bench; the
+p18 array drawn with 380 units in place of 580, by the model's fitted p18 on-resistance
+(`signoff/model_core.toml`); and straps that reach only the first row of each multi-row
+block of the core, by LVS (`signoff/switch_core.toml`).
 
 Switching bench, both cells, per transition of cell a at tt and ss_cold (the CI run).
 Cell b runs the transitions in another order. Its dead times and guard margins are
@@ -107,40 +120,40 @@ were 21% and 14% apart at worst before the p14 array grew (see the note on the c
 split).
 
 Trim bench, every sample of the CI run. CPU is the user and system time of the sample's
-ngspice session, with eight runs at a time on the machine:
+ngspice runs and its search, with eight runs at a time on the machine beside the tests:
 
 | Corner | Sample | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 7.11 ps | 7.11 ps | 4.14 ps | 8 | 8 | 93 | 149.4 s |
-| tt | 2 | 5.27 ps | 5.27 ps | 4.40 ps | 8 | 8 | 83 | 161.5 s |
-| tt | 3 | 4.94 ps | 4.94 ps | 5.19 ps | 8 | 8 | 95 | 157.8 s |
-| tt | 4 | 4.12 ps | 4.12 ps | 4.03 ps | 8 | 8 | 90 | 162.0 s |
-| tt | 5 | 4.25 ps | 4.25 ps | 4.72 ps | 8 | 8 | 90 | 182.2 s |
-| tt | 6 | 6.88 ps | 9.09 ps | 8.67 ps | 9 | 8 | 85 | 220.4 s |
-| ss_hot | 1 | 8.19 ps | 8.28 ps | 4.66 ps | 9 | 9 | 53 | 224.9 s |
-| ss_hot | 2 | 7.11 ps | 7.11 ps | 6.41 ps | 8 | 8 | 44 | 164.2 s |
-| ss_hot | 3 | 7.33 ps | 15.25 ps | 7.15 ps | 7 | 8 | 46 | 222.2 s |
-| ss_hot | 4 | 6.27 ps | 6.27 ps | 6.67 ps | 8 | 8 | 46 | 162.1 s |
-| ss_hot | 5 | 6.29 ps | 6.29 ps | 6.92 ps | 8 | 8 | 51 | 159.9 s |
-| ss_hot | 6 | 9.97 ps | 12.60 ps | 12.57 ps | 9 | 8 | 41 | 228.6 s |
-| ss_cold | 1 | 10.75 ps | 11.32 ps | 7.27 ps | 8 | 9 | 65 | 248.4 s |
-| ss_cold | 2 | 8.88 ps | 8.88 ps | 8.81 ps | 8 | 8 | 57 | 171.2 s |
-| ss_cold | 3 | 8.92 ps | 13.34 ps | 8.09 ps | 8 | 9 | 64 | 234.7 s |
-| ss_cold | 4 | 8.43 ps | 8.43 ps | 7.94 ps | 8 | 8 | 61 | 157.8 s |
-| ss_cold | 5 | 8.27 ps | 8.27 ps | 8.16 ps | 8 | 8 | 64 | 193.4 s |
-| ss_cold | 6 | 11.56 ps | 15.00 ps | 16.18 ps | 8 | 7 | 56 | 221.9 s |
-| ff_hot | 1 | 5.22 ps | 5.22 ps | 2.94 ps | 8 | 8 | 132 | 166.9 s |
-| ff_hot | 2 | 3.34 ps | 3.34 ps | 2.39 ps | 8 | 8 | 130 | 160.5 s |
-| ff_hot | 3 | 3.62 ps | 4.09 ps | 4.08 ps | 9 | 9 | 141 | 226.1 s |
-| ff_hot | 4 | 2.45 ps | 2.45 ps | 2.48 ps | 8 | 8 | 128 | 170.2 s |
-| ff_hot | 5 | 2.79 ps | 2.79 ps | 2.89 ps | 8 | 8 | 146 | 166.7 s |
-| ff_hot | 6 | 4.43 ps | 6.00 ps | 5.48 ps | 8 | 7 | 128 | 243.7 s |
-| ff_cold | 1 | 5.58 ps | 5.91 ps | 3.34 ps | 7 | 7 | 162 | 281.2 s |
-| ff_cold | 2 | 3.94 ps | 3.94 ps | 2.72 ps | 8 | 8 | 149 | 217.3 s |
-| ff_cold | 3 | 3.45 ps | 7.17 ps | 4.09 ps | 8 | 9 | 164 | 302.0 s |
-| ff_cold | 4 | 2.99 ps | 2.99 ps | 2.47 ps | 8 | 8 | 155 | 208.4 s |
-| ff_cold | 5 | 2.78 ps | 2.78 ps | 3.25 ps | 8 | 8 | 163 | 208.3 s |
-| ff_cold | 6 | 4.71 ps | 5.77 ps | 5.96 ps | 8 | 7 | 143 | 272.8 s |
+| tt | 1 | 7.11 ps | 7.11 ps | 4.14 ps | 8 | 8 | 93 | 266.4 s |
+| tt | 2 | 5.27 ps | 5.27 ps | 4.40 ps | 8 | 8 | 83 | 274.9 s |
+| tt | 3 | 4.94 ps | 4.94 ps | 5.19 ps | 8 | 8 | 95 | 277.2 s |
+| tt | 4 | 4.12 ps | 4.12 ps | 4.03 ps | 8 | 8 | 90 | 286.4 s |
+| tt | 5 | 4.25 ps | 4.25 ps | 4.72 ps | 8 | 8 | 90 | 290.9 s |
+| tt | 6 | 6.88 ps | 9.09 ps | 8.67 ps | 9 | 8 | 85 | 406.0 s |
+| ss_hot | 1 | 8.19 ps | 8.28 ps | 4.66 ps | 9 | 9 | 53 | 376.3 s |
+| ss_hot | 2 | 7.11 ps | 7.11 ps | 6.41 ps | 8 | 8 | 44 | 276.8 s |
+| ss_hot | 3 | 7.33 ps | 15.25 ps | 7.15 ps | 7 | 8 | 46 | 385.5 s |
+| ss_hot | 4 | 6.27 ps | 6.27 ps | 6.67 ps | 8 | 8 | 46 | 280.3 s |
+| ss_hot | 5 | 6.29 ps | 6.29 ps | 6.92 ps | 8 | 8 | 51 | 281.4 s |
+| ss_hot | 6 | 9.97 ps | 12.60 ps | 12.57 ps | 9 | 8 | 41 | 401.6 s |
+| ss_cold | 1 | 10.75 ps | 11.32 ps | 7.27 ps | 8 | 9 | 65 | 424.8 s |
+| ss_cold | 2 | 8.88 ps | 8.88 ps | 8.81 ps | 8 | 8 | 57 | 308.8 s |
+| ss_cold | 3 | 8.92 ps | 13.34 ps | 8.09 ps | 8 | 9 | 64 | 424.7 s |
+| ss_cold | 4 | 8.43 ps | 8.43 ps | 7.94 ps | 8 | 8 | 61 | 314.4 s |
+| ss_cold | 5 | 8.27 ps | 8.27 ps | 8.16 ps | 8 | 8 | 64 | 304.4 s |
+| ss_cold | 6 | 11.56 ps | 15.00 ps | 16.18 ps | 8 | 7 | 56 | 430.1 s |
+| ff_hot | 1 | 5.22 ps | 5.22 ps | 2.94 ps | 8 | 8 | 132 | 280.3 s |
+| ff_hot | 2 | 3.34 ps | 3.34 ps | 2.39 ps | 8 | 8 | 130 | 275.9 s |
+| ff_hot | 3 | 3.62 ps | 4.09 ps | 4.08 ps | 9 | 9 | 141 | 382.4 s |
+| ff_hot | 4 | 2.45 ps | 2.45 ps | 2.48 ps | 8 | 8 | 128 | 269.3 s |
+| ff_hot | 5 | 2.79 ps | 2.79 ps | 2.89 ps | 8 | 8 | 146 | 279.3 s |
+| ff_hot | 6 | 4.43 ps | 6.00 ps | 5.48 ps | 8 | 7 | 128 | 376.1 s |
+| ff_cold | 1 | 5.58 ps | 5.91 ps | 3.34 ps | 7 | 7 | 162 | 471.9 s |
+| ff_cold | 2 | 3.94 ps | 3.94 ps | 2.72 ps | 8 | 8 | 149 | 355.2 s |
+| ff_cold | 3 | 3.45 ps | 7.17 ps | 4.09 ps | 8 | 9 | 164 | 477.8 s |
+| ff_cold | 4 | 2.99 ps | 2.99 ps | 2.47 ps | 8 | 8 | 155 | 347.5 s |
+| ff_cold | 5 | 2.78 ps | 2.78 ps | 3.25 ps | 8 | 8 | 163 | 351.5 s |
+| ff_cold | 6 | 4.71 ps | 5.77 ps | 5.96 ps | 8 | 7 | 143 | 489.7 s |
 
 spread_ps is the largest distance of one transition's skew from the mean of the 0 to 3
 and 3 to 0 skews, before trim. The detector cannot see it, so it bounds the skew after
@@ -157,8 +170,8 @@ With one cell's clock 30 ps late (`tests/test_trim_offset_a_late.tcl` and
 
 | Late cell | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|
-| a | 36.21 ps | 8.62 ps | 5.26 ps | 7 | 12 | 106 | 320 s |
-| b | 32.97 ps | 7.87 ps | 2.34 ps | 8 | 3 | 93 | 316 s |
+| a | 36.21 ps | 8.62 ps | 5.26 ps | 7 | 12 | 106 | 468 s |
+| b | 32.97 ps | 7.87 ps | 2.34 ps | 8 | 3 | 93 | 472 s |
 
 Both offset tests pass. Five codes between the cells remove about 30 ps, and what is
 left is the spread and the unequal code steps of the twelve transitions.
@@ -169,16 +182,27 @@ Its gate charge for a 1.8 V swing at tt is 11.6 pC on the nfet and 1.3 pC on the
 50 ohm and 5 pF. In power-down at ff_hot its rail carries 0.55 uA per cell (standby bench
 at ff_hot, rail current read separately).
 
-Bench CPU times in the CI run (ngspice analysis time for the decks and `cpu_s` for the
-trim bench, as `.ci/run` prints them): switching 102 to 145 s a corner, drop 28 s, wake
-70 to 111 s, standby 73 s, power 325 s, and trim 149 to 302 s a sample, 202 s on
-average and 101 CPU minutes for its 30 samples, with eight runs at a time on the
-machine. The crossed-corner configuration adds 159 s and the core's own configuration
-130 s; all bench runs together come to 130 CPU minutes. The power bench and the trim
-bench are over the plan's targets of 3 and 2.5 minutes; the note on the trim bench run
-time says what was cut and what was tried. The whole CI run took 2094 s of wall time on
-8 cores, over the 30 minutes it aims at: the tests take about 10 minutes before the
-sign-off runs start, and the two offset tests alone about 5 minutes each.
+Bench times in the CI run, as `.ci/run` prints them. For the decks the figure is ngspice's
+total analysis time, which this ngspice counts in wall-clock seconds (see the note on
+analysis time), so it runs high with eight runs and three test jobs sharing the 8 cores;
+for the command benches it is `cpu_s`, the user and system CPU time of all their
+sessions. Switching 244 to 395 s a corner, drop 71 s, wake 184 to 215 s, standby 135 s
+and power 617 s (wall clock); trim 266 to 490 s a sample, 346 s on average and 173 CPU
+minutes for its 30 samples; model 207 to 282 s a corner; logic 24.5 s; flow 566 s
+(CPU). The crossed-corner configuration adds 378 s, the core's own configuration 257 s
+and the model's fitted-core configuration 7.9 s; all bench runs together come to 267
+minutes, over the plan's 150 CPU minutes for the whole run. Against the plan's CPU
+targets: the trim bench is over its 2.5 minutes a sample (the note on the trim bench run
+time says what was cut and what was tried); the model bench is within its 4 minutes at
+four corners and over at ff_cold (282 s); the logic bench and the flow take 590 s of their
+10 minutes. The deck figures are wall-clock time under load and so do not read against
+the CPU targets; in a CI run before the model was joined the power bench read 325 s
+against its 3 minutes.
+Every figure is higher than in the CI run before the model was joined (switching 102 to
+145 s a corner, trim 149 to 302 s a sample), with the same circuits and the same skews and
+codes; the cause has not been traced. The whole CI run took 2761 s of wall time on 8
+cores, over the 30 minutes it aims at; the tests, the two offset tests among them at 468
+and 472 CPU s, run beside the sign-off runs.
 
 ## Drawn core
 
@@ -245,6 +269,11 @@ the table gives these figures for that crossing and the earlier run's for the ot
 
 ## Pins
 
+These are the pins of the transistor top that the benches simulate
+(`cells/mode_ladder.spice`). The trim controller drives sel, strobe, c7..c0 and the trim
+banks from its own pins (vdd, test, start, trim_a, trim_b, code_a, code_b, done,
+clipped), which the datasheet lists with the macro's.
+
 | Pin | Dir | Function |
 |---|---|---|
 | vdrv | supply | 1.8 V driver rail for decoders, drivers, detector and every n-well. Never below v18 |
@@ -273,15 +302,18 @@ reports as the clocked current.
 
 ## Production trim
 
-With the trim codes static the macro runs as above. To trim, raise test and start the
-search. The search core first searches the centre code of the reference in whole LSB
+With the trim codes static the macro runs as above. To trim, raise test and then start;
+the controller leaves reset on the second clock edge after test rises, takes start
+through two synchroniser flops and begins a search on its rising edge, and ignores an
+edge while a search runs. The search core first searches the centre code of the reference in whole LSB
 steps with cell a held at code 8, then cell a, then re-centres the reference on cell a
 to a quarter of a centre unit (a sixteenth of an LSB) by dithering the centre's last bit,
 moves it 2 1/8 units later, and searches cell b, which then rounds to the code nearest
 cell a. Every decision waits 512 clocks for the filter. The coarse pass and cell a keep
 the majority of three strobes, the re-centre and cell b the majority of 127, one every
-second clock. A search takes 15 905 clocks (159 us). The codes found are then held on the
-trim pins. A code at 0 or 15, or a centre at either end, means the lock point was out of
+second clock. `done` rises 15 907 clocks (159.07 us) after the first edge that sees
+start high, two of them in the synchroniser. The codes are read before test falls, since
+dropping test returns them to 8, and are then held on the trim pins. A code at 0 or 15, or a centre at either end, means the lock point was out of
 range, and the part fails trim.
 
 In test mode the detector draws about 140 uA (slicers and divider). With test low the
@@ -294,7 +326,7 @@ signoff is a required tool (the project's sign-off); only its last line `SIGNOFF
 signed off. On a fresh machine with the PDK under `$PDK_ROOT`:
 
 ```
-make build          # the search core's bench and the drawn core with its extraction
+make build          # the RTL and model benches with lint, and the drawn core with its extraction and LEF
 make switching      # the switching bench of both cells at tt, printing its figures
 make test           # the project's own tests, as CI runs them
 ```
@@ -318,6 +350,6 @@ the project uses.
 | `model/` | The real-number model of both cells' level transitions and the detector, its Icarus benches and the search runner |
 | `layout/` | The Magic script of the drawn core, its extraction, unit merge and LEF, and the picture script |
 | `flow/` | The OpenROAD flow script of the trim controller, its configuration and constraints |
-| `signoff/` | The sign-off configurations (the macro, the drawn core alone, the crossed corners), the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the macro, the drawn core alone, the model fitted to the core, the crossed corners), the locked limits and the pending list |
 | `tests/` | The project's own tests, their cases, and the planted-fault patches |
 | `doc/` | The datasheet, its plots and their generators, the 100-sample trim record, the design review table and the notes on design failures |

@@ -1,4 +1,4 @@
-# mode-ladder datasheet (draft)
+# mode-ladder datasheet
 
 mode-ladder is a SKY130 hard macro that switches the supply pin of a 2.4 GHz power
 amplifier between 0.6, 1.0, 1.4 and 1.8 V at 100 MS/s. It serves an asymmetric multilevel
@@ -41,7 +41,9 @@ sets each cell's code against the same reference, so the comparator's offset can
 
 Outside test mode the banks take the trim pins. `switch_core` (switch arrays, driver tails,
 guard and banks of one cell) is drawn and extracted. The decoder, the driver fronts and the
-detector are still schematics, and the trim controller is only its search core so far.
+detector are still schematics. The trim controller (`rtl/trim_controller.sv` around the
+search, `rtl/trim_search.sv`) is synthesised on sky130_fd_sc_hd and placed and routed by
+ORFS on its own die; its clock is gated by the kit's clock-gate cell (dlclkp_1) on `test`.
 
 ## Pins
 
@@ -56,16 +58,18 @@ detector are still schematics, and the trim controller is only its search core s
 | level_a[1:0], level_b[1:0] | in | Level words: 0 = 0.6 V, 1 = 1.0 V, 2 = 1.4 V, 3 = 1.8 V |
 | trim_a[3:0], trim_b[3:0] | in | Static trim codes, offset binary (code 8 is the middle of the bank) |
 | test | in | Test mode. While test is low the trim controller is held in reset, its clock is gated off, and the detector is off |
-| start | in | Starts a search in test mode |
-| code_a[3:0], code_b[3:0] | out | Codes found by the search |
-| done | out | End of the search |
-| clipped | out | A code or the reference centre ended at either end of its range |
+| start | in | In test mode a rising edge starts a search; an edge while a search runs is ignored |
+| code_a[3:0], code_b[3:0] | out | Codes found by the search; 8 while `test` is low |
+| done | out | End of the search; 0 while `test` is low |
+| clipped | out | A code or the reference centre ended at either end of its range; 0 while `test` is low |
 | pa_a, pa_b | out | PA supply pins, each loaded by its PA (50 ohm in parallel with 5 pF in every testbench) |
 
 Each cell has its own level rail pins, so each branch carries its own switching current.
-Until the trim controller is built, the simulated top (`cells/mode_ladder.spice`) brings
-the search's own signals out as pins (`sel`, `strobe`, `c7` to `c0`, `cmp`) and has no
-vdd, start, code, done or clipped pins.
+The transistor top that ngspice simulates (`cells/mode_ladder.spice`) brings the search's
+own signals out as pins (`sel`, `strobe`, `c7` to `c0`, `cmp`) and has no vdd, start,
+code, done or clipped pins: the trim bench runs the search core on the model beside it,
+and the logic bench runs the whole controller on the model. No run joins the controller's
+netlist with the transistor cells.
 
 ## Electrical characteristics
 
@@ -94,12 +98,14 @@ figure is the worst over the corners judged, and the corner column says where it
 | Power-down current from all supplies, clock stopped | 30 uA, ff_hot | 3.65 uA | ff_hot | extracted | CI, standby bench |
 | Power-down current with the clock running | reported | 64.3 uA | ff_hot | extracted | CI, standby bench |
 | Driver-rail power of both cells, pseudo-random levels, detector off | 12 mW, tt | 6.18 mW | tt | extracted | CI, power bench |
-| Model 10-90% transition against the extracted cells | 15% | not yet run | every corner | model | model bench, not built |
-| Trim controller bench failures | 0 | not yet run | tt | logic | logic bench, not built |
-| Trim controller outputs unknown after reset | 0 | not yet run | tt | logic | logic bench, not built |
-| Trim controller setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | not yet run | | logic | flow, not built |
-| Trim controller detailed-route violations | 0 | not yet run | | logic | flow, not built |
+| Model 10-90% transition against the extracted cells, worst of 24 transitions | 15% | 31.43% (14.98% at ss_hot, 16.65% at ss_cold, 21.19% at ff_hot, 15.91% at ff_cold) | tt | model against extracted | CI, model bench; not met, pending |
+| Trim controller bench failures | 0 | 0 | | RTL with the kit's functional cell models, on the model | CI, logic bench |
+| Trim controller outputs unknown after reset | 0 | 0 | | RTL, as above | CI, logic bench |
+| Trim controller setup slack, 5% derate | 0 ns or more | 0.945 ns | slow (ss, 100 C, 1.60 V) | routed controller | CI, flow bench |
+| Trim controller hold slack, 5% derate | 0 ns or more | 0.083 ns | fast (ff, -40 C, 1.95 V) | routed controller | CI, flow bench |
+| Trim controller detailed-route violations | 0 | 0 | | routed controller | CI, flow bench |
 | Area of the drawn core | reported | 361.0 x 499.3 um (0.180 mm2) | | layout | `make layout` |
+| Area of the trim controller | reported | die of 13 789 um2 (about 117 um square), 598 cells of 5472.7 um2 | | routed controller | CI, flow bench |
 
 The skew is taken per transition as the difference between the two cells' 50% crossings at
 the PA pins, and the figure is the worst of all 12 transitions. The trim bench finds the
@@ -159,27 +165,86 @@ at ff_hot.
 The trim runs on the tester with the macro powered, `en` high and the 100 MHz clock running.
 Each PA pin toggles between 0.6 and 1.8 V into its load during the search.
 
-1. Raise `test`. The trim controller leaves reset and its clock starts. Both cells toggle
-   between levels 0 and 3 at 50% duty, whatever the level words are, and the detector,
-   divider and comparator turn on.
-2. Assert `start` for one rising clock edge. The search starts again on every edge that
-   sees `start` high.
-3. The search runs for 15 905 clock edges, counting the edge that takes `start`, and then
-   raises `done`. Every decision waits 512 clocks for the detector filter and then strobes
-   the comparator on every second clock. The coarse pass sets the reference centre with
-   cell a at code 8 (6 decisions of 518 clocks), then cell a is searched (4 of 518 clocks),
-   the reference is centred again on cell a to a sixteenth of an LSB (10 of 766 clocks) and
-   cell b is searched (4 of 766 clocks). The fine phases keep the majority of 127 strobes.
-4. Read `code_a`, `code_b` and `clipped`.
+1. Raise `test`. The clock gate passes the clock to the trim controller, which leaves
+   reset on the second clock edge. Both cells toggle between levels 0 and 3 at 50% duty,
+   whatever the level words are, and the detector, divider and comparator turn on.
+2. Raise `start` and hold it for at least two rising clock edges. It passes two
+   synchroniser flops, and its rising edge begins the search. The synchroniser is cleared
+   in reset, so a `start` already high when `test` rises also begins one (from the RTL;
+   no bench case raises them in that order). A rising edge while a search runs is ignored, and one after `done`
+   begins a new search.
+3. `done` rises 15 907 clock edges after the first edge that sees `start` high: two
+   synchroniser edges, then the 15 905 of the search. Every decision waits 512 clocks for
+   the detector filter and then strobes the comparator on every second clock. The coarse
+   pass sets the reference centre with cell a at code 8 (6 decisions of 518 clocks), then
+   cell a is searched (4 of 518 clocks), the reference is centred again on cell a to a
+   sixteenth of an LSB (10 of 766 clocks) and cell b is searched (4 of 766 clocks). The
+   fine phases keep the majority of 127 strobes.
+4. Read `code_a`, `code_b` and `clipped` while `test` is still high; they hold until the
+   next search or until `test` falls.
 5. A part with `clipped` high fails trim: a code ended at 0 or 15, or the centre at either
    end, so the lock point was outside the range that the banks can correct. A part with
    `clipped` low passes, and its two codes are stored.
 6. Drive the stored codes on `trim_a` and `trim_b` and lower `test`. The controller returns
-   to reset and the detector turns off.
+   to reset, the codes go back to 8, `done` and `clipped` to 0, and the detector turns off.
+   Lowering `test` in the middle of a search abandons it in the same way.
 
-At 100 MHz the search takes 159.05 us, which is the test time of the trim per part apart
-from the tester's own settling and readout. The count comes from the search core as
-written (`rtl/trim_search.sv`).
+At 100 MHz the search takes 159.07 us, which is the test time of the trim per part apart
+from the tester's own settling and readout. The count is the logic bench's, which checks
+it in every case that runs to `done`.
+
+## Trim controller
+
+The logic bench (`benches/logic.tcl`, `benches/logic_tb.sv`) runs the controller in Icarus,
+with the kit's functional model of its clock gate, on the model's detector and comparator,
+and checks every case itself. Its cases: cell a late and cell b late, comparator offsets of
++5 and -5 mV, a search that clips, `test` dropped for about 300 clocks in the cell a phase
+and raised again, `start` pulsed again in the coarse, cell a, re-centre and cell b phases (the
+last held until after `done`), and a reset in the middle of a search: `test` low for 3 ns
+while the clock is high, so that no gated edge falls in it.
+Each search case checks `done`, `clipped`, the clock count and both codes against the lock
+point of the model. After every reset the bench reads every output and counts those that
+are unknown. In the CI run it printed 0 failures and 0 unknown outputs.
+
+The flow (`flow/flow.tcl`, through ORFS on sky130hd) synthesises, places and routes the
+controller on a die of 13 789 um2 (about 117 um square) and times the routed design at
+the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, against
+a 10 ns clock. In the CI run the setup slack was 0.945 ns at the slow corner, the hold
+slack 0.083 ns at the fast corner, and detailed routing left 0 violations. The
+controller has 598 logic cells of 5472.7 um2, fill and taps left out.
+
+## Model
+
+`model/mode_ladder_model.sv` is one real-number model of both cells and the detector. On
+a clock edge that changes a cell's level, each switch's gate follows its own edge for that
+transition, each of the five switch devices is a current law of its gate, rail and PA
+voltages, and the PA pin and the rail pins are integrated from those currents with the
+load, the arrays' capacitance and the gates' coupling into the pin. Each transition also
+carries its delay from the clock against trim code. The detector part averages the XOR
+of a cell's edges with the reference leg, filters it and compares it with the divider
+through the comparator's offset and noise.
+
+The model bench (`benches/model.tcl`) fits the model at each corner to block runs of the
+extracted core and to a transistor run of both cells through all 12 transitions, then
+runs the model through the same sequence and compares the 10-90% times. The trim bench's
+search runs on the same model, fitted in each sample to that sample's own transistor run. The agreement in the CI run, worst of the 24
+transitions of both cells:
+
+| Corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Model against extracted cells | 31.43% | 14.98% | 16.65% | 21.19% | 15.91% |
+
+The row's limit is 15% at every corner, and it is met at ss_hot only. Most transitions
+agree within 10%. The worst are those whose PA pin first moves against the step by close
+to 10% of it, such as the dip of 2 to 3 where the p18 gate kicks the pin: the 10-90% time
+starts where the pin leaves the old level's band, so a model excursion a few percent of
+the step off moves that start from the excursion to the main edge and changes the time
+by a third. The three attempts and their figures are in "Model agreement"
+(`doc/failures/model-agreement.md`).
+
+A second configuration (`signoff/model_core.toml`) fits the model's current laws to the
+extracted core at tt and judges the fitted p18 on-resistance against the plan's 1.6 ohm
+budget; it read 1.412 ohm in the CI run.
 
 ## Trim over 100 mismatch samples
 
@@ -232,8 +297,9 @@ inside the 1 pC row.
 The drawn core of one cell is 360.99 x 499.27 um (0.180 mm2). `make layout` draws it in
 Magic, extracts it and writes its LEF abstract (`build/lef/switch_core.lef`, class BLOCK,
 16 pins on metal3 and metal5, the rest of its metal as obstructions). The LEF is built with
-the GDS and not committed. The decoder, driver fronts, detector and trim controller are not
-drawn yet, so the area of the whole macro is not known.
+the GDS and not committed. The trim controller, placed and routed by ORFS, takes a die of
+13 789 um2 (about 117 um square). The decoder, driver fronts and detector are not drawn
+yet, so the area of the whole macro is not known.
 
 ## Plots
 
