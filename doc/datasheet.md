@@ -253,7 +253,9 @@ budget; it read 1.412 ohm in the CI run.
 missing sample and the statistics of each column.
 
 The record of the run made on the current circuits (commit 7a5230f) has all 100 samples
-with every figure, and no search clipped:
+with every figure, and no search clipped. That run searched on the detector model that
+came before the one model of cells and detector, and it has not been run again since; on
+the 30 samples of the CI run both gave the same codes, centres and skews:
 
 | | Skew before trim | Skew after trim | Spread before trim |
 |---|---|---|---|
