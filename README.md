@@ -64,7 +64,7 @@ extraction and the other blocks from their schematics.
 | Wake-up to within 2% | 10 ns | 1.18 ns | ss_cold | met |
 | Power-down current, clock stopped | 30 uA | 3.65 uA (64.3 uA clocked) | ff_hot | met |
 | Driver-rail power of both cells | 12 mW | 6.18 mW | tt | met |
-| Model 10-90% transition against the extracted cells | 15% | 31.43% at tt, 14.98% at ss_hot, 16.65% at ss_cold, 21.19% at ff_hot, 15.91% at ff_cold | every corner | not met, pending |
+| Model 10-90% transition against the extracted cells | 15% | 31.43% at tt, 14.98% at ss_hot, 16.65% at ss_cold, 21.19% at ff_hot, 15.89% at ff_cold | every corner | not met, pending |
 | Logic bench failures | 0 | 0 | | met |
 | Unknown outputs after reset | 0 | 0 | | met |
 | Controller setup slack, 5% derate | 0 ns | 0.945 ns | slow (ss, 100 C, 1.60 V) | met |
@@ -124,36 +124,36 @@ ngspice runs and its search, with eight runs at a time on the machine beside the
 
 | Corner | Sample | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 7.11 ps | 7.11 ps | 4.14 ps | 8 | 8 | 93 | 266.4 s |
-| tt | 2 | 5.27 ps | 5.27 ps | 4.40 ps | 8 | 8 | 83 | 274.9 s |
-| tt | 3 | 4.94 ps | 4.94 ps | 5.19 ps | 8 | 8 | 95 | 277.2 s |
-| tt | 4 | 4.12 ps | 4.12 ps | 4.03 ps | 8 | 8 | 90 | 286.4 s |
-| tt | 5 | 4.25 ps | 4.25 ps | 4.72 ps | 8 | 8 | 90 | 290.9 s |
-| tt | 6 | 6.88 ps | 9.09 ps | 8.67 ps | 9 | 8 | 85 | 406.0 s |
-| ss_hot | 1 | 8.19 ps | 8.28 ps | 4.66 ps | 9 | 9 | 53 | 376.3 s |
-| ss_hot | 2 | 7.11 ps | 7.11 ps | 6.41 ps | 8 | 8 | 44 | 276.8 s |
-| ss_hot | 3 | 7.33 ps | 15.25 ps | 7.15 ps | 7 | 8 | 46 | 385.5 s |
-| ss_hot | 4 | 6.27 ps | 6.27 ps | 6.67 ps | 8 | 8 | 46 | 280.3 s |
-| ss_hot | 5 | 6.29 ps | 6.29 ps | 6.92 ps | 8 | 8 | 51 | 281.4 s |
-| ss_hot | 6 | 9.97 ps | 12.60 ps | 12.57 ps | 9 | 8 | 41 | 401.6 s |
-| ss_cold | 1 | 10.75 ps | 11.32 ps | 7.27 ps | 8 | 9 | 65 | 424.8 s |
-| ss_cold | 2 | 8.88 ps | 8.88 ps | 8.81 ps | 8 | 8 | 57 | 308.8 s |
-| ss_cold | 3 | 8.92 ps | 13.34 ps | 8.09 ps | 8 | 9 | 64 | 424.7 s |
-| ss_cold | 4 | 8.43 ps | 8.43 ps | 7.94 ps | 8 | 8 | 61 | 314.4 s |
-| ss_cold | 5 | 8.27 ps | 8.27 ps | 8.16 ps | 8 | 8 | 64 | 304.4 s |
-| ss_cold | 6 | 11.56 ps | 15.00 ps | 16.18 ps | 8 | 7 | 56 | 430.1 s |
-| ff_hot | 1 | 5.22 ps | 5.22 ps | 2.94 ps | 8 | 8 | 132 | 280.3 s |
-| ff_hot | 2 | 3.34 ps | 3.34 ps | 2.39 ps | 8 | 8 | 130 | 275.9 s |
-| ff_hot | 3 | 3.62 ps | 4.09 ps | 4.08 ps | 9 | 9 | 141 | 382.4 s |
-| ff_hot | 4 | 2.45 ps | 2.45 ps | 2.48 ps | 8 | 8 | 128 | 269.3 s |
-| ff_hot | 5 | 2.79 ps | 2.79 ps | 2.89 ps | 8 | 8 | 146 | 279.3 s |
-| ff_hot | 6 | 4.43 ps | 6.00 ps | 5.48 ps | 8 | 7 | 128 | 376.1 s |
-| ff_cold | 1 | 5.58 ps | 5.91 ps | 3.34 ps | 7 | 7 | 162 | 471.9 s |
-| ff_cold | 2 | 3.94 ps | 3.94 ps | 2.72 ps | 8 | 8 | 149 | 355.2 s |
-| ff_cold | 3 | 3.45 ps | 7.17 ps | 4.09 ps | 8 | 9 | 164 | 477.8 s |
-| ff_cold | 4 | 2.99 ps | 2.99 ps | 2.47 ps | 8 | 8 | 155 | 347.5 s |
-| ff_cold | 5 | 2.78 ps | 2.78 ps | 3.25 ps | 8 | 8 | 163 | 351.5 s |
-| ff_cold | 6 | 4.71 ps | 5.77 ps | 5.96 ps | 8 | 7 | 143 | 489.7 s |
+| tt | 1 | 7.11 ps | 7.11 ps | 4.14 ps | 8 | 8 | 93 | 289.1 s |
+| tt | 2 | 5.27 ps | 5.27 ps | 4.40 ps | 8 | 8 | 83 | 285.3 s |
+| tt | 3 | 4.94 ps | 4.94 ps | 5.19 ps | 8 | 8 | 95 | 289.0 s |
+| tt | 4 | 4.12 ps | 4.12 ps | 4.03 ps | 8 | 8 | 90 | 272.5 s |
+| tt | 5 | 4.25 ps | 4.25 ps | 4.72 ps | 8 | 8 | 90 | 276.4 s |
+| tt | 6 | 6.88 ps | 9.09 ps | 8.67 ps | 9 | 8 | 85 | 375.6 s |
+| ss_hot | 1 | 8.19 ps | 8.28 ps | 4.66 ps | 9 | 9 | 53 | 355.5 s |
+| ss_hot | 2 | 7.11 ps | 7.11 ps | 6.41 ps | 8 | 8 | 44 | 257.2 s |
+| ss_hot | 3 | 7.33 ps | 15.25 ps | 7.15 ps | 7 | 8 | 46 | 338.6 s |
+| ss_hot | 4 | 6.27 ps | 6.27 ps | 6.67 ps | 8 | 8 | 46 | 252.7 s |
+| ss_hot | 5 | 6.29 ps | 6.29 ps | 6.92 ps | 8 | 8 | 51 | 243.5 s |
+| ss_hot | 6 | 9.97 ps | 12.60 ps | 12.57 ps | 9 | 8 | 41 | 329.6 s |
+| ss_cold | 1 | 10.75 ps | 11.32 ps | 7.27 ps | 8 | 9 | 65 | 360.4 s |
+| ss_cold | 2 | 8.88 ps | 8.88 ps | 8.81 ps | 8 | 8 | 57 | 255.1 s |
+| ss_cold | 3 | 8.92 ps | 13.34 ps | 8.09 ps | 8 | 9 | 64 | 377.2 s |
+| ss_cold | 4 | 8.43 ps | 8.43 ps | 7.94 ps | 8 | 8 | 61 | 272.1 s |
+| ss_cold | 5 | 8.27 ps | 8.27 ps | 8.16 ps | 8 | 8 | 64 | 260.5 s |
+| ss_cold | 6 | 11.56 ps | 15.00 ps | 16.18 ps | 8 | 7 | 56 | 395.0 s |
+| ff_hot | 1 | 5.22 ps | 5.22 ps | 2.94 ps | 8 | 8 | 132 | 242.0 s |
+| ff_hot | 2 | 3.34 ps | 3.34 ps | 2.39 ps | 8 | 8 | 130 | 259.0 s |
+| ff_hot | 3 | 3.62 ps | 4.09 ps | 4.08 ps | 9 | 9 | 141 | 352.2 s |
+| ff_hot | 4 | 2.45 ps | 2.45 ps | 2.48 ps | 8 | 8 | 128 | 258.5 s |
+| ff_hot | 5 | 2.79 ps | 2.79 ps | 2.89 ps | 8 | 8 | 146 | 265.0 s |
+| ff_hot | 6 | 4.43 ps | 6.00 ps | 5.48 ps | 8 | 7 | 128 | 364.7 s |
+| ff_cold | 1 | 5.58 ps | 5.91 ps | 3.34 ps | 7 | 7 | 162 | 474.6 s |
+| ff_cold | 2 | 3.94 ps | 3.94 ps | 2.72 ps | 8 | 8 | 149 | 362.6 s |
+| ff_cold | 3 | 3.45 ps | 7.17 ps | 4.09 ps | 8 | 9 | 164 | 480.0 s |
+| ff_cold | 4 | 2.99 ps | 2.99 ps | 2.47 ps | 8 | 8 | 155 | 350.3 s |
+| ff_cold | 5 | 2.78 ps | 2.78 ps | 3.25 ps | 8 | 8 | 163 | 363.9 s |
+| ff_cold | 6 | 4.71 ps | 5.77 ps | 5.96 ps | 8 | 7 | 143 | 482.2 s |
 
 spread_ps is the largest distance of one transition's skew from the mean of the 0 to 3
 and 3 to 0 skews, before trim. The detector cannot see it, so it bounds the skew after
@@ -170,8 +170,8 @@ With one cell's clock 30 ps late (`tests/test_trim_offset_a_late.tcl` and
 
 | Late cell | Skew before | Skew after | Spread | code_a | code_b | Centre | CPU |
 |---|---|---|---|---|---|---|---|
-| a | 36.21 ps | 8.62 ps | 5.26 ps | 7 | 12 | 106 | 468 s |
-| b | 32.97 ps | 7.87 ps | 2.34 ps | 8 | 3 | 93 | 472 s |
+| a | 36.21 ps | 8.62 ps | 5.26 ps | 7 | 12 | 106 | 455 s |
+| b | 32.97 ps | 7.87 ps | 2.34 ps | 8 | 3 | 93 | 433 s |
 
 Both offset tests pass. Five codes between the cells remove about 30 ps, and what is
 left is the spread and the unequal code steps of the twelve transitions.
@@ -186,23 +186,22 @@ Bench times in the CI run, as `.ci/run` prints them. For the decks the figure is
 total analysis time, which this ngspice counts in wall-clock seconds (see the note on
 analysis time), so it runs high with eight runs and three test jobs sharing the 8 cores;
 for the command benches it is `cpu_s`, the user and system CPU time of all their
-sessions. Switching 244 to 395 s a corner, drop 71 s, wake 184 to 215 s, standby 135 s
-and power 617 s (wall clock); trim 266 to 490 s a sample, 346 s on average and 173 CPU
-minutes for its 30 samples; model 207 to 282 s a corner; logic 24.5 s; flow 566 s
-(CPU). The crossed-corner configuration adds 378 s, the core's own configuration 257 s
-and the model's fitted-core configuration 7.9 s; all bench runs together come to 267
+sessions. Switching 284 to 430 s a corner, drop 72 s, wake 183 to 189 s, standby 126 s
+and power 662 s (wall clock); trim 242 to 482 s a sample, 325 s on average and 162 CPU
+minutes for its 30 samples; model 180 to 302 s a corner; logic 20.2 s; flow 599 s
+(CPU). The crossed-corner configuration adds 396 s, the core's own configuration 263 s
+and the model's fitted-core configuration 9.4 s; all bench runs together come to 259
 minutes, over the plan's 150 CPU minutes for the whole run. Against the plan's CPU
 targets: the trim bench is over its 2.5 minutes a sample (the note on the trim bench run
 time says what was cut and what was tried); the model bench is within its 4 minutes at
-four corners and over at ff_cold (282 s); the logic bench and the flow take 590 s of their
-10 minutes. The deck figures are wall-clock time under load and so do not read against
-the CPU targets; in a CI run before the model was joined the power bench read 325 s
-against its 3 minutes.
-Every figure is higher than in the CI run before the model was joined (switching 102 to
+four corners and over at ff_cold (302 s); the logic bench and the flow take 620 s against
+their 10 minutes. The deck figures are wall-clock time under load and so do not read
+against the CPU targets; in a CI run before the model was joined the power bench read
+325 s against its 3 minutes. Every figure is higher than in that run (switching 102 to
 145 s a corner, trim 149 to 302 s a sample), with the same circuits and the same skews and
-codes; the cause has not been traced. The whole CI run took 2761 s of wall time on 8
-cores, over the 30 minutes it aims at; the tests, the two offset tests among them at 468
-and 472 CPU s, run beside the sign-off runs.
+codes; the cause has not been traced. The whole CI run took 2767 s of wall time on 8
+cores, over the 30 minutes it aims at; the tests, the two offset tests among them at 455
+and 433 CPU s, run beside the sign-off runs.
 
 ## Drawn core
 

@@ -98,7 +98,7 @@ figure is the worst over the corners judged, and the corner column says where it
 | Power-down current from all supplies, clock stopped | 30 uA, ff_hot | 3.65 uA | ff_hot | extracted | CI, standby bench |
 | Power-down current with the clock running | reported | 64.3 uA | ff_hot | extracted | CI, standby bench |
 | Driver-rail power of both cells, pseudo-random levels, detector off | 12 mW, tt | 6.18 mW | tt | extracted | CI, power bench |
-| Model 10-90% transition against the extracted cells, worst of 24 transitions | 15% | 31.43% (14.98% at ss_hot, 16.65% at ss_cold, 21.19% at ff_hot, 15.91% at ff_cold) | tt | model against extracted | CI, model bench; not met, pending |
+| Model 10-90% transition against the extracted cells, worst of 24 transitions | 15% | 31.43% (14.98% at ss_hot, 16.65% at ss_cold, 21.19% at ff_hot, 15.89% at ff_cold) | tt | model against extracted | CI, model bench; not met, pending |
 | Trim controller bench failures | 0 | 0 | | RTL with the kit's functional cell models, on the model | CI, logic bench |
 | Trim controller outputs unknown after reset | 0 | 0 | | RTL, as above | CI, logic bench |
 | Trim controller setup slack, 5% derate | 0 ns or more | 0.945 ns | slow (ss, 100 C, 1.60 V) | routed controller | CI, flow bench |
@@ -232,7 +232,7 @@ transitions of both cells:
 
 | Corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Model against extracted cells | 31.43% | 14.98% | 16.65% | 21.19% | 15.91% |
+| Model against extracted cells | 31.43% | 14.98% | 16.65% | 21.19% | 15.89% |
 
 The row's limit is 15% at every corner, and it is met at ss_hot only. Most transitions
 agree within 10%. The worst are those whose PA pin first moves against the step by close

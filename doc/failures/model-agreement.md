@@ -21,7 +21,9 @@ in every attempt and the model's equations differ.
 
 Attempt 3 is the model as it stands, with the break charges taken at a 4 ps step; at a
 1 ps step the same model read 31.54%, 14.66%, 16.69%, 21.26% and 15.90%. The CPU time
-of the bench was 97 to 155 s a corner, with other benches running beside it.
+of the bench was 97 to 155 s a corner, with other benches running beside it. Three CI
+runs of this same model read the same figures but at ff_cold, which was 15.91% in two and
+15.89% in the last; what moves it by 0.02 points has not been traced.
 
 ## Why the worst transitions miss
 
