@@ -61,7 +61,7 @@ extraction and the other blocks from their schematics.
 | Branch skew after trim, six samples | 15 ps | 4.12 to 9.09 ps at tt; 6.27 to 15.25 ps at ss_hot (sample 3 over); 8.27 to 15.00 ps at ss_cold; 2.45 to 7.17 ps at ff | every corner | not met, pending |
 | Branch skew after trim, stretch | 8 ps | 10 of 30 samples over | every corner | not met (stretch) |
 | Branch skew before trim, six samples | reported | 4.12 to 7.11 ps at tt; 6.27 to 9.97 ps at ss_hot; 8.27 to 11.56 ps at ss_cold; 2.45 to 5.58 ps at ff | every corner | reported |
-| Wake-up to within 2% | 10 ns | 1.18 ns | ss_cold | met |
+| Wake-up to within 2% | 10 ns | 1.18 ns (levels 0, 1 and 3; the wake bench does not run the 1.4 V level) | ss_cold | met |
 | Power-down current, clock stopped | 30 uA | 3.65 uA (64.3 uA clocked) | ff_hot | met |
 | Driver-rail power of both cells | 12 mW | 6.18 mW | tt | met |
 | Model 10-90% transition against the extracted cells | 15% | 31.43% at tt, 14.98% at ss_hot, 16.65% at ss_cold, 21.19% at ff_hot, 15.89% at ff_cold | every corner | not met, pending |
@@ -236,7 +236,7 @@ corners that is not kept; the trim bench ran two mismatch samples at each crossi
 drawn core before the last switching changes (the interlock retune for matching and the
 wider p14 array), and again at sf, 1.71 V and -20 C on this release.
 
-| Crossing | Level error | Cross-conduction | Guard margin | Up-step dead time | Drop at 36 mA | Wake-up | Power-down | Skew after trim, 2 samples |
+| Crossing | Level error | Cross-conduction | Guard margin | Up-step dead time | Drop at 36 mA | Wake-up, levels 0, 1 and 3 | Power-down | Skew after trim, 2 samples |
 |---|---|---|---|---|---|---|---|---|
 | ss, 1.89 V, -20 C, rc high | 58.2 mV | 0 pC | 32.9 ps | 9 to 63 ps | 49.6 mV | 0.88 ns | 0.02 uA | 7.1, 10.7 ps |
 | ff, 1.71 V, 70 C, rc low | 52.6 mV | 0 pC | 16.7 ps | 11 to 55 ps | 50.1 mV | 0.86 ns | 2.75 uA | 6.2, 6.9 ps |

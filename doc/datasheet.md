@@ -94,7 +94,7 @@ figure is the worst over the corners judged, and the corner column says where it
 | Branch skew after trim, 100 samples | 15 ps | 15.02 ps (sample 52), the other 99 at 14.14 ps or less | tt | extracted, codes from the search on the model | `make trim100`; not met |
 | Branch skew after trim, stretch | 8 ps | 10 of 30 samples over | every corner | extracted | CI, trim bench; not met (stretch) |
 | Branch skew before trim, both codes at 8 | reported | 2.45 to 11.56 ps | worst at ss_cold | extracted | CI, trim bench |
-| Wake-up from `en` to within 2% of the settled level | 10 ns | 1.18 ns | ss_cold | extracted | CI, wake bench |
+| Wake-up from `en` to within 2% of the settled level | 10 ns | 1.18 ns (levels 0, 1 and 3; the wake bench does not run the 1.4 V level) | ss_cold | extracted | CI, wake bench |
 | Power-down current from all supplies, clock stopped | 30 uA, ff_hot | 3.65 uA | ff_hot | extracted | CI, standby bench |
 | Power-down current with the clock running | reported | 64.3 uA | ff_hot | extracted | CI, standby bench |
 | Driver-rail power of both cells, pseudo-random levels, detector off | 12 mW, tt | 6.18 mW | tt | extracted | CI, power bench |
@@ -151,8 +151,8 @@ The clock must load the wanted level word before `en` rises. `en` acts without a
 edge, and after power-down the level registers still hold the old word, so raising `en`
 first drives the old level until the next clock edge. The register loads on every rising
 edge whatever `en` is, so one clock edge with the new word on the pins before `en` rises is
-enough. From `en` rising, the PA pin is within 2% of its level in 1.18 ns at ss_cold and
-within 10 ns at every corner.
+enough. From `en` rising, the PA pin is within 2% of levels 0, 1 and 3 in 1.18 ns at
+ss_cold and within 10 ns at every corner. The wake bench does not run the 1.4 V level.
 
 For power-down, `en` and `test` are held low, the clock is stopped low and the level words
 are held static. Every switch is then off and each PA pin is held by its load alone. The
@@ -277,7 +277,7 @@ Beyond the five corners, each block's shortest bench ran once at every crossing 
 specification's ranges allow, with the level rails scaled alike, on the extracted core as
 the README records it. The trim bench ran two mismatch samples at each crossing.
 
-| Crossing | Level error | Cross-conduction | Guard margin | Drop at 36 mA | Wake-up | Power-down | Skew after trim, 2 samples |
+| Crossing | Level error | Cross-conduction | Guard margin | Drop at 36 mA | Wake-up, levels 0, 1 and 3 | Power-down | Skew after trim, 2 samples |
 |---|---|---|---|---|---|---|---|
 | ss, 1.89 V, -20 C, rc high | 58.2 mV | 0 pC | 32.9 ps | 49.6 mV | 0.88 ns | 0.02 uA | 7.1, 10.7 ps |
 | ff, 1.71 V, 70 C, rc low | 52.6 mV | 0 pC | 16.7 ps | 50.1 mV | 0.86 ns | 2.75 uA | 6.2, 6.9 ps |
